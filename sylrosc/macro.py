@@ -1,0 +1,152 @@
+"""One transient of the whole sylrosc macro at a trim code, temperature and supply.
+
+Shared by the trim and hold benches. The ring starts from a single-edge initial condition
+(alternating levels round the loop, one conflict), the rail from its expected value; the LDO's
+inner nodes come from the operating point solved with those nodes held (.ic without uic).
+Every frequency is measured on CLK, over whole cycles after the settling time.
+"""
+from __future__ import annotations
+
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import spice
+
+VREF = 0.60
+IBIAS = 100e-9
+CLOAD = "20f"
+SETTLE_US = 3.0     # rail load step and loop settling before the first counted edge
+CYCLES = 10         # whole CLK cycles measured
+# Time step: trtol=1 with a 1 ns ceiling gave 4.1431 MHz against 4.1375 MHz with a forced 0.1 ns
+# step (+0.13%, 40 s against 176 s); a forced 0.5 ns step gave +0.47% (docs/notes.md).
+OPTIONS = ".option trtol=1"
+MAXSTEP = "1n"
+# Stop times tried in turn: enough for 10 cycles above 3 MHz, then above 1 MHz (a count).
+LOWEST_MHZ = (3.0, 1.0)
+
+
+@dataclass
+class Run:
+    code: int
+    temp: float
+    vdd: float
+    f_mhz: float
+    idd_ua: float
+    rail_v: float
+    rprobe_kohm: float
+
+
+def _netlist_text() -> str:
+    if spice.in_signoff():
+        return Path(__import__("os").environ["SIGNOFF_NETLIST"]).read_text()
+    return "\n".join((spice.ROOT / "cells" / f"{c}.spice").read_text()
+                     for c in ("sylrosc_ring", "sylrosc_stage") if (spice.ROOT / "cells" / f"{c}.spice").is_file())
+
+
+def ring_loop() -> list[str]:
+    """The ring's 13 loop nodes in order (input of stage 1 first), read from its netlist."""
+    text = _netlist_text()
+    m = re.search(r"^\.subckt\s+sylrosc_ring\b(.*?)^\.ends", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not m:
+        raise spice.SimError("no sylrosc_ring subcircuit in the netlist")
+    body = m.group(1).replace("\n+", " ")
+    stages = []
+    for line in body.splitlines():
+        tok = line.split()
+        if tok and tok[0][0] in "xX" and tok[-1].lower() == "sylrosc_stage":
+            stages.append((tok[1].lower(), tok[2].lower()))    # (a, y)
+    if len(stages) != 13:
+        raise spice.SimError(f"sylrosc_ring has {len(stages)} sylrosc_stage instances, not 13")
+    by_in = dict(stages)
+    start = stages[0][0]
+    loop = [start]
+    while len(loop) < 13:
+        nxt = by_in.get(loop[-1])
+        if nxt is None:
+            raise spice.SimError(f"the ring's loop is broken after node {loop[-1]}")
+        loop.append(nxt)
+    if by_in.get(loop[-1]) != start:
+        raise spice.SimError("the ring's 13 stages do not close on one loop")
+    return loop
+
+
+def single_edge_ic(prefix: str, rail: float) -> str:
+    """.ic line: alternating 0 / rail round the loop, so exactly one edge is in flight."""
+    nodes = ring_loop()
+    # the ring's port y is the macro's net y; the other loop nodes are inside the ring
+    parts = [f"v({prefix}.{n if n == 'y' else 'xring.' + n})={0.0 if i % 2 else rail:.4f}"
+             for i, n in enumerate(nodes)]
+    return ".ic " + " ".join(parts)
+
+
+def sources(code: int, vdd: float, en: str | None = None) -> str:
+    bits = spice.code_bits(code)
+    lines = [f"Vdd vdd 0 {vdd}", f"Vref vref 0 {VREF}", f"Ibias 0 ibias {IBIAS}",
+             en or f"Ven en 0 {vdd}"]
+    lines += [f"Vt{5 - i} t{5 - i} 0 {b * vdd}" for i, b in enumerate(bits)]
+    lines.append("xdut vdd 0 vref ibias en t5 t4 t3 t2 t1 t0 clk sylrosc")
+    lines.append(f"Cload clk 0 {CLOAD}")
+    return "\n".join(lines) + "\n"
+
+
+def rail_guess(code: int) -> float:
+    """Rough rail for the ring's initial levels only (the operating point finds the real one)."""
+    return 0.75 * (1.10 / 0.75) ** (code / 63)
+
+
+def deck(code: int, temp: float, vdd: float, rail_guess: float, corner: str | None,
+         lowest_mhz: float = LOWEST_MHZ[0]) -> str:
+    t0, stop = SETTLE_US * 1e-6, SETTLE_US * 1e-6 + (CYCLES + 1.5) / (lowest_mhz * 1e6)
+    return f"""sylrosc macro transient: code {code}, {temp} C, VDD {vdd} V
+* This bench sets its own temperature ({temp} C, 'option temp' before the analysis) and supply
+* ({vdd} V, the VDD source), over the header's; rprobe_kohm shows the temperature took effect.
+{spice.preamble(corner)}{OPTIONS}
+{sources(code, vdd)}{single_edge_ic('xdut', rail_guess)}
+* temperature probe: a res_high_po of 100 squares (kohm printed)
+Iprobe 0 rp 1u
+Xrprobe rp 0 0 sky130_fd_pr__res_high_po w=0.35 l=35
+.control
+set num_threads=1
+option temp={temp}
+save v(clk) v(xdut.rail) i(Vdd) v(rp)
+tran {MAXSTEP} {stop:.4e}
+meas tran ta when v(clk)={vdd / 2} rise=1 td={t0:.4e}
+meas tran tb when v(clk)={vdd / 2} rise={CYCLES + 1} td={t0:.4e}
+meas tran ivdd avg i(Vdd) from=ta to=tb
+meas tran vrail avg v(xdut.rail) from=ta to=tb
+meas tran vrp find v(rp) at=1n
+echo "t_first = $&ta"
+echo "t_last = $&tb"
+echo "ivdd = $&ivdd"
+echo "vrail = $&vrail"
+echo "vprobe = $&vrp"
+.endc
+.end
+"""
+
+
+def simulate(code: int, temp: float, vdd: float, rail_guess: float, folder: Path,
+             corner: str | None = None) -> Run:
+    """Run the macro at one code; every measure is checked, a failed one fails the run.
+
+    A run too short for 10 cycles (a code below 3 MHz) is run once more with a longer stop time.
+    """
+    name = f"code{code:02d}_t{temp:g}_v{vdd:g}"
+    for i, lowest in enumerate(LOWEST_MHZ):
+        try:
+            log = spice.run(deck(code, temp, vdd, rail_guess, corner, lowest), Path(folder), name)
+        except spice.SimError:
+            # a measure that found too few edges voids the run; the last stop time is final
+            if i == len(LOWEST_MHZ) - 1:
+                raise
+            continue
+        break
+    fig = spice.figures(log, ["t_first", "t_last", "ivdd", "vrail", "vprobe"])
+    span = fig["t_last"] - fig["t_first"]
+    if not span > 0:
+        raise spice.SimError(f"{name}: CLK gave no {CYCLES} whole cycles")
+    f_mhz = CYCLES / span / 1e6
+    idd_ua = (-fig["ivdd"] + IBIAS) * 1e6
+    return Run(code, temp, vdd, f_mhz, idd_ua, fig["vrail"], fig["vprobe"] / 1e-6 / 1e3)

@@ -1,0 +1,232 @@
+"""Predicted ring frequency against rail at every corner, and the ladder's 64 rails (`make predict`).
+
+    python3 -m sylrosc.predict [--corner NAME ...] [--out build/predict] [--jobs 1]
+
+Per corner (process of the corner, at 0, 27 and 70 C, rail 0.60-1.20 V in 50 mV steps) it prints the
+predicted f against rail, the rail that gives 4.00 MHz at 27 C, the drift at that rail (f at 0 and
+70 C against 27 C) and the grid-halving change; then it chooses the ladder's 64 rails in equal steps
+of predicted ln f and writes them to OUT/rails.txt.
+
+Which estimate, and why. Every estimate was compared with the transient frequency of the 13-stage
+sylrosc_ring on an ideal rail (single-edge start, 10 cycles after 3, largest step 0.2 ns; halving
+it moved f by 0.03 %), tt, cells/sylrosc_stage.spice md5 eb491d98ab55 (2026-12-25 04:41), runs
+`python3 -m sylrosc.char` in /tmp/run_char/cmp27c and cmp_tc. Ratio estimate/transient at 27 C,
+rail 0.75 / 0.80 / 0.90 / 1.00 / 1.10 V (ring 2.450 / 2.983 / 4.097 / 5.253 / 6.439 MHz):
+
+  static  G and Co averaged over the output voltage along the zero-current curve (the
+          architecture's plan): -0.08 / -0.10 / -0.16 / -0.23 / -0.30. FAILS: on this Schmitt stage
+          G < 0 along most of the curve (the middle branch), so mean G < 0; at 0 C a fifth to a
+          third of the points also need gmin stepping and are rejected. On a square-law inverter
+          (tests/test_char.py) it is 0.107: the second review's case 1 holds.
+  phase   input and output pinned on the sinusoidal rail-to-rail trajectory, small-signal G averaged
+          over phase (the review's fix): 2.62 / 2.56 / 2.50 / 2.46 / 2.43; square-law 1.49.
+  hb      the same points, the pins' DC currents balanced against Co dvout/dt on that sine: 1.46 /
+          1.49 / 1.53 / 1.57 / 1.61; square-law 1.09. The ring's real waveform is nearly square.
+  qs      USED. The quasi-static ring model: the stage's static output current I(vin, vout) as a
+          33 x 33 table (one nested .dc a rail), Co = mean over the phase points of Co without the
+          load + Cin (the load once, R1), and 13 stages C dv_k/dt = I(v_k-1, v_k) integrated from a
+          single edge (an ODE on the characterisation's data, not a transistor transient):
+          1.175 / 1.177 / 1.183 / 1.189 / 1.195; at 0 C 1.162 / 1.173 / 1.188 and at 70 C
+          1.193 / 1.197 / 1.205 (0.75 / 0.90 / 1.10 V); square-law 1.000.
+
+qs is the only one whose error is small and nearly constant (1.16-1.21 over rail and temperature at
+tt), so its ln f steps, and so the ladder's steps, are right to ~2 % of a step; its absolute
+frequency is 17-20 % high at tt (more than the architecture's 15 % model margin), and its drift is
+off by ~1 point (ring at 0.90 V, 0 / 70 C against 27 C: +0.9 % / -1.9 %; qs: 0.0 % / -0.7 %). No
+calibration factor is applied. The f it prints is f = tan(pi/N)/(2 pi Ro Co) with Ro the value that
+makes it equal to the model's (char.Estimate.g). What it misses, by elimination: the Schmitt stage's
+internal nodes (their charge is not in a 1 kHz Co), and Co's dependence on the state (12 fF with the
+output high, 24 fF low, averaged to a constant). Counting the 3 fF input-output capacitance twice
+(Miller) gives 0.83-0.84 instead: the ring's edges do not overlap, so it is counted once.
+"""
+from __future__ import annotations
+
+import argparse
+import concurrent.futures as cf
+import datetime
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from sylrosc import char, spice
+
+METHOD = "qs"
+TEMPS = (0, 27, 70)
+RAILS = tuple(round(0.60 + 0.05 * k, 3) for k in range(13))
+F_TARGET = 4.00e6
+RAIL_MIN, RAIL_MAX = 0.75, 1.10
+MODEL_ERROR = 0.15       # the model's error until measured (architecture, "Trim range and step");
+                         # --model-error gives the measured one
+MARGIN_MISMATCH = 1.08   # 4 sigma of OTA offset and ring mismatch (~2 % a sigma)
+N_CODES = 64
+
+
+def predict_corner(name: str, out: Path) -> dict:
+    """f(temp, rail) at one corner: one ngspice process (plus one if the grid needs halving)."""
+    pre = spice.preamble(name, 27)
+    ests = char.characterise(pre, "sylrosc_stage", TEMPS, RAILS, out / name, "char",
+                             methods=("phase",))
+    f, gain = {}, {}
+    halving = 0.0
+    for e in ests:
+        if e.method == METHOD:
+            f[(e.temp, e.rail)] = e.f
+            gain[(e.temp, e.rail)] = e.extra
+            halving = max(halving, e.halving_pct)
+    return {"name": name, "f": f, "gain": gain, "halving_pct": halving}
+
+
+def rail_for(f_of_rail: dict[float, float], target: float) -> float:
+    """Rail giving `target`, by interpolating ln f in rail (f must rise with rail)."""
+    r = np.array(sorted(f_of_rail))
+    lf = np.log([f_of_rail[x] for x in r])
+    if np.any(np.diff(lf) <= 0):
+        raise spice.SimError("predicted f does not rise with rail: " +
+                             ", ".join(f"{x:.2f} V {f_of_rail[x] / 1e6:.3f} MHz" for x in r))
+    t = math.log(target)
+    if not lf[0] <= t <= lf[-1]:
+        return math.nan
+    return float(np.interp(t, lf, r))
+
+
+def f_at(f_of_rail: dict[float, float], rail: float) -> float:
+    r = np.array(sorted(f_of_rail))
+    return float(np.exp(np.interp(rail, r, np.log([f_of_rail[x] for x in r]))))
+
+
+def ladder(results: list[dict], ref: str, model_error: float = MODEL_ERROR) -> tuple[list[float], float, str]:
+    """64 rails in equal steps of predicted ln f at `ref` (27 C), spanning what every corner needs."""
+    m = (1 + model_error) * MARGIN_MISMATCH
+    lo, hi = [], []
+    for res in results:
+        f27 = {r: v for (t, r), v in res["f"].items() if t == 27}
+        lo.append(rail_for(f27, F_TARGET / m))
+        hi.append(rail_for(f27, F_TARGET * m))
+    note = ""
+    finite_lo = [x for x in lo if math.isfinite(x)]
+    finite_hi = [x for x in hi if math.isfinite(x)]
+    if len(finite_lo) < len(lo) or len(finite_hi) < len(hi):
+        note += "some corner's margin lies outside the characterised rails (0.60-1.20 V); "
+    r_lo = min(finite_lo) if finite_lo else RAIL_MIN
+    r_hi = max(finite_hi) if finite_hi else RAIL_MAX
+    if r_lo < RAIL_MIN or r_hi > RAIL_MAX:
+        note += (f"the range the corners need, {r_lo:.3f}-{r_hi:.3f} V, is clipped to the rail range "
+                 f"{RAIL_MIN}-{RAIL_MAX} V (a corner cannot reach 4.00 MHz with margin); ")
+        r_lo, r_hi = max(r_lo, RAIL_MIN), min(r_hi, RAIL_MAX)
+    if r_hi - r_lo < 0.05:
+        note += (f"what is left ({r_lo:.3f}-{r_hi:.3f} V) is under 50 mV, so the ladder spans the whole "
+                 f"rail range instead: THE STAGE DOES NOT FIT THE RAIL RANGE; ")
+        r_lo, r_hi = RAIL_MIN, RAIL_MAX
+    fref = {r: v for (t, r), v in next(x for x in results if x["name"] == ref)["f"].items() if t == 27}
+    rr = np.array(sorted(fref))
+    lf = np.log([fref[x] for x in rr])
+    targets = np.linspace(np.interp(r_lo, rr, lf), np.interp(r_hi, rr, lf), N_CODES)
+    rails = [float(np.interp(t, lf, rr)) for t in targets]
+    step = 0.0
+    for res in results:
+        f27 = {r: v for (t, r), v in res["f"].items() if t == 27}
+        fs = [f_at(f27, x) for x in rails]
+        step = max(step, max(100 * (b / a - 1) for a, b in zip(fs, fs[1:])))
+    return rails, step, note
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="python3 -m sylrosc.predict", description=__doc__.split("\n\n")[0])
+    ap.add_argument("--corner", action="append", help="corner name (repeatable; default all locked)")
+    ap.add_argument("--out", default="build/predict", help="output folder (default build/predict)")
+    ap.add_argument("--jobs", type=int, default=1, help="corners run at once (default 1)")
+    ap.add_argument("--model-error", type=float, default=MODEL_ERROR,
+                    help="the prediction's error as a fraction, for the range's margin (default 0.15, "
+                         "the architecture's until measured)")
+    a = ap.parse_args(argv)
+    try:
+        table = spice.corners()
+        names = a.corner or list(table)
+        for n in names:
+            spice.corner(n)
+        spice.pdk_root() if not spice.in_signoff() else None
+        if a.jobs < 1:
+            raise spice.InputError(f"--jobs {a.jobs}: at least 1")
+        if not 0 <= a.model_error < 1:
+            raise spice.InputError(f"--model-error {a.model_error}: a fraction from 0 to 1")
+        out = Path(a.out)
+        with cf.ThreadPoolExecutor(max_workers=a.jobs) as pool:
+            results = list(pool.map(lambda n: predict_corner(n, out), names))
+    except spice.InputError as e:
+        print(f"predict: {e}", file=sys.stderr)
+        return 2
+    except spice.SimError as e:
+        print(f"predict: simulation failed: {e}", file=sys.stderr)
+        return 1
+
+    lines = []
+    for res in results:
+        f = res["f"]
+        lines.append(f"corner {res['name']}: predicted f (MHz), method {METHOD}")
+        lines.append("  rail V  " + "".join(f"{t:>9d} C" for t in TEMPS))
+        for r in RAILS:
+            lines.append(f"  {r:6.3f}  " + "".join(f"{f[(t, r)] / 1e6:11.3f}" for t in TEMPS))
+        f27 = {r: v for (t, r), v in f.items() if t == 27}
+        r4 = rail_for(f27, F_TARGET)
+        lines.append(f"  rail_4mhz_v = {r4:.4f}")
+        if math.isfinite(r4):
+            for t in (0, 70):
+                ft = {r: v for (tt, r), v in f.items() if tt == t}
+                lines.append(f"  drift_{t}c_pct = {100 * (f_at(ft, r4) / F_TARGET - 1):+.2f}")
+        lines.append(f"  halving_pct = {res['halving_pct']:.2f}")
+        need = char.gain_needed()
+        worst = min(res["gain"].items(), key=lambda kv: kv[1]["gm_dc"] / kv[1]["g_dc"] if kv[1]["g_dc"] > 0
+                    else math.inf)
+        (tw, rw), x = worst
+        if x["g_dc"] > 0:
+            lines.append(f"  gain_dc_min = {x['gm_dc'] / x['g_dc']:.3f}  (at {tw:g} C, {rw:g} V; needs "
+                         f">= {need:.3f}: {'met' if x['gm_dc'] / x['g_dc'] >= need else 'NOT MET'})")
+        else:
+            lines.append(f"  gain_dc: G < 0 at vin = vout at every temperature and rail (regenerative, "
+                         f"gm.Ro with Ro = 1/mean G: min {min(v['gain_avg'] for v in res['gain'].values()):.2f}, "
+                         f"needs >= {need:.3f})")
+    ref = "tt" if any(r["name"] == "tt" for r in results) else results[0]["name"]
+    try:
+        rails, step, note = ladder(results, ref, a.model_error)
+    except spice.SimError as e:
+        print("\n".join(lines))
+        print(f"predict: {e}", file=sys.stderr)
+        return 1
+    lines.append(f"ladder: 64 rails, equal steps of predicted ln f at {ref}, 27 C "
+                 f"(margin x{(1 + a.model_error) * MARGIN_MISMATCH:.3f} each side of 4.00 MHz at every corner: "
+                 f"model error {100 * a.model_error:.0f} %, mismatch x{MARGIN_MISMATCH})")
+    if note:
+        lines.append("  note: " + note)
+    lines.append("  rails_v = " + " ".join(f"{x:.4f}" for x in rails))
+    lines.append(f"  rail_lo_v = {rails[0]:.4f}")
+    lines.append(f"  rail_hi_v = {rails[-1]:.4f}")
+    lines.append(f"  max_step_pct = {step:.3f}")
+    codes = {}
+    for res in results:
+        r4 = rail_for({r: v for (t, r), v in res["f"].items() if t == 27}, F_TARGET)
+        if math.isfinite(r4):
+            codes[res["name"]] = int(np.argmin([abs(x - r4) for x in rails]))
+            lines.append(f"  predicted_code {res['name']} = {codes[res['name']]}")
+    print("\n".join(lines))
+    out = Path(a.out)
+    out.mkdir(parents=True, exist_ok=True)
+    head = (f"# sylrosc ladder rails (V), code 0 first; python3 -m sylrosc.predict, "
+            f"{datetime.datetime.now().isoformat(timespec='seconds')}\n"
+            f"# corners {' '.join(r['name'] for r in results)}; method {METHOD} "
+            f"(quasi-static ring model on the static current table, Co from the AC sweep); "
+            f"equal ln f steps at {ref} 27 C; margin: model error {100 * a.model_error:.0f} %, "
+            f"mismatch x{MARGIN_MISMATCH}; largest predicted step {step:.2f} %\n")
+    (out / "rails.txt").write_text(head + "".join(f"{x:.5f}\n" for x in rails))
+    (out / "predict.txt").write_text("\n".join(lines) + "\n")
+    (out / "codes.txt").write_text(
+        "# predicted trim code for 4.00 MHz at 27 C, 1.8 V, a corner a line (the trim search's start);\n"
+        f"# generated by python3 -m sylrosc.predict (method {METHOD}, uncorrected) and copied by make ladder\n"
+        + "".join(f"{k} {v}\n" for k, v in codes.items()))
+    print(f"wrote {out / 'rails.txt'}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,53 @@
+"""Bench run times of a sign-off run, in core-minutes, from its run folders.
+
+Each bench run is one process running one single-threaded ngspice at a time, so its wall time is
+its core time. A run's time is taken from its files: from the command line the tool writes when it
+starts the run (`*.log.cmd`) to the last write of its log. Usage:
+    python3 -m sylrosc.runtimes build/signoff/sylrosc
+Prints one row a bench with the minutes of each run (corner and parameters), and the total.
+"""
+from __future__ import annotations
+
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+
+def runtimes(top: Path) -> dict[str, dict[str, float]]:
+    spec = top / "spec"
+    if not spec.is_dir():
+        raise FileNotFoundError(f"no run folders under {spec}")
+    out: dict[str, dict[str, float]] = defaultdict(dict)
+    for cmd in sorted(spec.glob("*/*/*.log.cmd")):
+        log = cmd.with_suffix("")            # run.log or command.log
+        if not log.is_file():
+            continue
+        bench, run = cmd.parent.parent.name, cmd.parent.name
+        out[bench][run] = (log.stat().st_mtime - cmd.stat().st_mtime) / 60.0
+    if not out:
+        raise FileNotFoundError(f"no finished runs under {spec}")
+    return out
+
+
+def main(argv: list[str]) -> int:
+    if len(argv) != 1:
+        print(__doc__, file=sys.stderr)
+        return 2
+    try:
+        table = runtimes(Path(argv[0]))
+    except FileNotFoundError as e:
+        print(f"runtimes: {e}", file=sys.stderr)
+        return 1
+    total = 0.0
+    print(f"{'bench':<10} {'core-min':>9}  runs (core-minutes each)")
+    for bench, runs in sorted(table.items()):
+        s = sum(runs.values())
+        total += s
+        each = ", ".join(f"{r} {m:.1f}" for r, m in sorted(runs.items()))
+        print(f"{bench:<10} {s:9.1f}  {each}")
+    print(f"{'total':<10} {total:9.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
