@@ -629,7 +629,6 @@ def compare(corner: str, temps, rails, folder: Path, stage: str = "sylrosc_stage
 
 def main(argv=None) -> int:
     import argparse
-    import sys
     ap = argparse.ArgumentParser(prog="python3 -m sylrosc.char",
                                  description="estimates against the ring's transient frequency")
     ap.add_argument("--corner", default="tt")
@@ -637,16 +636,8 @@ def main(argv=None) -> int:
     ap.add_argument("--rail", type=float, action="append")
     ap.add_argument("--out", default="build/char")
     a = ap.parse_args(argv)
-    try:
-        lines = compare(a.corner, a.temp or [27.0], a.rail or [0.75, 0.80, 0.90, 1.00, 1.10], Path(a.out))
-    except spice.InputError as e:
-        print(f"char: {e}", file=sys.stderr)
-        return 2
-    except spice.SimError as e:
-        print(f"char: simulation failed: {e}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return spice.cli("char", lambda: compare(a.corner, a.temp or [27.0],
+                                             a.rail or [0.75, 0.80, 0.90, 1.00, 1.10], Path(a.out)))
 
 
 if __name__ == "__main__":

@@ -50,24 +50,14 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     ap.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", ""))
     a = ap.parse_args(argv)
-    try:
-        spice.corner(a.corner)
-        if not spice.in_signoff():
-            spice.pdk_root()
+
+    def work() -> dict[str, float]:
+        spice.setup(a.corner)
         out = Path(a.out or spice.ROOT / "build" / "hold" / a.corner)
         print(f"# hold bench: corner {a.corner}; temperature and supply set by the bench; runs in {out}")
-        code, runs = grid(out, a.corner)
-        figs = figures(code, runs)
-    except spice.InputError as e:
-        print(f"hold: {e}", file=sys.stderr)
-        return 2
-    except spice.SimError as e:
-        print(f"hold: simulation failed: {e}", file=sys.stderr)
-        return 1
-    for k, v in figs.items():
-        print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
-    return 0
+        return figures(*grid(out, a.corner))
 
+    return spice.cli("hold", work)
 
 if __name__ == "__main__":
     sys.exit(main())

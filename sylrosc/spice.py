@@ -12,8 +12,10 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
+from typing import Callable
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "sylrosc.limits.toml"
@@ -176,3 +178,30 @@ def code_bits(code: int) -> list[int]:
     if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= 63:
         raise InputError(f"trim code {code!r} is outside 0-63")
     return [(code >> b) & 1 for b in range(5, -1, -1)]
+
+
+def setup(corner_name: str) -> dict:
+    """Check a bench's corner, and the kit when the sign-off tool does not supply the header."""
+    c = corner(corner_name)
+    if not in_signoff():
+        pdk_root()
+    return c
+
+
+def cli(prog: str, work: Callable[[], "dict[str, float] | list[str]"]) -> int:
+    """Run a command's work: figures print as `name = number` (lines as they are); bad input
+    exits 2 and a failed simulation or measure 1, each with its message on stderr."""
+    try:
+        result = work()
+    except InputError as e:
+        print(f"{prog}: {e}", file=sys.stderr)
+        return 2
+    except SimError as e:
+        print(f"{prog}: simulation failed: {e}", file=sys.stderr)
+        return 1
+    if isinstance(result, dict):
+        for k, v in result.items():
+            print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+    else:
+        print("\n".join(result))
+    return 0

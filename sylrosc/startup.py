@@ -98,10 +98,9 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--seed", default=os.environ.get("SIGNOFF_SEED", "") or "1")
     ap.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", ""))
     a = ap.parse_args(argv)
-    try:
-        c = spice.corner(a.corner)
-        if not spice.in_signoff():
-            spice.pdk_root()
+
+    def work() -> dict[str, float]:
+        c = spice.setup(a.corner)
         try:
             code, seed = int(a.code), int(a.seed)
         except ValueError:
@@ -111,17 +110,9 @@ def main(argv: list[str] | None = None) -> int:
         vdd = float(os.environ.get("SIGNOFF_VDD") or c["vdd"])
         out = Path(a.out or spice.ROOT / "build" / "startup" / f"{a.corner}_code{code}")
         print(f"# start-up bench: corner {a.corner}, code {code}, {temp} C, {vdd} V, seed {seed}; runs in {out}")
-        figs = run(code, a.corner, temp, vdd, seed, out)
-    except spice.InputError as e:
-        print(f"startup: {e}", file=sys.stderr)
-        return 2
-    except spice.SimError as e:
-        print(f"startup: simulation failed: {e}", file=sys.stderr)
-        return 1
-    for k, v in figs.items():
-        print(f"{k} = {v:.6g}")
-    return 0
+        return run(code, a.corner, temp, vdd, seed, out)
 
+    return spice.cli("startup", work)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -121,33 +121,23 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", ""))
     ap.add_argument("--code", type=int, help="measure this one code only (no search)")
     a = ap.parse_args(argv)
-    try:
-        spice.corner(a.corner)
-        if not spice.in_signoff():
-            spice.pdk_root()
+
+    def work() -> dict[str, float]:
+        spice.setup(a.corner)
         if a.code is not None:
             spice.code_bits(a.code)
         out = Path(a.out or spice.ROOT / "build" / "trim" / a.corner)
         print(f"# trim bench: corner {a.corner}, {T_TRIM} C and {V_TRIM} V set by the bench; runs in {out}")
-        if a.code is not None:
-            s = Search(out, a.corner)
-            s.f(a.code)
-            r = s.runs[a.code]
-            figs = {"f_mhz": r.f_mhz, "idd_ua": r.idd_ua, "code": a.code, "rail_v": r.rail_v,
-                    "rprobe_kohm": r.rprobe_kohm}
-        else:
+        if a.code is None:
             s, best = trim(out, a.corner)
-            figs = report(s, best)
-    except spice.InputError as e:
-        print(f"trim: {e}", file=sys.stderr)
-        return 2
-    except spice.SimError as e:
-        print(f"trim: simulation failed: {e}", file=sys.stderr)
-        return 1
-    for k, v in figs.items():
-        print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
-    return 0
+            return report(s, best)
+        s = Search(out, a.corner)
+        s.f(a.code)
+        r = s.runs[a.code]
+        return {"f_mhz": r.f_mhz, "idd_ua": r.idd_ua, "code": a.code, "rail_v": r.rail_v,
+                "rprobe_kohm": r.rprobe_kohm}
 
+    return spice.cli("trim", work)
 
 if __name__ == "__main__":
     sys.exit(main())

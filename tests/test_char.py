@@ -162,11 +162,11 @@ def test_square_law_dc_gain(square_law):
 
 def test_unknown_corner(capsys, monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
-    assert predict.main(["--corner", "nope", "--out", str(tmp_path)]) == 2
-    assert "unknown corner 'nope'" in capsys.readouterr().err
+    assert predict.main(["--corner", "nokit", "--out", str(tmp_path)]) == 2
+    assert "unknown corner 'nokit'" in capsys.readouterr().err
     assert not (tmp_path / "rails.txt").exists()
     with pytest.raises(spice.InputError):
-        spice.preamble("nope")
+        spice.preamble("nokit")
 
 
 def test_missing_kit(capsys, monkeypatch, tmp_path):
@@ -182,8 +182,9 @@ def test_missing_kit(capsys, monkeypatch, tmp_path):
 def test_failed_simulation_exit_1(capsys, monkeypatch, tmp_path):
     """A failed simulation gives exit 1 and writes no rails."""
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
-    if not Path("/opt/pdk/sky130A").is_dir() and not __import__("os").environ.get("PDK_ROOT"):
-        pytest.skip("no kit: the kit check comes first")
+    # a made-up kit folder passes the kit check, so the planted failure is what stops the run
+    (tmp_path / "kit" / "sky130A" / "libs.tech" / "combined").mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
 
     def boom(name, out):
         raise spice.SimError("planted failure")

@@ -1,0 +1,102 @@
+"""Bad input to the benches and the ladder generator: a clear message, a non-zero exit, nothing written."""
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from sylrosc import ladder, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def bench(module, args, tmp_path, env_extra=None, drop=()):
+    env = {k: v for k, v in __import__("os").environ.items() if not k.startswith("SIGNOFF_") and k not in drop}
+    env.update(env_extra or {})
+    out = tmp_path / "out"
+    proc = subprocess.run([sys.executable, "-m", f"sylrosc.{module}", *args, "--out", str(out)],
+                          cwd=ROOT, env=env, capture_output=True, text=True)
+    return proc, out
+
+
+@pytest.mark.parametrize("module", ["trim", "hold", "startup"])
+def test_unknown_corner(module, tmp_path):
+    extra = ["--code", "0"] if module == "startup" else []
+    proc, out = bench(module, ["--corner", "nokit", *extra], tmp_path)
+    assert proc.returncode == 2
+    assert "unknown corner 'nokit'" in proc.stderr
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("module,code", [("trim", "64"), ("trim", "-1"), ("startup", "64"), ("startup", "x")])
+def test_code_out_of_range(module, code, tmp_path):
+    proc, out = bench(module, ["--corner", "tt", "--code", code], tmp_path)
+    assert proc.returncode == 2
+    assert "outside 0-63" in proc.stderr or "whole number" in proc.stderr
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("module", ["trim", "hold", "startup"])
+def test_missing_kit(module, tmp_path):
+    extra = ["--code", "0"] if module == "startup" else []
+    proc, out = bench(module, ["--corner", "tt", *extra], tmp_path, drop=("PDK_ROOT",))
+    assert proc.returncode == 2
+    assert "PDK_ROOT is not set" in proc.stderr
+    proc, out = bench(module, ["--corner", "tt", *extra], tmp_path, env_extra={"PDK_ROOT": str(tmp_path / "nokit")})
+    assert proc.returncode == 2
+    assert "holds no sky130A kit" in proc.stderr
+    assert not out.exists()
+
+
+def test_code_bits():
+    assert spice.code_bits(0) == [0] * 6
+    assert spice.code_bits(37) == [1, 0, 0, 1, 0, 1]
+    assert spice.code_bits(63) == [1] * 6
+    for bad in (64, -1, 1.5, True, "3"):
+        with pytest.raises(spice.InputError):
+            spice.code_bits(bad)
+
+
+def test_failed_simulation_is_an_error(tmp_path):
+    with pytest.raises(spice.SimError):
+        spice.run("broken deck\nR1 a 0\n.end\n", tmp_path, "broken")
+
+
+def test_failed_measure_is_an_error(tmp_path):
+    deck = "failed measure\nV1 a 0 1\nR1 a 0 1k\n.control\ntran 1n 10n\n" \
+           "meas tran t1 when v(a)=2 rise=1\necho \"t1 = $&t1\"\n.endc\n.end\n"
+    with pytest.raises(spice.SimError):
+        spice.figures(spice.run(deck, tmp_path, "meas"), ["t1"])
+
+
+def rails_file(tmp_path, values):
+    p = tmp_path / "rails.txt"
+    p.write_text("# test rails\n" + "\n".join(f"{v:.5f}" for v in values) + "\n")
+    return p
+
+
+def test_ladder_rejects_bad_lists(tmp_path, capsys):
+    good = [0.75 * (1.10 / 0.75) ** (k / 63) for k in range(64)]
+    out = tmp_path / "ladder.spice"
+    for bad in (good[:2], good[::-1], [0.5] + good[1:], good[:-1] + [1.5]):
+        assert ladder.main(["--rails", str(rails_file(tmp_path, bad)), "--out", str(out)]) == 2
+        assert "error" in capsys.readouterr().err
+        assert not out.exists()
+
+
+def test_ladder_keeps_hand_edits(tmp_path, capsys):
+    good = [0.75 * (1.10 / 0.75) ** (k / 63) for k in range(64)]
+    out = tmp_path / "ladder.spice"
+    rails = str(rails_file(tmp_path, good))
+    assert ladder.main(["--rails", rails, "--out", str(out)]) == 0
+    edited = out.read_text().replace("w=0.35", "w=0.36", 1)
+    out.write_text(edited)
+    assert ladder.main(["--rails", rails, "--out", str(out)]) == 2
+    assert out.read_text() == edited
+    assert ladder.main(["--rails", rails, "--out", str(out), "--force"]) == 0
+    assert out.read_text() != edited
+
+
+def test_committed_ladder_is_the_generators():
+    text = (ROOT / "cells" / "sylrosc_ladder.spice").read_text()
+    assert ladder.is_generated_untouched(text)

@@ -14,6 +14,55 @@ in 40 s; reltol=1e-4 gave the same (+0.15%, 43 s), Gear integration +0.33%. The 
 trtol=1 (`sylrosc/macro.py`, `benches/loop.sp`, `benches/startup.sp`). The remaining +0.13% is
 above the architecture's 0.1% measurement share; it is a bias of the same sign at every code.
 
+## Stage and ring
+
+Figures from transients of the ring alone (13 sylrosc_stage, rail from an ideal source, single-edge
+start, 10 cycles on y, step 0.25 ns; 0.1 ns moved f by 0.02%).
+
+**The first-guess stage was 1.8 times too fast and drew 2.4 times the budgeted current** (NMOS stack
+0.42/2, PMOS stack 1.0/0.35, both feedback devices at L 0.35: 7.19 MHz and 3.66 uA at 0.9 V, tt).
+Cause: too little NMOS length, and a strong PMOS feedback device (pm to vss) that fights the PMOS
+stack through every slow falling input edge. Fix: NMOS stack L 2.5 um, PMOS feedback L 2 um (30%
+less charge a cycle), NMOS feedback L 1 um (17% less): 4.0 MHz at 0.892 V, 1.51 uA (tt).
+
+**Drift -5% at 70 C with the planned rise share of 0.25-0.29.** Cause: on a 0.8-1.0 V rail the
+nfet_01v8_lvt stack is already past its zero-TC point, so an NMOS-dominated delay grows with
+temperature. Fix: PMOS stack L 0.5 um for a rise share of ~0.36: the worst drift over the five
+processes at their 4 MHz rails is -3.45% (fs, 70 C); hold bench at tt: 3.02%.
+
+## Characterisation and prediction
+
+**The architecture's average along the static transfer curve predicts a negative frequency.**
+On this Schmitt stage G = Re(Y) is negative along most of the zero-current curve (the middle,
+regenerative branch), so mean G < 0: the ratio to the ring's transient frequency is -0.08 to -0.30
+at tt, 0.75-1.10 V. On a square-law inverter ring (tests/test_char.py) it is 0.107: the second
+review's case 1 holds. Its suggested fix (G averaged over phase on a sine trajectory) gave 2.43-2.62
+times the ring (1.49 on the square-law ring), and the same points balanced against Co dv/dt 1.46-1.70.
+Fix: the quasi-static ring model `qs` (`sylrosc/char.py`): the stage's static output current as a
+33 x 33 table I(vin, vout), Co = mean Co without the load + mean Cin (the load once, R1), and 13
+stages C dv/dt = I integrated from a single edge. Ratio to the ring 1.162-1.205 at tt over 0/27/70 C
+and 0.75-1.10 V (1.000 on the square-law ring). It is the prediction `make predict` uses, with no
+calibration factor; its error is carried as the ladder range's margin (21%, the measured error, as
+the architecture asks once measured). Runs: `python3 -m sylrosc.char --corner tt --temp T --rail R`.
+
+**The gain check at Vin = Vout cannot be met as planned.** The Schmitt stage is regenerative
+there (G < 0 at every tt point), so gm.Ro with Ro = 1/mean G has no meaning; `make predict` prints
+the values and says so. Start-up is shown by the transient start-up bench instead.
+
+**Static points that needed gmin stepping** (0 C: 7-10 of 33): rejected, and a sweep with fewer
+than 80% accepted points is refused. Open.
+
+**Cin 2% off, Co 0.25% low, phase-average Co unstable on grid halving.** Causes: 1 F hold and short
+capacitors near double precision; the 1 GH pins' own admittance; the pinned load's 1 kHz Miller
+term. Fixes: 1 mF capacitors; the pins' admittance added back (1/(omega^2 L)); Co = Co(no load) + Cin.
+
+**The ring transient was identical at 0 and 70 C.** Cause: `reset` drops `option temp`. Fix: the
+option is set after `reset`.
+
+**Real-stage check of R1: Co(load) - Co(no load) is 0.78-0.85 of Cin** (9.3-10.0 fF against
+11.2-12.5 fF); it is exact on the linear test networks. Open: the Schmitt stage's input capacitance
+at 1 kHz includes its internal nodes, which the loaded output does not see in full.
+
 ## Low-dropout regulator (LDO) and ladder
 
 **Phase margin 50 deg with the planned Rz of ~60 kohm** (loop deck, tt, code 0, with a 1.2 uA /
