@@ -32,7 +32,8 @@ sim:
 
 # pytest's exit 5 (no test collected) is a failure here too: the suite must run
 pytest:
-	$(PYTHON) -m pytest -q tests
+	@$(PYTHON) -m pytest -q tests; rc=$$?; \
+	if [ $$rc -eq 5 ]; then echo "make: pytest collected no test" >&2; exit 1; fi; exit $$rc
 
 signoff:
 	signoff run $(CONFIG)

@@ -9,13 +9,15 @@
 *   mirror 0.42 x 17 um (7.1 um2): sqrt(2) x 10.9/2.67 = 5.8 mV, referred by gm_p/gm_1 ~ 0.17
 *          (mirror in strong inversion, gm/I ~ 5 /V; pair in weak inversion, gm/I ~ 27 /V) = 1.0 mV
 *   total sigma ~ sqrt(1.54^2 + 1.0^2) = 1.8 mV  (<= 2 mV, design review R7)
-* Current: OTA tail 0.2 uA + IBIAS diode 0.1 uA + rdy timer 10 nA (20 nA once rdy is high).
+* Current: OTA tail 0.2 uA + IBIAS diode 0.1 uA + rdy block ~70 nA nominal (comparators 20 + 10 nA,
+* timer 40 nA); measured +25 nA (code 0) / +48 nA (code 63) over whole clock periods against the
+* old timer at tt (/tmp/run_rdy su_tt_*_orig/v4).
 *
 * EN low (VDD logic): tail switch off, pass gate pulled to vdd, rail pulled to vss, timer reset,
 * rdy low. EN high: the OTA pulls the pass gate down and the rail slews at Itail/Cc ~ 0.15 V/us;
-* the timer (10 nA from IBIAS into CT, from the moment the rail passes ~0.45 V) trips the threshold
-* NMOS at ~0.41 V some 13.7-14.1 us after EN (tt),
-* after the rail has settled at every code (design review R4: the ring is held by rdy until then).
+* rdy: comparator 1 sees the loop close (fb within ~25 mV of vref, code-independent), then an
+* IBIAS timer into a MIM is compared against VREF by comparator 2 (design review R4: the ring is
+* held until the rail has settled). Measured rdy - closed: 1.4 (ff_hot) .. 2.7 us (ss_cold).
 * While the pass gate falls from vdd to its threshold (~2.5 us) Cc couples the rail ~ -20 mV.
 *
 * Units: um (the kit's models set scale 1e-6). ad = as = W x 0.29, pd = ps = 2 (W + 0.29).
@@ -63,36 +65,58 @@ XCO   rail  vss   sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
 XMIP  enb   en    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMIN  enb   en    vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * pass gate to vdd while EN is low (pass off)
-XMEP  pg    en    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* L = 4 um: at 0.35 um its off leakage (Vsg = 0) was 81 nA at ff_hot, against the OTA's 0.1 uA a
+* side: fb stopped 33 mV low (rail 0.709 V at code 0). At 4 um it leaks 0.1 nA.
+XMEP  pg    en    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * rail to vss while EN is low: discharges 4 pF + ring in < 1 us (Ron ~ 5 kohm)
 XMRD  rail  enb   vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ---- rdy timer: IBIAS/10 into a MIM, a threshold NMOS, a rail-domain inverter
-* sink 10 nA: W/L = 0.1 against the diode's 1 (weak inversion, ratio ~ W/L); EN-switched
-XMTS  tsk   ibias vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTE  pd    en    te   vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* rail gate: the timer current flows only once the rail is above ~0.45 V, so the timer starts when
-* the rail does (a slow pass PMOS, at sf or ss, delays both alike)
-XMTR  te    rail  tsk  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* PMOS diode and two copies (VDD domain): one charges CT, one pulls n1 up against the threshold NMOS
+* ---- rdy: loop-closed detector, IBIAS timer, timer-vs-VREF comparator, rail-domain inverter
+* comparator 1 (closed): vref on the mirror-diode side, fb on the output side, so the mirror stays
+* biased during the slew (fb on the diode side left c1d to recharge: +2 us). fb device 3x the vref
+* one: static trip ~ vref - n Vt ln 3 ~ 25 mV; its output c1o then slews ~0.35 V/us on the ~20 nA
+* tail, so cl rises at fb = vref - 2..11 mV (measured). Output c1o high = open.
+XC1S  c1s   ibias vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC1E  c1t   en    c1s  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC1A  c1d   vref  c1t  vss sky130_fd_pr__nfet_01v8_lvt w=1  l=1   ad=0.29 as=0.29 pd=2.58 ps=2.58
+XC1B  c1o   fb    c1t  vss sky130_fd_pr__nfet_01v8_lvt w=3  l=1   ad=0.87 as=0.87 pd=6.58 ps=6.58
+XC1M  c1d   c1d   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC1N  c1o   c1d   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* c1o held high (open) while EN is low; L = 4 for low leakage at ff_hot
+XC1R  c1o   en    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* skewed inverter (wide short PMOS, weak NMOS): trips at c1o ~1.25 V, early in c1o's slow fall
+XC1IP cl    c1o   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XC1IN cl    c1o   vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC2IP c1b   cl    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC2IN c1b   cl    vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* timer: ~40 nA (0.42/1.05 against the 2/2 diode) while closed, and for good once rdy is high (the
+* XTR path latches rdy: a later dip of fb cannot re-clamp the ring). 5 x 5 um MIM (53 fF) plus
+* ~20 fF of parasitics to 0.6 V: ~0.8 us. 0.42/2.1 gave rdy 0.7 us later than needed at tt.
+XTS   tsk   ibias vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.05 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTC   pd    cl    tsk  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTR   pd    rdy   tsk  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPD  pd    pd    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPT  t     pd    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPU  n1    pd    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* timer cap: 10 nA, gated on by the rail (~6 us after EN at tt), into 0.21 pF (10 x 10 um MIM)
-* reaches the threshold (~0.41 V) ~13.7 us after EN at tt; rdy is then 2.6 us after the code-63 rail
-* has settled to 0.5% (11.2 us) and 5.7 us after the code-0 one (8.3 us). MIM like Cc, so the timer
-* tracks the rail's Itail/Cc slew over the cap corners. Not yet corner-proof: ss_cold gives 19.8 us.
-XCT   t     vss   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* timer reset while EN is low
-XMRT  t     enb   vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* threshold NMOS: n1 falls once its current passes the 10 nA pull-up (V(t) ~ 0.41 V at tt);
-* L = 1 um for a steady threshold
-XMNT  n1    t     vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* n1 held at vdd while EN is low
-XMPE  n1    en    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCT   t     vss   sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* t reset while open (c1b high) and rdy low (n1 high): both high while EN is low
+XRT1  t     c1b   xr   vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRT2  xr    n1    vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* comparator 2: vref on the diode side (biased from the start), t on the output side; n1x high
+* while t < vref. XMPE (L = 4, low leakage) holds n1x high while EN is low.
+XC2S  c2s   ibias vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC2E  c2t   en    c2s  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC2A  c2d   vref  c2t  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XC2B  n1x   t     c2t  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XC2M  c2d   c2d   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC2N  n1x   c2d   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPE  n1x   en    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* skewed inverter, trips early in n1x's fall; then a plain inverter gives n1 (VDD level)
+XN1P  n1b   n1x   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN1N  n1b   n1x   vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN2P  n1    n1b   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN2N  n1    n1b   vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * rail-domain inverter: n1 (VDD level) -> rdy (0..rail); a gate above the rail keeps the PMOS off.
-* L = 2 um: n1 falls slowly (T ramps at ~0.03 V/us), so the crossover current drawn from the rail
-* while it passes the threshold is kept small (L = 0.35 um dipped the rail by 19 mV at rdy).
+* L = 2 um keeps the crossover current from the rail small.
 XMRP  rdy   n1    rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMRN  rdy   n1    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

@@ -14,6 +14,14 @@ in 40 s; reltol=1e-4 gave the same (+0.15%, 43 s), Gear integration +0.33%. The 
 trtol=1 (`sylrosc/macro.py`, `benches/loop.sp`, `benches/startup.sp`). The remaining +0.13% is
 above the architecture's 0.1% measurement share; it is a bias of the same sign at every code.
 
+**A whole sign-off run started while the LDO was being edited judged the older LDO** (run of
+2026-12-25 05:13: line 1.74% and drift 41.8% at fs_cold, drift 11.1% at ff_hot, startup 4.09% at
+ss_cold code 63). Cause: the tool copies the netlists when a run starts; the copy held the first
+EN pull-up (pfet 0.42/0.35), which leaked at 70 C and let the rail fall to 0.73 V, and the first
+rdy timer. Fix: the failing items were run again on the current cells (hold at fs_cold: line 0.21%,
+drift 2.61%; ff_hot: 0.23%, 0.38%; startup at ss_cold, ff_hot and fs_cold, codes 0 and 63: at most
+0.75%), and the figures of record come from the CI run on a clean clone.
+
 ## Stage and ring
 
 Figures from transients of the ring alone (13 sylrosc_stage, rail from an ideal source, single-edge
@@ -83,8 +91,26 @@ capacitor (0.33 pF) was too small. Fix: a larger capacitor, and the timer curren
 rail-domain inverter drew crossover current from the rail. Fix: that inverter at L = 2 um: the dip
 is 1.1-1.6 mV (tt, sf_cold).
 
-**rdy at ss_cold, code 63, comes 19.8 us after EN (open).** Cause: the timer current is ~30% lower
-and the NMOS threshold higher (0.45 V against 0.41 V) at ss_cold, and cap-high adds ~12%. Trying a
-W ratio in place of the L ratio made it worse (21.8 us at ss_cold) and was reverted. Next: compare
-the timer against VREF, which is ideal, instead of an NMOS threshold. This is watched by the
-startup row at ss_cold.
+**rdy came 19.8-20.7 us after EN at ss_cold, and at ff_hot code 63 it came with the rail at
+0.83 V of 1.03 V** (first timer: a rail-gated ~10 nA into a MIM, an NMOS threshold; whole-macro
+transients per corner, EN at 10 ns). Cause: the timer's current and threshold spread with the
+NMOS corner (~30% less current and a 40 mV higher threshold at ss_cold, 12% more capacitance),
+and it started on the rail passing ~0.45 V, not on the loop having closed. A W ratio in place of
+the L ratio made it worse (21.8 us) and was reverted. At ss_cold code 63 the old timer gave a 3.3%
+error in the first periods after 20 us. Fix: rdy now waits for the loop to close (a comparator of
+fb against VREF, ~20 nA from IBIAS: the same fb at every code), then a timer (~40 nA into 53 fF,
+compared against VREF) of 1.4-2.7 us, then latches. rdy comes 9.4-17.1 us after EN over the five
+corners at codes 0 and 63; the ring holds one edge at rdy everywhere (first period 0.85-1.03 of
+the final one; at sf_cold code 0 also from two seeded random ring states); the worst error after
+20 us is 0.29% (ss_cold, code 63). Extra current +25-48 nA (tt). Open: at sf_cold code 63 and at
+ff_hot the rail is still 0.56-0.66% from its running value at rdy (the ring's load step), so the
+architecture's "settled, then 13 stage delays" is not met there; the startup row is.
+
+**The rail sat 5% low at ff_hot (0.709 V against 0.754 V at code 0).** Cause: the EN pull-up on the
+pass gate (pfet 0.42/0.35) leaked 81 nA at ff_hot with its gate at VDD, nearly the OTA's 0.1 uA a
+side, so the loop could not close. Fix: L = 4 um: 0.1 nA, rail 0.7545 V.
+
+**The loop-closed detector fired ~2 us late, then slew-limited.** Causes: fb on the mirror-diode
+side (the mirror is off during the slew and its node was pulled back on ~10 nA); an output falling
+at ~0.35 V/us. Fixes: VREF on the diode side and fb on the output side (3:1); skewed inverters.
+The remaining delay is repeatable and is part of the timer's measured delay.
