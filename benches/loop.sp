@@ -47,6 +47,10 @@ XLDOT vdd 0 en vref fbt ibias2 railt rdyt sylrosc_ldo
 IBIAS2 0 ibias2 100n
 XLADT railt 0 vdd trim5 trim4 trim3 trim2 trim1 trim0 fbt sylrosc_ladder
 VRING railt railr 0
+* the rail starts settled for a running ring: a sink of the ring's expected current (switched
+* capacitance 0.45 pF x rail x f, f ~ 4 MHz (rail/0.9 V)^2.5) until t = 0, as in the trim bench
+.param isk = {0.45e-12*rl*4e6*pow(rl/0.9, 2.5)}
+ISINKT railt 0 PWL(0 {isk} 5n 0)
 XRINGT railr 0 rdyt yt sylrosc_ring
 XLST yt railt vdd 0 en clkt sylrosc_ls
 CCLKT clkt 0 20f

@@ -27,7 +27,8 @@ def grid(folder: Path, corner: str | None) -> tuple[int, dict[tuple[float, float
     for t in TEMPS:
         for v in VDDS:
             if (t, v) not in runs:
-                runs[(t, v)] = macro.simulate(code, t, v, macro.rail_guess(code), folder, corner)
+                runs[(t, v)] = macro.simulate(code, t, v, macro.rail_guess(code), folder, corner,
+                                              s.runs[code].f_mhz)
                 r = runs[(t, v)]
                 print(f"# {t:g} C, {v:g} V: f = {r.f_mhz:.4f} MHz, rail = {r.rail_v:.4f} V", flush=True)
     return code, runs

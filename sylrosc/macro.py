@@ -1,8 +1,11 @@
 """One transient of the whole sylrosc macro at a trim code, temperature and supply.
 
-Shared by the trim and hold benches. The ring starts from a single-edge initial condition
-(alternating levels round the loop, one conflict), the rail from its expected value; the LDO's
-inner nodes come from the operating point solved with those nodes held (.ic without uic).
+Shared by the trim, hold and startup benches. The ring starts from a single-edge initial condition
+(alternating levels round the loop, one conflict); the LDO's inner nodes come from the operating
+point solved with those nodes held (.ic without uic). The rail starts settled for a running ring:
+during the operating point an ideal sink on the rail draws the ring's expected mean current, and
+steps off in the first 5 ns as the ring takes over. Without it the ring's load step (60 mV of
+droop at code 63, tt) took over 6 us to recover, and a 3 us settle read f 0.3-0.6% low.
 Every frequency is measured on CLK, over whole cycles after the settling time.
 """
 from __future__ import annotations
@@ -23,6 +26,9 @@ CYCLES = 10         # whole CLK cycles measured
 # step (+0.13%, 40 s against 176 s); a forced 0.5 ns step gave +0.47% (docs/notes.md).
 OPTIONS = ".option trtol=1"
 MAXSTEP = "1n"
+# The ring's switched capacitance (the loop bench's ring_pf: 0.39-0.49 pF at tt) for the sink's
+# estimate I = C.rail.f; a 20% error in the sink moved f by 0.05% (tt, code 63).
+C_RING = 0.45e-12
 # Stop times tried in turn: enough for 10 cycles above 3 MHz, then above 1 MHz (a count).
 LOWEST_MHZ = (3.0, 1.0)
 
@@ -96,14 +102,24 @@ def rail_guess(code: int) -> float:
     return 0.75 * (1.10 / 0.75) ** (code / 63)
 
 
+def sink_guess(code: int, f_mhz: float | None = None) -> float:
+    """The ring's expected mean rail current (A) at a code: C_RING x rail x f, with f from a nearby
+    run when there is one, else a rough tt law (4 MHz at 0.9 V, f ~ rail^2.5)."""
+    rail = rail_guess(code)
+    f = (f_mhz * 1e6) if f_mhz else 4.0e6 * (rail / 0.9) ** 2.5
+    return C_RING * rail * f
+
+
 def deck(code: int, temp: float, vdd: float, rail_guess: float, corner: str | None,
-         lowest_mhz: float = LOWEST_MHZ[0]) -> str:
+         lowest_mhz: float = LOWEST_MHZ[0], sink: float = 0.0) -> str:
     t0, stop = SETTLE_US * 1e-6, SETTLE_US * 1e-6 + (CYCLES + 1.5) / (lowest_mhz * 1e6)
     return f"""sylrosc macro transient: code {code}, {temp} C, VDD {vdd} V
 * This bench sets its own temperature ({temp} C, 'option temp' before the analysis) and supply
 * ({vdd} V, the VDD source), over the header's; rprobe_kohm shows the temperature took effect.
 {spice.preamble(corner)}{OPTIONS}
 {sources(code, vdd)}{single_edge_ic('xdut', rail_guess)}
+* the ring's expected running current, drawn from the rail until t = 0 (the rail starts settled)
+Isink xdut.rail 0 PWL(0 {sink:.4e} 5n 0)
 * temperature probe: a res_high_po of 100 squares (kohm printed)
 Iprobe 0 rp 1u
 Xrprobe rp 0 0 sky130_fd_pr__res_high_po w=0.35 l=35
@@ -128,7 +144,7 @@ echo "vprobe = $&vrp"
 
 
 def simulate(code: int, temp: float, vdd: float, rail_guess: float, folder: Path,
-             corner: str | None = None) -> Run:
+             corner: str | None = None, f_near_mhz: float | None = None) -> Run:
     """Run the macro at one code; every measure is checked, a failed one fails the run.
 
     A run too short for 10 cycles (a code below 3 MHz) is run once more with a longer stop time.
@@ -136,7 +152,8 @@ def simulate(code: int, temp: float, vdd: float, rail_guess: float, folder: Path
     name = f"code{code:02d}_t{temp:g}_v{vdd:g}"
     for i, lowest in enumerate(LOWEST_MHZ):
         try:
-            log = spice.run(deck(code, temp, vdd, rail_guess, corner, lowest), Path(folder), name)
+            log = spice.run(deck(code, temp, vdd, rail_guess, corner, lowest, sink_guess(code, f_near_mhz)),
+                            Path(folder), name)
         except spice.SimError:
             # a measure that found too few edges voids the run; the last stop time is final
             if i == len(LOWEST_MHZ) - 1:

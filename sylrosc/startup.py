@@ -8,6 +8,8 @@ At the corner's own temperature and supply, at one code (SIGNOFF_CODE, or --code
    10 ns, falls once the first 9 counted edges are past, and rises again 2 us later.
 For each enable, the 8 whole CLK periods that start at or after 20 us from EN rising are each
 compared with 1/f_ref: err_pct = the worst |period x f_ref - 1| x 100 over both enables.
+first_ratio = the first whole CLK period after each rdy rise x f_ref, the smaller of the two (one
+edge in the ring at release gives about 1; a ring that kept three edges about 0.33).
 Also printed: rail_at_rdy_v (the rail when rdy first passes 0.3 V; the architecture asks >= 0.6 V),
 t_rdy_us, f_ref_mhz, first_mhz and reen_mhz (mean of each enable's 8 periods: a harmonic mode
 shows as 3x or 5x f_ref). Exit 2 on bad input, 1 on a failed simulation or measure.
@@ -61,9 +63,19 @@ let clkn = v(clk) / {vdd}
 {meas_b}
 meas tran trdy when v(xdut.rdy)=0.3 rise=1
 meas tran vrr find v(xdut.rail) at=trdy
+meas tran trdy2 when v(xdut.rdy)=0.3 rise=2
+meas tran c1 when clkn=0.5 rise=1 td=trdy
+meas tran c2 when clkn=0.5 rise=2 td=trdy
+meas tran c3 when clkn=0.5 rise=1 td=trdy2
+meas tran c4 when clkn=0.5 rise=2 td=trdy2
 {echo}
 echo "t_rdy = $&trdy"
+echo "t_rdy2 = $&trdy2"
 echo "rail_at_rdy = $&vrr"
+echo "c1 = $&c1"
+echo "c2 = $&c2"
+echo "c3 = $&c3"
+echo "c4 = $&c4"
 .endc
 .end
 """
@@ -75,7 +87,8 @@ def run(code: int, corner: str | None, temp: float, vdd: float, seed: int, folde
     f_ref = ref.f_mhz * 1e6
     print(f"# reference: code {code}, f_ref = {ref.f_mhz:.4f} MHz", flush=True)
     text, t_en2 = deck(code, temp, vdd, f_ref, seed, corner)
-    names = [f"{p}{k}" for p in "ab" for k in range(1, PERIODS + 2)] + ["t_rdy", "rail_at_rdy"]
+    names = [f"{p}{k}" for p in "ab" for k in range(1, PERIODS + 2)] + ["t_rdy", "t_rdy2", "rail_at_rdy",
+                                                                          "c1", "c2", "c3", "c4"]
     log = spice.run(text, folder, f"startup_code{code:02d}_seed{seed}")
     fig = spice.figures(log, names)
     worst, means = 0.0, {}
@@ -87,7 +100,11 @@ def run(code: int, corner: str | None, temp: float, vdd: float, seed: int, folde
         worst = max(worst, float(np.max(np.abs(periods * f_ref - 1.0)) * 100))
         means[p] = PERIODS / (edges[-1] - edges[0]) / 1e6
         print(f"# enable {p}: periods (ns) " + " ".join(f"{x * 1e9:.2f}" for x in periods), flush=True)
-    return {"err_pct": worst, "rail_at_rdy_v": fig["rail_at_rdy"], "t_rdy_us": fig["t_rdy"] * 1e6,
+    # the first whole CLK period after each rdy rise, against the settled period: one edge gives
+    # ~0.85-1.03 (the rail's load step), a ring that kept 3 edges ~0.33 (second review, case 3)
+    first_ratio = min((fig["c2"] - fig["c1"]) * f_ref, (fig["c4"] - fig["c3"]) * f_ref)
+    return {"err_pct": worst, "first_ratio": first_ratio, "rail_at_rdy_v": fig["rail_at_rdy"],
+            "t_rdy_us": fig["t_rdy"] * 1e6, "t_rdy2_us": fig["t_rdy2"] * 1e6,
             "f_ref_mhz": ref.f_mhz, "first_mhz": means["a"], "reen_mhz": means["b"]}
 
 

@@ -32,7 +32,9 @@ class Search:
     def f(self, code: int) -> float:
         if code not in self.runs:
             spice.code_bits(code)
-            r = macro.simulate(code, self.temp, self.vdd, macro.rail_guess(code), self.folder, self.corner)
+            near = min(self.runs, key=lambda c: abs(c - code), default=None)
+            f_near = None if near is None else self.runs[near].f_mhz * math.exp(self._slope() * (code - near))
+            r = macro.simulate(code, self.temp, self.vdd, macro.rail_guess(code), self.folder, self.corner, f_near)
             self.runs[code] = r
             print(f"# code {code:2d}: f = {r.f_mhz:.4f} MHz, idd = {r.idd_ua:.3f} uA, rail = {r.rail_v:.4f} V",
                   flush=True)

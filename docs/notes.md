@@ -14,6 +14,19 @@ in 40 s; reltol=1e-4 gave the same (+0.15%, 43 s), Gear integration +0.33%. The 
 trtol=1 (`sylrosc/macro.py`, `benches/loop.sp`, `benches/startup.sp`). The remaining +0.13% is
 above the architecture's 0.1% measurement share; it is a bias of the same sign at every code.
 
+**The trim, hold and startup-reference transients read the frequency 0.3-0.6% low** (tt: code 37
+gave 4.0266 MHz with a 3 us settle against 4.0391 MHz with 12 us; code 63: 5.7551 against
+5.7917 MHz; the startup bench then showed a 0.67% mean offset at code 63 that was the reference's,
+not the start-up's). Cause: the operating point is solved with the ring static, so at t = 0 the
+running ring is a load step on the LDO: 60 mV of droop at code 63 (0.995 V at 1 us), recovered
+only after ~6 us (1.0506 V at 3 us, 1.0590 V at 6 us, 1.0595 V at 12 us), the OTA's mirror node
+moving slowest. A longer settle (8 us) would have cost ~50 core-minutes more in CI. Fix, as the
+architecture asks ("transients start the rail from its settled value"): an ideal sink on the rail
+draws the ring's expected current (0.45 pF x rail x f) during the operating point and steps off in
+5 ns at t = 0. With it a 3 us settle reads 4.0383 MHz (code 37) and 5.7879 MHz (code 63); a 20%
+error in the sink moved f by 0.05%. The same load step is the LDO's real behaviour when rdy
+releases the ring; the start-up row measures it from a real enable.
+
 **A whole sign-off run started while the LDO was being edited judged the older LDO** (run of
 2026-12-25 05:13: line 1.74% and drift 41.8% at fs_cold, drift 11.1% at ff_hot, startup 4.09% at
 ss_cold code 63). Cause: the tool copies the netlists when a run starts; the copy held the first

@@ -26,4 +26,4 @@ repository and runs in CI; it does not mean the row is met (met or unmet is the 
 |---|---|---|---|---|
 | 1 | averaging G along the static transfer curve predicts a frequency several times too low | square-law (level-1) inverter ring and the real stage at tt, 0/27/70 C, 0.75-1.10 V, every estimate against the ring's transient (`python3 -m sylrosc.char`) | held, and worse for the Schmitt stage: mean G < 0, a negative frequency; square-law ring 0.107 of the transient. The suggested phase average gave 2.4-2.6x (square-law 1.49). Fixed by the quasi-static ring model on the characterisation's current table (`qs`): 1.16-1.21x at tt, 1.000 on the square-law ring; its measured error is the ladder range's margin | pytest `tests/test_char.py` (square-law ring of known frequency: every method, `qs` within 5%); `make predict` |
 | 2 | trim logic hangs or keeps a wrong code if EN is low during a count | nothing: the logic is not built | not built yet | rule and case in `signoff/pending` (`logic_en_abort`): EN into sylrosc_trim, EN low aborts at once, restart from the MSB after 20 us of EN high; RTL bench cases at START and inside a window |
-| 3 | the ring clamp may release at 0.6 V before the ring can hold one edge | whole-macro transients at every corner, codes 0 and 63, and two seeded random ring states at sf_cold code 0 (rdy helper's decks, 2026-12-25) | held for the plan's first timer (released at a 0.83 V rail of 1.03 V at ff_hot, and after 20 us at ss_cold). Fixed: rdy waits for the loop to close (fb against VREF), then a 1.4-2.7 us timer; one edge at rdy everywhere. The plan's "rail settled then 13 stage delays" is still missed by 0.56-0.66% of rail at sf_cold code 63 and ff_hot (listed in `docs/notes.md`) | startup bench, every corner, codes 0 and 63 (one seed each); startup_mismatch (10 samples) pending |
+| 3 | the ring clamp may release at 0.6 V before the ring can hold one edge | whole-macro transients at every corner, codes 0 and 63, and two seeded random ring states at sf_cold code 0 (rdy helper's decks, 2026-12-25) | held for the plan's first timer (released at a 0.83 V rail of 1.03 V at ff_hot, and after 20 us at ss_cold). Fixed: rdy waits for the loop to close (fb against VREF), then a 1.4-2.7 us timer; one edge at rdy everywhere. The plan's "rail settled then 13 stage delays" is still missed by 0.56-0.66% of rail at sf_cold code 63 and ff_hot (listed in `docs/notes.md`) | own row startup_one_edge (startup.first_ratio >= 0.6: the first CLK period after each rdy rise against the settled one; three edges would give ~0.33), every corner, codes 0 and 63, one seed each; the startup row; startup_mismatch (10 samples) pending |
