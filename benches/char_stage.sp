@@ -1,5 +1,5 @@
 * char_stage: AC characterisation of one ring stage (DUT) loaded by a second, as in the ring.
-* Template filled by sylrosc/char.py; placeholders are at-signed names. See architecture.md, "The
+* Template filled by sylrosc/char.py; placeholders are at-signed names. See the sylrosc architecture, section "The
 * characterisation", and design review R1/R2.
 * Copy A: G and Co.  DUT output pinned at DC through a 1 GH inductor (open at 1 kHz); the input is
 *         either nulled (static curve: the B source drives it from the pin current through another

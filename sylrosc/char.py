@@ -1,4 +1,4 @@
-"""AC characterisation of the ring stage (architecture.md, "The characterisation"; reference paper,
+"""AC characterisation of the ring stage (the sylrosc architecture, section "The characterisation"; reference paper,
 section II; design review R1, R2).
 
 One stage (the DUT) drives a second (its load, as in the ring). Its output is pinned at DC through a
