@@ -110,14 +110,14 @@ def sink_guess(code: int, f_mhz: float | None = None) -> float:
     return C_RING * rail * f
 
 
-def deck(code: int, temp: float, vdd: float, rail_guess: float, corner: str | None,
+def deck(code: int, temp: float, vdd: float, rail_ic: float, corner: str | None,
          lowest_mhz: float = LOWEST_MHZ[0], sink: float = 0.0) -> str:
     t0, stop = SETTLE_US * 1e-6, SETTLE_US * 1e-6 + (CYCLES + 1.5) / (lowest_mhz * 1e6)
     return f"""sylrosc macro transient: code {code}, {temp} C, VDD {vdd} V
 * This bench sets its own temperature ({temp} C, 'option temp' before the analysis) and supply
 * ({vdd} V, the VDD source), over the header's; rprobe_kohm shows the temperature took effect.
 {spice.preamble(corner)}{OPTIONS}
-{sources(code, vdd)}{single_edge_ic('xdut', rail_guess)}
+{sources(code, vdd)}{single_edge_ic('xdut', rail_ic)}
 * the ring's expected running current, drawn from the rail until t = 0 (the rail starts settled)
 Isink xdut.rail 0 PWL(0 {sink:.4e} 5n 0)
 * temperature probe: a res_high_po of 100 squares (kohm printed)
@@ -143,22 +143,23 @@ echo "vprobe = $&vrp"
 """
 
 
-def simulate(code: int, temp: float, vdd: float, rail_guess: float, folder: Path,
+def simulate(code: int, temp: float, vdd: float, rail_ic: float, folder: Path,
              corner: str | None = None, f_near_mhz: float | None = None) -> Run:
     """Run the macro at one code; every measure is checked, a failed one fails the run.
 
-    A run too short for 10 cycles (a code below 3 MHz) is run once more with a longer stop time.
+    A run too short for 10 cycles (a code below 3 MHz: the last CLK measure finds no edge) is run
+    once more with a longer stop time; any other failure fails at once.
     """
     name = f"code{code:02d}_t{temp:g}_v{vdd:g}"
     for i, lowest in enumerate(LOWEST_MHZ):
-        try:
-            log = spice.run(deck(code, temp, vdd, rail_guess, corner, lowest, sink_guess(code, f_near_mhz)),
-                            Path(folder), name)
-        except spice.SimError:
-            # a measure that found too few edges voids the run; the last stop time is final
-            if i == len(LOWEST_MHZ) - 1:
-                raise
+        text = deck(code, temp, vdd, rail_ic, corner, lowest, sink_guess(code, f_near_mhz))
+        log = spice.execute(text, Path(folder), name)
+        # too short: ngspice's own line for the last-edge measure 'tb' failing; the rerun's log is
+        # checked in full, so a run that fails for another reason as well still fails
+        too_short = re.search(r"^\s*meas tran tb when .* failed!", log, re.MULTILINE) is not None
+        if too_short and i < len(LOWEST_MHZ) - 1:
             continue
+        spice.check(log, str(Path(folder) / f"{name}.sp"))
         break
     fig = spice.figures(log, ["t_first", "t_last", "ivdd", "vrail", "vprobe"])
     span = fig["t_last"] - fig["t_first"]

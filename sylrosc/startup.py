@@ -131,5 +131,6 @@ def main(argv: list[str] | None = None) -> int:
 
     return spice.cli("startup", work)
 
+
 if __name__ == "__main__":
     sys.exit(main())

@@ -141,5 +141,6 @@ def main(argv: list[str] | None = None) -> int:
 
     return spice.cli("trim", work)
 
+
 if __name__ == "__main__":
     sys.exit(main())

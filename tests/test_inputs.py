@@ -100,3 +100,37 @@ def test_ladder_keeps_hand_edits(tmp_path, capsys):
 def test_committed_ladder_is_the_generators():
     text = (ROOT / "cells" / "sylrosc_ladder.spice").read_text()
     assert ladder.is_generated_untouched(text)
+
+
+GOOD_LOG = "t_first = 3e-06\nt_last = 5.5e-06\nivdd = -3e-06\nvrail = 0.9\nvprobe = 0.0358\n"
+SHORT_LOG = ("meas tran tb when v(clk)=0.9 rise=11 td=3e-06 failed!\nt_first = 3e-06\n"
+             "Error: &tb: no such variable.\n")
+
+
+def test_short_run_is_rerun_longer(monkeypatch, tmp_path):
+    """A code below 3 MHz runs once more with the longer stop time; the second log is judged."""
+    from sylrosc import macro
+    stops = []
+
+    def fake(deck, folder, name):
+        stops.append(deck)
+        return SHORT_LOG if len(stops) == 1 else GOOD_LOG
+    monkeypatch.setattr(macro, "ring_loop", lambda: ["y"] + [f"n{i}" for i in range(1, 13)])
+    monkeypatch.setattr(spice, "execute", fake)
+    r = macro.simulate(0, 27.0, 1.8, 0.75, tmp_path, "tt")
+    assert len(stops) == 2 and stops[0] != stops[1]
+    assert abs(r.f_mhz - 4.0) < 1e-9
+
+
+def test_other_failure_is_not_rerun(monkeypatch, tmp_path):
+    from sylrosc import macro
+    calls = []
+
+    def fake(deck, folder, name):
+        calls.append(1)
+        return "Error: unknown subckt sylrosc_ldo\n" + GOOD_LOG
+    monkeypatch.setattr(macro, "ring_loop", lambda: ["y"] + [f"n{i}" for i in range(1, 13)])
+    monkeypatch.setattr(spice, "execute", fake)
+    with pytest.raises(spice.SimError):
+        macro.simulate(0, 27.0, 1.8, 0.75, tmp_path, "tt")
+    assert len(calls) == 1

@@ -14,6 +14,18 @@ in 40 s; reltol=1e-4 gave the same (+0.15%, 43 s), Gear integration +0.33%. The 
 trtol=1 (`sylrosc/macro.py`, `benches/loop.sp`, `benches/startup.sp`). The remaining +0.13% is
 above the architecture's 0.1% measurement share; it is a bias of the same sign at every code.
 
+**The first loop-bench runs were void: '.ic syntax error'.** Cause: the single-edge .ic named the
+ring's output as v(xringt.y), but y is a port of the ring, so its net is named by the level above
+(yt, or xdut.y inside the macro); with a number instead of a parameter the same wrong name had
+passed silently in the trim bench's .ic. Fix: the port's net is named from the level above in
+`sylrosc/macro.py`, `sylrosc/startup.py` and `benches/loop.sp`.
+
+**A real simulation failure in the trim and hold benches was simulated twice.** Cause: the rerun
+with a longer stop time (for codes below 3 MHz) was taken on any failure, not only on the
+last-edge measure finding no edge. Fix: the rerun is taken only on ngspice's line for that measure
+failing, and the rerun's log is checked in full; two pytest cases hold this
+(`tests/test_inputs.py`), and ss_cold code 0 (1.54 MHz) was run through it.
+
 **The trim, hold and startup-reference transients read the frequency 0.3-0.6% low** (tt: code 37
 gave 4.0266 MHz with a 3 us settle against 4.0391 MHz with 12 us; code 63: 5.7551 against
 5.7917 MHz; the startup bench then showed a 0.67% mean offset at code 63 that was the reference's,
