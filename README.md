@@ -31,7 +31,7 @@ is signed off: the sign-off run ends SIGNOFF OPEN.
 <!-- RESULTS -->
 ## Results
 
-From the whole sign-off run `signoff run signoff/sylrosc.toml` of commit a260cb4, finished 2026-12-25 06:37 UTC (CI on a clean clone): verdict OPEN (the tool's last line decides). Every figure is from the schematic netlists: no block is drawn yet. This section is written by `python3 -m sylrosc.readme` from that run's `spec/table.md`, `spec/values.csv` and `report.json`.
+From the whole sign-off run `signoff run signoff/sylrosc.toml` of commit abdddac, finished 2026-12-25 06:59 UTC (CI on a clean clone): verdict OPEN (the tool's last line decides). Every figure is from the schematic netlists: no block is drawn yet. This section is written by `python3 -m sylrosc.readme` from that run's `spec/table.md`, `spec/values.csv` and `report.json`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -111,18 +111,20 @@ frequency, which halves the simulated time against a deck carrying two macros.
 <!-- RUNTIMES -->
 ## Bench run times
 
-The whole CI (`.ci/run`) of that commit took 18 minutes on 8 cores (117 core-minutes of ngspice
-and Python). Core-minutes a run (one single-threaded ngspice at a time), per corner, from the same run's folders (`python3 -m sylrosc.runtimes`): a benchmark of that machine under the run's own parallel load, not a timed test. Codes 0 and 63 are two runs.
+Core-minutes a run (one single-threaded ngspice at a time), per corner, from the same run's folders (`python3 -m sylrosc.runtimes`): a benchmark of that machine under the run's own parallel load, not a timed test. Codes 0 and 63 are two runs.
 
 | bench | tt | ss_cold | ff_hot | sf_cold | fs_cold | total |
 |---|---|---|---|---|---|---|
-| fault no_miller_cap: loop | 1.3 + 2.1 | 1.2 + 1.9 | 1.5 + 2.4 | 1.2 + 2.3 | 1.2 + 2.6 | 17.7 |
-| hold | 6.2 | 6.2 | 6.7 | 7.0 | 6.5 | 32.7 |
-| loop | 1.0 + 1.7 | 1.0 + 1.3 | 1.4 + 1.6 | 1.0 + 1.8 | 1.3 + 2.1 | 14.2 |
-| startup | 4.0 + 3.4 | 4.1 + 3.0 | 3.5 + 4.0 | 4.1 + 3.0 | 3.9 + 3.4 | 36.4 |
-| trim | 3.0 | 3.8 | 3.6 | 3.6 | 2.3 | 16.3 |
-| all |  |  |  |  |  | 117.3 |
+| fault no_miller_cap: loop | 1.0 + 2.0 | 0.9 + 1.6 | 1.4 + 2.2 | 1.0 + 1.6 | 1.0 + 2.4 | 15.3 |
+| hold | 5.9 | 5.8 | 6.3 | 6.7 | 6.2 | 30.9 |
+| loop | 1.1 + 1.7 | 1.0 + 1.4 | 1.2 + 1.4 | 0.9 + 1.4 | 1.1 + 1.7 | 12.8 |
+| startup | 4.1 + 3.3 | 3.9 + 2.7 | 3.4 + 3.7 | 3.9 + 2.9 | 3.8 + 3.3 | 35.0 |
+| trim | 2.5 | 3.4 | 3.0 | 3.3 | 2.0 | 14.3 |
+| all |  |  |  |  |  | 108.3 |
 <!-- /RUNTIMES -->
+
+The whole CI (`.ci/run`) of commit abdddac took 17 minutes on 8 cores, 108 core-minutes in all
+(pytest, the sign-off run and its fault reruns), against the plan's 150.
 
 ## Files
 
