@@ -33,7 +33,7 @@ VT2 trim2 0 {vdd*tb2}
 VT1 trim1 0 {vdd*tb1}
 VT0 trim0 0 {vdd*tb0}
 
-XLDO vdd 0 en vref fbo ibias rail rdy sylrosc_ldo
+XLDO vdd 0 en vref fbo ibias rail rdy ready sylrosc_ldo
 XLAD rail 0 vdd trim5 trim4 trim3 trim2 trim1 trim0 fbl sylrosc_ladder
 * the break: V(fbo) = V(fbl) + vinj; iinj pushes current into fbl
 VINJ  fbo fbl dc 0 ac 0
@@ -43,7 +43,7 @@ ILOAD rail 0 {iring}
 CLOAD rail 0 {cring}
 
 * the transient copy: the real ring on its own LDO and ladder, rail current through VRING
-XLDOT vdd 0 en vref fbt ibias2 railt rdyt sylrosc_ldo
+XLDOT vdd 0 en vref fbt ibias2 railt rdyt readyt sylrosc_ldo
 IBIAS2 0 ibias2 100n
 XLADT railt 0 vdd trim5 trim4 trim3 trim2 trim1 trim0 fbt sylrosc_ladder
 VRING railt railr 0
@@ -52,7 +52,7 @@ VRING railt railr 0
 .param isk = {0.45e-12*rl*4e6*pow(rl/0.9, 2.5)}
 ISINKT railt 0 PWL(0 {isk} 5n 0)
 XRINGT railr 0 rdyt yt sylrosc_ring
-XLST yt railt vdd 0 en clkt sylrosc_ls
+XLST yt railt vdd 0 en readyt clkt sylrosc_ls
 CCLKT clkt 0 20f
 * single-edge start: alternating levels round the loop (y high, n1 low, ...), one conflict;
 * rl is a rough rail for the code (the operating point finds the real one)

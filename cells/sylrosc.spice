@@ -7,8 +7,8 @@
 * Inner nets kept by name for the benches: rail (ring supply), fb (selected tap), rdy (ring release),
 * y (ring output).
 .subckt sylrosc vdd vss vref ibias en trim5 trim4 trim3 trim2 trim1 trim0 clk
-xldo vdd vss en vref fb ibias rail rdy sylrosc_ldo
+xldo vdd vss en vref fb ibias rail rdy ready sylrosc_ldo
 xladder rail vss vdd trim5 trim4 trim3 trim2 trim1 trim0 fb sylrosc_ladder
 xring rail vss rdy y sylrosc_ring
-xls y rail vdd vss en clk sylrosc_ls
+xls y rail vdd vss en ready clk sylrosc_ls
 .ends sylrosc

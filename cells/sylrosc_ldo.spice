@@ -22,7 +22,7 @@
 *
 * Units: um (the kit's models set scale 1e-6). ad = as = W x 0.29, pd = ps = 2 (W + 0.29).
 
-.subckt sylrosc_ldo vdd vss en vref fb ibias rail rdy
+.subckt sylrosc_ldo vdd vss en vref fb ibias rail rdy ready
 
 * ---- bias: IBIAS (100 nA pushed in by the bench) into a diode NMOS; W/L = 1 keeps it near weak
 * inversion so the mirrored tail keeps its current with Vds ~ 0.1-0.15 V (tail node ~0.25 V at tt).
@@ -119,5 +119,8 @@ XN2N  n1    n1b   vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 a
 * L = 2 um keeps the crossover current from the rail small.
 XMRP  rdy   n1    rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMRN  rdy   n1    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ready copy in the VDD domain, gates CLK
+XRYP  ready n1    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRYN  ready n1    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends sylrosc_ldo
