@@ -44,16 +44,11 @@ class Run:
     rprobe_kohm: float
 
 
-def _netlist_text() -> str:
-    if spice.in_signoff():
-        return Path(__import__("os").environ["SIGNOFF_NETLIST"]).read_text()
-    return "\n".join((spice.ROOT / "cells" / f"{c}.spice").read_text()
-                     for c in ("sylrosc_ring", "sylrosc_stage") if (spice.ROOT / "cells" / f"{c}.spice").is_file())
-
-
 def ring_loop() -> list[str]:
-    """The ring's 13 loop nodes in order (input of stage 1 first), read from its netlist."""
-    text = _netlist_text()
+    """The ring's 13 loop nodes in order (input of stage 1 first), read from its schematic.
+
+    The schematic names them: an extracted ring is flat, and keeps the ring's own net names."""
+    text = (spice.ROOT / "cells" / "sylrosc_ring.spice").read_text()
     m = re.search(r"^\.subckt\s+sylrosc_ring\b(.*?)^\.ends", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
     if not m:
         raise spice.SimError("no sylrosc_ring subcircuit in the netlist")
