@@ -3,39 +3,65 @@
 # make predict  the characterisation at every corner: predicted f(rail), drift, ladder taps
 # make ladder   writes cells/sylrosc_ladder.spice from the last prediction's rails
 # make sim      one sign-off bench at one corner: make sim BENCH=trim CORNER=tt
+# make layout   draws the core into build/layout (GDS) and its pictures into doc
 # make test     what CI runs: pytest, then the whole sign-off run
-PYTHON ?= python3
 CORNER ?= tt
 BENCH ?= trim
 CONFIG := signoff/sylrosc.toml
 
-.PHONY: run predict ladder sim pytest signoff test clean
+# Project venv with pinned packages, made on first use. A pip install into the machine's Python
+# would replace the numpy that the sign-off tool runs on, so nothing is installed there.
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+PACKAGES := numpy==2.2.6 scipy==1.15.3 pytest==8.3.5
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-run:
+$(VENV)/.installed:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check $(PACKAGES)
+	touch $@
+
+venv: $(VENV)/.installed
+
+.PHONY: venv run extract predict ladder sim layout pytest signoff test clean
+
+run: venv
 	$(PYTHON) -m sylrosc.trim --corner $(CORNER)
 
-# The prediction's error, measured against the ring's transient at tt (0/27/70 C, rails 0.75-1.10 V;
-# `python3 -m sylrosc.char --corner tt --temp T --rail R`, 2026-12-25): qs/ring = 1.162-1.205.
-# The architecture keeps 15% until measured, then the measured error, as the range's margin.
-MODEL_ERROR ?= 0.21
+# Prediction error (f predicted / f ring - 1) at tt, 0/27/70 C, rails 0.75-1.10 V, extracted stage
+# and ring: `python3 -m sylrosc.char --corner tt --temp T --rail R`. It is one-sided, so the range
+# is too (architecture, trim range and step).
+PREDICT_ERROR ?= 0.16 0.21
 
-predict:
-	$(PYTHON) -m sylrosc.predict --out build/predict --jobs 2 --model-error $(MODEL_ERROR)
+# the extracted stage and ring that the characterisation reads
+extract: layout venv
+	signoff extract signoff/sylrosc_ring.toml
+
+predict: extract
+	$(PYTHON) -m sylrosc.predict --out build/predict --jobs 2 --error $(PREDICT_ERROR)
 
 # writes the ladder from the last prediction, and the trim search's start codes beside the benches
-ladder:
+ladder: venv
 	$(PYTHON) -m sylrosc.ladder --rails build/predict/rails.txt
 	cp build/predict/codes.txt benches/predicted_codes.txt
 
-sim:
+sim: venv
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# klayout.db is not in the machine's Python: the drawing needs KLayout's own (PYTHON_EXE)
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+layout:
+	@if [ -z "$(KLAYOUT_PYTHON)" ] || ! "$(KLAYOUT_PYTHON)" -c "import klayout.db" 2>/dev/null; then \
+		echo "make layout: no Python with klayout.db (set PYTHON_EXE or KLAYOUT_PYTHON)" >&2; exit 1; fi
+	$(KLAYOUT_PYTHON) layout/draw_core.py --out build/layout --png doc
+
 # pytest's exit 5 (no test collected) is a failure here too: the suite must run
-pytest:
+pytest: venv
 	@$(PYTHON) -m pytest -q tests; rc=$$?; \
 	if [ $$rc -eq 5 ]; then echo "make: pytest collected no test" >&2; exit 1; fi; exit $$rc
 
-signoff:
+signoff: venv
 	signoff run $(CONFIG)
 
 test: pytest signoff

@@ -535,12 +535,12 @@ def characterise(preamble: str, dut: str, temps, rails, folder: Path, name: str,
 # The ring's own transient frequency (to check a prediction; never used by it)
 # ---------------------------------------------------------------------------------------------
 
-def ring_lines(stage: str | None, n: int = N_STAGES) -> tuple[str, list[str], str]:
+def ring_lines(stage: str | None, n: int = N_STAGES, ring: str = "sylrosc_ring") -> tuple[str, list[str], str]:
     """The ring netlist, its node names in order (node k is stage k's output) and its output.
-    stage=None: cells/sylrosc_ring.spice (run tied to the rail); else n instances of `stage`."""
+    stage=None: the ring cell `ring` (run tied to the rail); else n instances of `stage`."""
     if stage is None:
         nodes = [f"xr.n{k}" for k in range(1, n)] + ["y"]
-        return "XR rail 0 rail y sylrosc_ring", nodes, "y"
+        return f"XR rail 0 rail y {ring}", nodes, "y"
     nodes = [f"r{k}" for k in range(1, n + 1)]
     lines = [f"XS{k} {nodes[k - 2] if k > 1 else nodes[-1]} {nodes[k - 1]} rail 0 {stage}"
              for k in range(1, n + 1)]
@@ -549,10 +549,11 @@ def ring_lines(stage: str | None, n: int = N_STAGES) -> tuple[str, list[str], st
 
 def ring_frequency(preamble: str, stage: str | None, temps, rails, folder: Path, name: str,
                    f_min: float = 0.5e6, skip: int = 3, cycles: int = 10,
-                   n: int = N_STAGES, f_max: float | None = None) -> dict[tuple[float, float], float]:
+                   n: int = N_STAGES, f_max: float | None = None,
+                   ring_cell: str = "sylrosc_ring") -> dict[tuple[float, float], float]:
     """Transient frequency of the ring at each (temp, rail): rail from an ideal source, single-edge
     .ic, period averaged over `cycles` cycles after `skip` rising edges. One process for all."""
-    ring, nodes, out = ring_lines(stage, n)
+    ring, nodes, out = ring_lines(stage, n, ring_cell)
     # stage 1's output high, alternating; the last node low like the one before it: one edge
     ic = " ".join(f"v({nd})={{vr*{(k + 1) % 2}}}" for k, nd in enumerate(nodes[:-1]))
     ic = ".param vr=1\n.ic " + ic + f" v({out})=0"
@@ -592,9 +593,17 @@ def ring_frequency(preamble: str, stage: str | None, temps, rails, folder: Path,
 # ---------------------------------------------------------------------------------------------
 
 def compare(corner: str, temps, rails, folder: Path, stage: str = "sylrosc_stage",
-            ring_from_cell: bool = True) -> list[str]:
-    """Every estimate against the ring's transient frequency; lines of a table."""
+            ring_from_cell: bool = True, drawn_cells: bool = True) -> list[str]:
+    """Every estimate against the ring's transient frequency; lines of a table. drawn_cells: the
+    extracted stage with the ring's mean extra wire against the extracted ring."""
     pre = spice.preamble(corner, 27)
+    ring_cell, source = "sylrosc_ring", f"cells/{stage}.spice"
+    if drawn_cells:
+        from sylrosc import drawn
+        stage_text, stage, wire = drawn.stage_cells()
+        ring_text, ring_cell = drawn.ring_cell()
+        pre += stage_text + ring_text
+        source = f"extracted stage and ring, {wire * 1e15:.2f} fF extra wire a node"
     ests = characterise(pre, stage, temps, rails, folder, f"{corner}_cmp", methods=("phase",))
     static_note = {}
     for t in temps:
@@ -607,11 +616,8 @@ def compare(corner: str, temps, rails, folder: Path, stage: str = "sylrosc_stage
     f_hb = [e.f for e in ests if e.method == "hb"]
     f_min = max(min(f_hb) / 6, 1e5)
     ring = ring_frequency(pre, None if ring_from_cell else stage, temps, rails, folder,
-                          f"{corner}_ring", f_min=f_min, f_max=max(f_hb))
-    import hashlib
-    md5 = hashlib.md5((spice.ROOT / "cells" / f"{stage}.spice").read_bytes()).hexdigest()[:12] \
-        if (spice.ROOT / "cells" / f"{stage}.spice").is_file() else "n/a"
-    out = [f"{corner}: estimate / 13-stage ring transient (ring f in MHz); cells/{stage}.spice md5 {md5}",
+                          f"{corner}_ring", f_min=f_min, f_max=max(f_hb), ring_cell=ring_cell)
+    out = [f"{corner}: estimate / 13-stage ring transient (ring f in MHz); {source}",
            "  temp  rail   ring_MHz   static   phase   hb      qs     qs_halving_pct"]
     for t in temps:
         for r in rails:
@@ -635,9 +641,11 @@ def main(argv=None) -> int:
     ap.add_argument("--temp", type=float, action="append")
     ap.add_argument("--rail", type=float, action="append")
     ap.add_argument("--out", default="build/char")
+    ap.add_argument("--schematic", action="store_true", help="the schematic stage and ring, not the extracted")
     a = ap.parse_args(argv)
     return spice.cli("char", lambda: compare(a.corner, a.temp or [27.0],
-                                             a.rail or [0.75, 0.80, 0.90, 1.00, 1.10], Path(a.out)))
+                                             a.rail or [0.75, 0.80, 0.90, 1.00, 1.10], Path(a.out),
+                                             drawn_cells=not a.schematic))
 
 
 if __name__ == "__main__":

@@ -56,18 +56,19 @@ METHOD = "qs"
 TEMPS = (0, 27, 70)
 RAILS = tuple(round(0.60 + 0.05 * k, 3) for k in range(13))
 F_TARGET = 4.00e6
-RAIL_MIN, RAIL_MAX = 0.75, 1.10
-MODEL_ERROR = 0.15       # the model's error until measured (architecture, "Trim range and step");
-                         # --model-error gives the measured one
+# the top leaves > 0.45 V across the pass device at VDD 1.62 V
+RAIL_MIN, RAIL_MAX = 0.75, 1.12
+# the prediction's error (f predicted / f ring - 1), least and greatest; 15% either way until
+# measured, then the measured range (one-sided where the error is), --error LO HI
+ERROR = (-0.15, 0.15)
 MARGIN_MISMATCH = 1.08   # 4 sigma of OTA offset and ring mismatch (~2 % a sigma)
 N_CODES = 64
 
 
-def predict_corner(name: str, out: Path) -> dict:
+def predict_corner(name: str, out: Path, cells: str = "", dut: str = "sylrosc_stage") -> dict:
     """f(temp, rail) at one corner: one ngspice process (plus one if the grid needs halving)."""
-    pre = spice.preamble(name, 27)
-    ests = char.characterise(pre, "sylrosc_stage", TEMPS, RAILS, out / name, "char",
-                             methods=("phase",))
+    pre = spice.preamble(name, 27) + cells
+    ests = char.characterise(pre, dut, TEMPS, RAILS, out / name, "char", methods=("phase",))
     f, gain = {}, {}
     halving = 0.0
     for e in ests:
@@ -96,14 +97,16 @@ def f_at(f_of_rail: dict[float, float], rail: float) -> float:
     return float(np.exp(np.interp(rail, r, np.log([f_of_rail[x] for x in r]))))
 
 
-def ladder(results: list[dict], ref: str, model_error: float = MODEL_ERROR) -> tuple[list[float], float, str]:
-    """64 rails in equal steps of predicted ln f at `ref` (27 C), spanning what every corner needs."""
-    m = (1 + model_error) * MARGIN_MISMATCH
+def ladder(results: list[dict], ref: str, error: tuple[float, float] = ERROR) -> tuple[list[float], float, str]:
+    """64 rails in equal steps of predicted ln f at `ref` (27 C), spanning what every corner needs.
+
+    The lowest code must give 4.00 MHz / MARGIN_MISMATCH when the prediction errs least, the
+    highest 4.00 MHz x MARGIN_MISMATCH when it errs most."""
     lo, hi = [], []
     for res in results:
         f27 = {r: v for (t, r), v in res["f"].items() if t == 27}
-        lo.append(rail_for(f27, F_TARGET / m))
-        hi.append(rail_for(f27, F_TARGET * m))
+        lo.append(rail_for(f27, F_TARGET * (1 + error[0]) / MARGIN_MISMATCH))
+        hi.append(rail_for(f27, F_TARGET * (1 + error[1]) * MARGIN_MISMATCH))
     note = ""
     finite_lo = [x for x in lo if math.isfinite(x)]
     finite_hi = [x for x in hi if math.isfinite(x)]
@@ -137,9 +140,11 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--corner", action="append", help="corner name (repeatable; default all locked)")
     ap.add_argument("--out", default="build/predict", help="output folder (default build/predict)")
     ap.add_argument("--jobs", type=int, default=1, help="corners run at once (default 1)")
-    ap.add_argument("--model-error", type=float, default=MODEL_ERROR,
-                    help="the prediction's error as a fraction, for the range's margin (default 0.15, "
-                         "the architecture's until measured)")
+    ap.add_argument("--error", type=float, nargs=2, default=ERROR, metavar=("LO", "HI"),
+                    help="the prediction's least and greatest error (f predicted / f ring - 1) "
+                         "for the range's margin (default -0.15 0.15 until measured)")
+    ap.add_argument("--schematic", action="store_true",
+                    help="characterise the schematic stage, not the extracted one with the ring's wire")
     a = ap.parse_args(argv)
     try:
         table = spice.corners()
@@ -149,11 +154,17 @@ def main(argv: list[str] | None = None) -> int:
         spice.pdk_root() if not spice.in_signoff() else None
         if a.jobs < 1:
             raise spice.InputError(f"--jobs {a.jobs}: at least 1")
-        if not 0 <= a.model_error < 1:
-            raise spice.InputError(f"--model-error {a.model_error}: a fraction from 0 to 1")
+        if not -1 < a.error[0] <= a.error[1] < 1:
+            raise spice.InputError(f"--error {a.error[0]} {a.error[1]}: fractions, LO <= HI, within -1..1")
+        cells, dut, source = "", "sylrosc_stage", "the schematic stage"
+        if not a.schematic:
+            from sylrosc import drawn
+            cells, dut, wire = drawn.stage_cells()
+            source = f"the extracted stage with {wire * 1e15:.2f} fF of the ring's extra wire a node"
+        print(f"# characterising {source} at {', '.join(names)}", flush=True)
         out = Path(a.out)
         with cf.ThreadPoolExecutor(max_workers=a.jobs) as pool:
-            results = list(pool.map(lambda n: predict_corner(n, out), names))
+            results = list(pool.map(lambda n: predict_corner(n, out, cells, dut), names))
     except spice.InputError as e:
         print(f"predict: {e}", file=sys.stderr)
         return 2
@@ -189,23 +200,24 @@ def main(argv: list[str] | None = None) -> int:
                          f"needs >= {need:.3f})")
     ref = "tt" if any(r["name"] == "tt" for r in results) else results[0]["name"]
     try:
-        rails, step, note = ladder(results, ref, a.model_error)
+        rails, step, note = ladder(results, ref, tuple(a.error))
     except spice.SimError as e:
         print("\n".join(lines))
         print(f"predict: {e}", file=sys.stderr)
         return 1
-    lines.append(f"ladder: 64 rails, equal steps of predicted ln f at {ref}, 27 C "
-                 f"(margin x{(1 + a.model_error) * MARGIN_MISMATCH:.3f} each side of 4.00 MHz at every corner: "
-                 f"model error {100 * a.model_error:.0f} %, mismatch x{MARGIN_MISMATCH})")
+    lines.append(f"ladder: 64 rails, equal steps of predicted ln f at {ref}, 27 C, from {source} "
+                 f"(prediction error {100 * a.error[0]:+.0f} to {100 * a.error[1]:+.0f} %, "
+                 f"mismatch x{MARGIN_MISMATCH} each side of 4.00 MHz at every corner)")
     if note:
         lines.append("  note: " + note)
     lines.append("  rails_v = " + " ".join(f"{x:.4f}" for x in rails))
     lines.append(f"  rail_lo_v = {rails[0]:.4f}")
     lines.append(f"  rail_hi_v = {rails[-1]:.4f}")
     lines.append(f"  max_step_pct = {step:.3f}")
+    # start codes: the prediction taken at the middle of its measured error
     codes = {}
     for res in results:
-        r4 = rail_for({r: v for (t, r), v in res["f"].items() if t == 27}, F_TARGET)
+        r4 = rail_for({r: v for (t, r), v in res["f"].items() if t == 27}, F_TARGET * (1 + sum(a.error) / 2))
         if math.isfinite(r4):
             codes[res["name"]] = int(np.argmin([abs(x - r4) for x in rails]))
             lines.append(f"  predicted_code {res['name']} = {codes[res['name']]}")
@@ -215,14 +227,15 @@ def main(argv: list[str] | None = None) -> int:
     head = (f"# sylrosc ladder rails (V), code 0 first; python3 -m sylrosc.predict, "
             f"{datetime.datetime.now().isoformat(timespec='seconds')}\n"
             f"# corners {' '.join(r['name'] for r in results)}; method {METHOD} "
-            f"(quasi-static ring model on the static current table, Co from the AC sweep); "
-            f"equal ln f steps at {ref} 27 C; margin: model error {100 * a.model_error:.0f} %, "
-            f"mismatch x{MARGIN_MISMATCH}; largest predicted step {step:.2f} %\n")
+            f"(quasi-static ring model on the static current table, Co from the AC sweep) on {source}; "
+            f"equal ln f steps at {ref} 27 C; prediction error {100 * a.error[0]:+.0f} to "
+            f"{100 * a.error[1]:+.0f} %, mismatch x{MARGIN_MISMATCH}; largest predicted step {step:.2f} %\n")
     (out / "rails.txt").write_text(head + "".join(f"{x:.5f}\n" for x in rails))
     (out / "predict.txt").write_text("\n".join(lines) + "\n")
     (out / "codes.txt").write_text(
         "# predicted trim code for 4.00 MHz at 27 C, 1.8 V, a corner a line (the trim search's start);\n"
-        f"# generated by python3 -m sylrosc.predict (method {METHOD}, uncorrected) and copied by make ladder\n"
+        f"# generated by python3 -m sylrosc.predict (method {METHOD}, taken at the middle of its error "
+        f"range) and copied by make ladder\n"
         + "".join(f"{k} {v}\n" for k, v in codes.items()))
     print(f"wrote {out / 'rails.txt'}")
     return 0

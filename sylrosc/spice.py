@@ -173,6 +173,18 @@ def figures(log: str, expect: list[str] | None = None) -> dict[str, float]:
     return out
 
 
+_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+          "f": 1e-15, "a": 1e-18}
+
+
+def number(text: str) -> float:
+    """A SPICE number: 1.5e-15, 1.5f, 2meg (a unit after the scale is ignored)."""
+    m = re.match(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", text.strip().lower())
+    if not m:
+        raise SimError(f"'{text}' is not a SPICE number")
+    return float(m.group(1)) * _SCALE.get(m.group(2) or "", 1.0)
+
+
 def code_bits(code: int) -> list[int]:
     """TRIM5..TRIM0 of a code, after checking it is a trim code."""
     if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= 63:
