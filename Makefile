@@ -23,7 +23,7 @@ $(VENV)/.installed:
 
 venv: $(VENV)/.installed
 
-.PHONY: venv run extract predict ladder sim layout pytest signoff test clean
+.PHONY: venv run extract predict ladder sim layout pictures crossings slow-settling pytest signoff test clean
 
 run: venv
 	$(PYTHON) -m sylrosc.trim --corner $(CORNER)
@@ -54,7 +54,39 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 layout:
 	@if [ -z "$(KLAYOUT_PYTHON)" ] || ! "$(KLAYOUT_PYTHON)" -c "import klayout.db" 2>/dev/null; then \
 		echo "make layout: no Python with klayout.db (set PYTHON_EXE or KLAYOUT_PYTHON)" >&2; exit 1; fi
+	$(KLAYOUT_PYTHON) layout/draw_core.py --out build/layout
+	$(KLAYOUT_PYTHON) layout/draw_ls.py --out build/layout
+
+# the committed layout pictures in doc/
+pictures: layout
 	$(KLAYOUT_PYTHON) layout/draw_core.py --out build/layout --png doc
+	$(KLAYOUT_PYTHON) layout/draw_ls.py --out build/layout --png doc
+
+# Crossings of the specification's ranges, outside CI: each block's shortest bench at the corners
+# of crossings/ (figures recorded in doc/notes.md). Rerun whenever the ladder changes.
+CROSSINGS := x_ff_hot_low x_ss_cold_high x_ff_rescap_high x_ss_rescap_low
+
+crossings: layout venv
+	@rm -rf build/crossings; mkdir -p build/crossings; failed=""; \
+	for c in $(CROSSINGS); do \
+	  echo "== $$c: loop, startup (codes 0 and 63), level shifter"; \
+	  signoff sim crossings/sylrosc.toml loop startup --corner $$c --at code=0,63 -j 4 \
+	    --out build/crossings/$$c > build/crossings/$$c.log 2>&1 || failed="$$failed $$c"; \
+	  signoff sim crossings/sylrosc_ls.toml ls --corner $$c --samples 0 -j 2 \
+	    --out build/crossings/$$c.ls > build/crossings/$$c.ls.log 2>&1 || failed="$$failed $$c(ls)"; \
+	  grep -hE "^[^#]*\b(pm_deg|gain_dc|offset_mv|err_pct|rail_min_mv|early_edges|first_ratio|t_rdy_us|duty_pct|ratio)\b" \
+	    build/crossings/$$c.log build/crossings/$$c.ls.log; \
+	done; \
+	if [ -n "$$failed" ]; then echo "make crossings: failed at$$failed (logs in build/crossings)" >&2; exit 1; fi
+
+# The slow-settling case (design review R5), planted in a copy of the project and run at one corner:
+# the startup row must fail on it.
+slow-settling: layout venv
+	rm -rf build/slow_settling; mkdir -p build/slow_settling/build
+	rsync -a --exclude build --exclude .git ./ build/slow_settling/
+	cp -r build/layout build/slow_settling/build/
+	cd build/slow_settling && patch -p1 < tests/faults/slow_settling.patch && \
+	  signoff sim signoff/sylrosc.toml startup --corner sf_cold --at code=63
 
 # pytest's exit 5 (no test collected) is a failure here too: the suite must run
 pytest: venv

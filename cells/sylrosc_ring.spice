@@ -1,11 +1,12 @@
-* sylrosc_ring: 13-stage Schmitt-trigger ring oscillator on the trimmed rail, with run clamp.
-* Ports: rail, vss, run (rail-domain logic, high = run), y = stage 13 output.
-* 13 separate sylrosc_stage instances (not m=13: each gets its own mismatch draw).
+* sylrosc_ring: 13-stage Schmitt-trigger ring with run clamp
 * While run is low, XMCL holds n1 low: n2..n12 and y settle to alternate levels and stage 1
 * (input y low) pulls against the clamp, so the ring rests with exactly one edge, parked at n1.
-* When run rises the clamp lets go, n1 rises and that single edge runs: fundamental mode at once
-* (design review R4).
+* When run rises the clamp lets go and that single edge runs: fundamental mode at once (design
+* review R4).
+* The layout adds a dummy stage at each end of the row with every terminal on vss. LVS drops such
+* shorted devices, so they are not listed here, but the extracted netlist holds them.
 .subckt sylrosc_ring rail vss run y
+* 13 instances, not m=13: each gets its own mismatch draw
 X1  y   n1  rail vss sylrosc_stage
 X2  n1  n2  rail vss sylrosc_stage
 X3  n2  n3  rail vss sylrosc_stage

@@ -49,8 +49,9 @@ drift 2.61%; ff_hot: 0.23%, 0.38%; startup at ss_cold, ff_hot and fs_cold, codes
 
 ## Stage and ring
 
-Figures from transients of the ring alone (13 sylrosc_stage, rail from an ideal source, single-edge
-start, 10 cycles on y, step 0.25 ns; 0.1 ns moved f by 0.02%).
+Figures from transients of the schematic ring alone (13 sylrosc_stage, rail from an ideal source,
+single-edge start, 10 cycles on y, step 0.25 ns; 0.1 ns moved f by 0.02%). These sizes were the
+first cut. The stage was retuned on the extracted ring (section "Layout").
 
 **The first-guess stage was 1.8 times too fast and drew 2.4 times the budgeted current** (NMOS stack
 0.42/2, PMOS stack 1.0/0.35, both feedback devices at L 0.35: 7.19 MHz and 3.66 uA at 0.9 V, tt).
@@ -95,6 +96,45 @@ option is set after `reset`.
 **Real-stage check of R1: Co(load) - Co(no load) is 0.78-0.85 of Cin** (9.3-10.0 fF against
 11.2-12.5 fF); it is exact on the linear test networks. Open: the Schmitt stage's input capacitance
 at 1 kHz includes its internal nodes, which the loaded output does not see in full.
+
+## Layout
+
+Figures from `signoff sim signoff/sylrosc_ring.toml ring --corner C --at vrail=V --at temp=T` on the
+extracted ring after `make layout` (2026-12-25), and from `signoff run signoff/sylrosc_ring.toml`.
+
+**The extracted ring ran 19% slower than its schematic** (tt, 27 C, 0.9 V: 3.178 MHz against
+3.904 MHz; ss process at 27 C and 1.1 V: 3.83 MHz, so the trim range could not reach 4.00 MHz at
+ss with its headroom). Cause: about 3.2 fF of wiring on each ring node, mostly fringe of the long
+NMOS gates' poly, 12.8 fF of loop wire on y and about 5 fF on n1 (clamp). Fix: the stage was
+retuned on the extracted ring. NMOS stack L 2.5 to 2.2 um and PMOS stack L 0.5 to 0.46 um keep
+the stage NMOS-dominated (rise share 0.42 extracted), and both feedback devices went to L 3 um,
+which cut the ring current at 4 MHz by 16% (the NMOS feedback device feeds rail current into nm
+against the stack on every rising input). Extracted ring at tt: 4.00 MHz at 0.908 V, 1.495 uA,
+0.412 pF; drift within 2% at each process's own 4 MHz rail (tt -0.49/+0.37%, ss_cold
++0.89/-1.50%, ff_hot -1.45/+1.63% at 0 and 70 C). Attempts, extracted tt at 27 C (NMOS stack,
+NMOS feedback, PMOS stack, PMOS feedback L in um): 2.0/1/0.42/2 gave 4.86 MHz at 0.9 V (too fast);
+2.25/1/0.47/2 met every target at 1.79 uA; 2.25/1/0.47/1 drew 1.86 uA; 2.25/1.5/0.47/2 1.63 uA;
+2.25/2/0.47/2 1.56 uA; 2.25/3/0.47/3 needed 0.923 V; 2.15/3/0.45/3 would put ff above 4.0 MHz at
+0.8 V; 2.2/3/0.46/3 was kept; 2.15/4/0.45/4 gained nothing.
+
+**Magic refused a poly contact that KLayout's deck accepted.** Cause: Magic's rule wants a poly
+contact 0.235 um from P diffusion (licon.9 with psdm.5a), the KLayout deck 0.19 um. Fix: the PMOS
+row was raised 0.045 um.
+
+**Magic flagged the nwell at the ntap's ends.** Cause: its diff/tap.10 wants 0.18 um of nwell past
+the ntap. Fix: the taps stop 0.2 um short of each cell edge.
+
+**The loop wire over the met1 rail put 16.7 fF on y and cost 8% of the frequency.** Fix: the met2
+loop wire runs over field, 0.14 um clear of the rail: 12.8 fF. A 110 um wire carries about 9 fF on
+any metal.
+
+**Dummy stages.** A dummy stage in the schematic would break the 13-stage loop that the benches
+read from it, so the dummies are drawn with every terminal on vss and LVS drops them as shorted
+devices. Magic gives the ptap's area to one p-device terminal on vss (a dummy pfet shows
+as = 51 um2), which adds about 80 fF of static junction from rail to vss.
+
+**`.meas` with from= or to= could not name another measure** ("Undefined parameter"). Fix: the
+ring bench measures inside `.control`, with `$&name`.
 
 ## Low-dropout regulator (LDO) and ladder
 
