@@ -4,7 +4,8 @@ This bench sets its own temperature (27 C) and supply (1.8 V) over the sign-off 
 specification states the frequency row there. It searches from the predicted code, in steps of
 predicted ln f, until two adjacent codes bracket 4.00 MHz, keeps the nearer, and runs both its
 neighbours: a non-monotonic step fails the run. Printed figures (`name = number`):
-f_mhz, idd_ua, code, step_pct, headroom_codes, f_mid_mhz, rail_v, rprobe_kohm.
+f_mhz, idd_ua, code, step_pct, headroom_codes, headroom_exact_codes (where 4.00 MHz falls, ln f
+interpolated, from the nearer end of the range), f_mid_mhz, rail_v, rprobe_kohm.
 Exit 2 on bad input (unknown corner, code outside 0-63, no kit), 1 on a failed simulation.
 """
 from __future__ import annotations
@@ -97,6 +98,15 @@ def trim(folder: Path, corner: str | None) -> tuple[Search, int]:
     return s, best
 
 
+def target_position(f: dict[int, float], best: int) -> float:
+    """Where 4.00 MHz falls between the best code and the neighbour across it, in codes (ln f
+    interpolated); past the range's end when no neighbour is across it."""
+    toward = best + 1 if f[best] < TARGET_MHZ else best - 1
+    if toward not in f:
+        toward = best - 1 if toward > best else best + 1
+    return best + (toward - best) * math.log(TARGET_MHZ / f[best]) / math.log(f[toward] / f[best])
+
+
 def report(s: Search, best: int) -> dict[str, float]:
     f = {c: s.f(c) for c in (best - 1, best, best + 1) if 0 <= c <= 63}
     codes = sorted(f)
@@ -111,6 +121,8 @@ def report(s: Search, best: int) -> dict[str, float]:
         "code": best,
         "step_pct": max(steps),
         "headroom_codes": min(best, 63 - best),
+        # continuous, so that mismatch samples move it
+        "headroom_exact_codes": min(target_position(f, best), 63 - target_position(f, best)),
         "f_mid_mhz": s.f(MID_CODE),
         "rail_v": r.rail_v,
         "rprobe_kohm": r.rprobe_kohm,
