@@ -28,10 +28,11 @@ venv: $(VENV)/.installed
 run: venv
 	$(PYTHON) -m sylrosc.trim --corner $(CORNER)
 
-# Prediction error (f predicted / f ring - 1) at tt, 0/27/70 C, rails 0.75-1.10 V, extracted stage
-# and ring: `python3 -m sylrosc.char --corner tt --temp T --rail R`. It is one-sided, so the range
-# is too (architecture, trim range and step).
-PREDICT_ERROR ?= 0.16 0.21
+# Prediction error (f predicted / f ring - 1) of the extracted stage against the extracted ring,
+# `python3 -m sylrosc.char --corner C --temp T --rail R` (2026-12-25): +9.8 to +11.5% at tt over
+# 0/27/70 C and 0.8-1.1 V, +8.5 to +12.2% at the other corners at 27 C, 0.80 and 1.05 V. It is
+# one-sided, so the range's margin is too.
+PREDICT_ERROR ?= 0.08 0.13
 
 # the extracted stage and ring that the characterisation reads
 extract: layout venv

@@ -1,42 +1,4 @@
-"""AC characterisation of the ring stage (the sylrosc architecture, section "The characterisation"; reference paper,
-section II; design review R1, R2).
-
-One stage (the DUT) drives a second (its load, as in the ring). Its output is pinned at DC through a
-1 GH inductor (a short at DC, open at 1 kHz); its input is found by a DC null loop (a B source
-driving the input from the pin current, also behind 1 GH) or pinned directly. At 1 kHz:
-
-  G, Co   copy A: 1 A AC into the output, input AC-held by 1 mF, load attached:
-          Y = I/V, G = Re(Y), Co = Im(Y)/w (Co already holds the load's input capacitance).
-  gm, Cin copy B: 1 V AC on the input through 1 mF, output shorted at AC by 1 mF:
-          gm = -Re(Iout/Vin), Cin = Im(Iin/Vin)/w.
-  check   copy C: copy A without the load; Co(A) - Co(C) is the load's input capacitance, which Cin
-          is compared with. Cin is never added to Co (that counts the load twice, R1).
-
-The 1 GH inductors' own admittance (-j/(wL)) is added back: +1/(w^2 L) = 25 aF at 1 kHz.
-
-Two ways to choose the DC points (both use the same AC measurement):
-
-  static  the zero-current curve (the stage's static S-curve, middle branch included), swept by the
-          output voltage, input nulled. G and Co are averaged over the output voltage.
-  phase   input and output pinned on the ring's large-signal trajectory,
-          vin = rail/2 (1 + sin th), vout = rail/2 (1 - sin(th - pi/N)), the load's output pinned
-          one step further on; G and Co averaged over phase th. The pin's DC current at each phase
-          is the stage's large-signal current there; its harmonic balance against Co dvout/dt gives
-          a third estimate (`hb`).
-
-  qs      copy D gives the stage's static current table I(vin, vout) (a nested .dc at each rail);
-          13 stages C dv_k/dt = I(v_k-1, v_k), C = mean(Co without load) + mean(Cin) over the
-          phase points, are integrated in Python from a single edge (ring_qs_many).
-
-Every estimate is reported as f = tan(pi/N) / (2 pi Ro Co), Ro = 1/mean(G), Co = mean(Co) (for hb
-and qs, Ro is the value that gives their f). Which one `sylrosc.predict` uses, and why, with the
-figures against the ring's transient, is said in that module's docstring.
-`python3 -m sylrosc.char --corner tt --temp 27 --rail 0.9 ...` prints that comparison.
-
-A point is rejected if its operating point needed gmin or source stepping or fell back to a
-transient operating point (the notes ngspice prints between the point's markers), if its pin carries
-current (static: |I| > 10 pA), or if its input lies outside the rail (static).
-"""
+"""AC characterisation of the ring stage."""
 from __future__ import annotations
 
 import math

@@ -1,18 +1,4 @@
-"""Generate cells/sylrosc_ladder.spice, the trim ladder, from a list of 64 rail voltages.
-
-The ladder is rail -> R_top -> tap 0 -> 63 segments -> tap 63 -> R_bot -> vss in
-sky130_fd_pr__res_high_po (w = 0.35 um), and a 6-level transmission-gate tree that puts tap
-`code` on fb. Code k must give rail(k) = VREF/beta(k), so tap k sits at beta(k) = VREF/rail(k) of
-the string, counted from vss. Each resistor's length is solved from the kit's res_high_po model
-at tt (head + body):
-
-    R(l) = RHEAD + RSH * (l + DL) / WEFF
-
-Usage:
-    python3 -m sylrosc.ladder                  # default rails: equal steps of ln(rail), 0.75-1.10 V
-    python3 -m sylrosc.ladder --rails FILE     # 64 increasing rail voltages (V), one per code
-    python3 -m sylrosc.ladder --rails FILE --force   # overwrite a hand-edited ladder file
-"""
+"""Trim ladder netlist from 64 rails."""
 
 import argparse
 import hashlib

@@ -1,44 +1,4 @@
-"""Predicted ring frequency against rail at every corner, and the ladder's 64 rails (`make predict`).
-
-    python3 -m sylrosc.predict [--corner NAME ...] [--out build/predict] [--jobs 1]
-
-Per corner (process of the corner, at 0, 27 and 70 C, rail 0.60-1.20 V in 50 mV steps) it prints the
-predicted f against rail, the rail that gives 4.00 MHz at 27 C, the drift at that rail (f at 0 and
-70 C against 27 C) and the grid-halving change; then it chooses the ladder's 64 rails in equal steps
-of predicted ln f and writes them to OUT/rails.txt.
-
-Which estimate, and why. Every estimate was compared with the transient frequency of the 13-stage
-sylrosc_ring on an ideal rail (single-edge start, 10 cycles after 3, largest step 0.2 ns; halving
-it moved f by 0.03 %), tt, cells/sylrosc_stage.spice md5 eb491d98ab55 (2026-12-25 04:41), runs
-`python3 -m sylrosc.char` in /tmp/run_char/cmp27c and cmp_tc. Ratio estimate/transient at 27 C,
-rail 0.75 / 0.80 / 0.90 / 1.00 / 1.10 V (ring 2.450 / 2.983 / 4.097 / 5.253 / 6.439 MHz):
-
-  static  G and Co averaged over the output voltage along the zero-current curve (the
-          architecture's plan): -0.08 / -0.10 / -0.16 / -0.23 / -0.30. FAILS: on this Schmitt stage
-          G < 0 along most of the curve (the middle branch), so mean G < 0; at 0 C a fifth to a
-          third of the points also need gmin stepping and are rejected. On a square-law inverter
-          (tests/test_char.py) it is 0.107: the second review's case 1 holds.
-  phase   input and output pinned on the sinusoidal rail-to-rail trajectory, small-signal G averaged
-          over phase (the review's fix): 2.62 / 2.56 / 2.50 / 2.46 / 2.43; square-law 1.49.
-  hb      the same points, the pins' DC currents balanced against Co dvout/dt on that sine: 1.46 /
-          1.49 / 1.53 / 1.57 / 1.61; square-law 1.09. The ring's real waveform is nearly square.
-  qs      USED. The quasi-static ring model: the stage's static output current I(vin, vout) as a
-          33 x 33 table (one nested .dc a rail), Co = mean over the phase points of Co without the
-          load + Cin (the load once, R1), and 13 stages C dv_k/dt = I(v_k-1, v_k) integrated from a
-          single edge (an ODE on the characterisation's data, not a transistor transient):
-          1.175 / 1.177 / 1.183 / 1.189 / 1.195; at 0 C 1.162 / 1.173 / 1.188 and at 70 C
-          1.193 / 1.197 / 1.205 (0.75 / 0.90 / 1.10 V); square-law 1.000.
-
-qs is the only one whose error is small and nearly constant (1.16-1.21 over rail and temperature at
-tt), so its ln f steps, and so the ladder's steps, are right to ~2 % of a step; its absolute
-frequency is 17-20 % high at tt (more than the architecture's 15 % model margin), and its drift is
-off by ~1 point (ring at 0.90 V, 0 / 70 C against 27 C: +0.9 % / -1.9 %; qs: 0.0 % / -0.7 %). No
-calibration factor is applied. The f it prints is f = tan(pi/N)/(2 pi Ro Co) with Ro the value that
-makes it equal to the model's (char.Estimate.g). What it misses, by elimination: the Schmitt stage's
-internal nodes (their charge is not in a 1 kHz Co), and Co's dependence on the state (12 fF with the
-output high, 24 fF low, averaged to a constant). Counting the 3 fF input-output capacitance twice
-(Miller) gives 0.83-0.84 instead: the ring's edges do not overlap, so it is counted once.
-"""
+"""Predicted frequency against rail, and the ladder's rails."""
 from __future__ import annotations
 
 import argparse

@@ -1,11 +1,4 @@
-"""Bench run times of a sign-off run, in core-minutes, from its run folders.
-
-Each bench run is one process running one single-threaded ngspice at a time, so its wall time is
-its core time. A run's time is taken from its files: from the command line the tool writes when it
-starts the run (`*.log.cmd`) to the last write of its log. Usage:
-    python3 -m sylrosc.runtimes build/signoff/sylrosc
-Prints one row a bench with the minutes of each run (corner and parameters), and the total.
-"""
+"""Bench run times of a sign-off run, in core-minutes."""
 from __future__ import annotations
 
 import sys
@@ -34,7 +27,7 @@ def runtimes(top: Path) -> dict[str, dict[str, float]]:
 
 def main(argv: list[str]) -> int:
     if len(argv) != 1:
-        print(__doc__, file=sys.stderr)
+        print("usage: python3 -m sylrosc.runtimes build/signoff/NAME", file=sys.stderr)
         return 2
     try:
         table = runtimes(Path(argv[0]))

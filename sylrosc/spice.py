@@ -1,10 +1,4 @@
-"""ngspice runner shared by the characterisation and the command benches.
-
-Inside a sign-off command bench the header (models, temperature, supply, seed) and the
-netlist of the listed cells come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST. Outside it
-(`make predict`, `make run`) the same header is written here from the corner table of the
-locked limits, and the cells are read from cells/.
-"""
+"""ngspice runner for the characterisation and the command benches."""
 from __future__ import annotations
 
 import math

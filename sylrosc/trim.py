@@ -1,13 +1,4 @@
-"""Trim bench: the nearest trim code to 4.00 MHz at 27 C and 1.8 V, by transient of the whole macro.
-
-This bench sets its own temperature (27 C) and supply (1.8 V) over the sign-off header's, as the
-specification states the frequency row there. It searches from the predicted code, in steps of
-predicted ln f, until two adjacent codes bracket 4.00 MHz, keeps the nearer, and runs both its
-neighbours: a non-monotonic step fails the run. Printed figures (`name = number`):
-f_mhz, idd_ua, code, step_pct, headroom_codes, headroom_exact_codes (where 4.00 MHz falls, ln f
-interpolated, from the nearer end of the range), f_mid_mhz, rail_v, rprobe_kohm.
-Exit 2 on bad input (unknown corner, code outside 0-63, no kit), 1 on a failed simulation.
-"""
+"""Trim bench: the code nearest 4.00 MHz at 27 C and 1.8 V."""
 from __future__ import annotations
 
 import argparse

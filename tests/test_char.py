@@ -169,6 +169,15 @@ def test_unknown_corner(capsys, monkeypatch, tmp_path):
         spice.preamble("nokit")
 
 
+def test_missing_extraction(capsys, monkeypatch, tmp_path):
+    from sylrosc import drawn
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setattr(drawn, "EXTRACTED", tmp_path / "none")
+    assert predict.main(["--corner", "tt", "--out", str(tmp_path)]) == 2
+    assert "make extract" in capsys.readouterr().err
+    assert not (tmp_path / "rails.txt").exists()
+
+
 def test_missing_kit(capsys, monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     monkeypatch.delenv("PDK_ROOT", raising=False)
@@ -186,9 +195,9 @@ def test_failed_simulation_exit_1(capsys, monkeypatch, tmp_path):
     (tmp_path / "kit" / "sky130A" / "libs.tech" / "combined").mkdir(parents=True)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
 
-    def boom(name, out):
+    def boom(*args):
         raise spice.SimError("planted failure")
     monkeypatch.setattr(predict, "predict_corner", boom)
-    assert predict.main(["--corner", "tt", "--out", str(tmp_path)]) == 1
+    assert predict.main(["--corner", "tt", "--schematic", "--out", str(tmp_path)]) == 1
     assert "planted failure" in capsys.readouterr().err
     assert not (tmp_path / "rails.txt").exists()
