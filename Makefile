@@ -94,8 +94,13 @@ pytest: venv
 	@$(PYTHON) -m pytest -q tests; rc=$$?; \
 	if [ $$rc -eq 5 ]; then echo "make: pytest collected no test" >&2; exit 1; fi; exit $$rc
 
-signoff: venv
-	signoff run $(CONFIG)
+# every configuration in signoff/, drawn blocks first; a FAIL or ERROR in any fails the target
+CONFIGS := signoff/sylrosc_ring.toml signoff/sylrosc_ls.toml signoff/sylrosc.toml
+JOBS ?= 8
+
+signoff: venv layout
+	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; \
+	  signoff run $$c -j $(JOBS) || rc=1; done; exit $$rc
 
 test: pytest signoff
 

@@ -1,13 +1,4 @@
-"""One transient of the whole sylrosc macro at a trim code, temperature and supply.
-
-Shared by the trim, hold and startup benches. The ring starts from a single-edge initial condition
-(alternating levels round the loop, one conflict); the LDO's inner nodes come from the operating
-point solved with those nodes held (.ic without uic). The rail starts settled for a running ring:
-during the operating point an ideal sink on the rail draws the ring's expected mean current, and
-steps off in the first 5 ns as the ring takes over. Without it the ring's load step (60 mV of
-droop at code 63, tt) took over 6 us to recover, and a 3 us settle read f 0.3-0.6% low.
-Every frequency is measured on CLK, over whole cycles after the settling time.
-"""
+"""One transient of the whole sylrosc macro at a trim code, temperature and supply."""
 from __future__ import annotations
 
 import math
@@ -23,14 +14,26 @@ CLOAD = "20f"
 SETTLE_US = 3.0     # rail load step and loop settling before the first counted edge
 CYCLES = 10         # whole CLK cycles measured
 # Time step: trtol=1 with a 1 ns ceiling gave 4.1431 MHz against 4.1375 MHz with a forced 0.1 ns
-# step (+0.13%, 40 s against 176 s); a forced 0.5 ns step gave +0.47% (docs/notes.md).
+# step (+0.13%, 40 s against 176 s); a forced 0.5 ns step gave +0.47% (doc/notes.md).
 OPTIONS = ".option trtol=1"
 MAXSTEP = "1n"
-# The ring's switched capacitance (the loop bench's ring_pf: 0.39-0.49 pF at tt) for the sink's
-# estimate I = C.rail.f; a 20% error in the sink moved f by 0.05% (tt, code 63).
+# The rail starts settled: during the operating point a sink draws the ring's expected current,
+# and steps off in the first 5 ns. Without it the ring's load step (60 mV at code 63, tt) took
+# over 6 us to recover. C_RING is the ring's switched capacitance for the estimate I = C.rail.f
+# (0.39-0.49 pF at tt); a 20% error in the sink moved f by 0.05% (tt, code 63).
 C_RING = 0.45e-12
 # Stop times tried in turn: enough for 10 cycles above 3 MHz, then above 1 MHz (a count).
 LOWEST_MHZ = (3.0, 1.0)
+
+# EN and TRIM pins are driven as a logic output drives them: two minimum VDD inverters after the
+# bench's source. They have a supply of their own, so i(Vdd) stays the macro's current.
+DRIVER = """.subckt pin_driver in out vdd vss
+XP1 mid in  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN1 mid in  vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP2 out mid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN2 out mid vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends pin_driver
+"""
 
 
 @dataclass
@@ -82,11 +85,13 @@ def single_edge_ic(prefix: str, rail: float) -> str:
     return ".ic " + " ".join(parts)
 
 
-def sources(code: int, vdd: float, en: str | None = None) -> str:
+def sources(code: int, vdd: float, en_wave: str | None = None) -> str:
+    """Supplies, references and the pins' drivers; en_wave is EN's source (DC at VDD by default)."""
     bits = spice.code_bits(code)
-    lines = [f"Vdd vdd 0 {vdd}", f"Vref vref 0 {VREF}", f"Ibias 0 ibias {IBIAS}",
-             en or f"Ven en 0 {vdd}"]
-    lines += [f"Vt{5 - i} t{5 - i} 0 {b * vdd}" for i, b in enumerate(bits)]
+    lines = [DRIVER.rstrip(), f"Vdd vdd 0 {vdd}", f"Vdrv vdrv 0 {vdd}", f"Vref vref 0 {VREF}",
+             f"Ibias 0 ibias {IBIAS}", f"Ven en_src 0 {en_wave or vdd}", "Xen en_src en vdrv 0 pin_driver"]
+    for i, b in enumerate(bits):
+        lines += [f"Vt{5 - i} t{5 - i}_src 0 {b * vdd}", f"Xt{5 - i} t{5 - i}_src t{5 - i} vdrv 0 pin_driver"]
     lines.append("xdut vdd 0 vref ibias en t5 t4 t3 t2 t1 t0 clk sylrosc")
     lines.append(f"Cload clk 0 {CLOAD}")
     return "\n".join(lines) + "\n"
@@ -94,7 +99,7 @@ def sources(code: int, vdd: float, en: str | None = None) -> str:
 
 def rail_guess(code: int) -> float:
     """Rough rail for the ring's initial levels only (the operating point finds the real one)."""
-    return 0.75 * (1.10 / 0.75) ** (code / 63)
+    return 0.764 * (1.058 / 0.764) ** (code / 63)
 
 
 def sink_guess(code: int, f_mhz: float | None = None) -> float:

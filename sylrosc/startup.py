@@ -1,19 +1,4 @@
-"""Start-up bench: the first periods after enable and after a re-enable, against a settled reference.
-
-At the corner's own temperature and supply, at one code (SIGNOFF_CODE, or --code):
-1. reference: the macro with its rail settled and its ring started from a single-edge state;
-   f_ref over 10 whole CLK cycles (the trim bench's transient, sylrosc.macro).
-2. start-up: VDD, VREF and IBIAS present from t = 0; the ring's 13 nodes at seeded random
-   voltages (uniform 0-0.9 V, numpy generator seeded by SIGNOFF_SEED, or --seed); EN rises at
-   10 ns, falls once the first 9 counted edges are past, and rises again 2 us later.
-For each enable, the 8 whole CLK periods that start at or after 20 us from EN rising are each
-compared with 1/f_ref: err_pct = the worst |period x f_ref - 1| x 100 over both enables.
-first_ratio = the first whole CLK period after each rdy rise x f_ref, the smaller of the two (one
-edge in the ring at release gives about 1; a ring that kept three edges about 0.33).
-Also printed: rail_at_rdy_v (the rail when rdy first passes 0.3 V; the architecture asks >= 0.6 V),
-t_rdy_us, f_ref_mhz, first_mhz and reen_mhz (mean of each enable's 8 periods: a harmonic mode
-shows as 3x or 5x f_ref). Exit 2 on bad input, 1 on a failed simulation or measure.
-"""
+"""Start-up bench: the first periods after enable and after a re-enable, against a settled reference."""
 from __future__ import annotations
 
 import argparse
@@ -26,9 +11,12 @@ import numpy as np
 from . import macro, spice
 
 T_EN = 10e-9          # first EN rise
-AFTER = 20e-6         # periods counted from this long after each EN rise
+AFTER = 20e-6         # periods counted from this long after each EN rise (the specification's)
+AIM = 10e-6           # and from this long, for the design's aim (printed, no row)
 OFF = 2e-6            # EN low time of the re-enable (rail discharged in < 1 us)
+EDGE = 1e-9           # EN source's ramp, before the pin driver
 PERIODS = 8
+WAVE = "wave.txt"
 
 
 def random_ic(prefix: str, seed: int) -> str:
@@ -39,15 +27,44 @@ def random_ic(prefix: str, seed: int) -> str:
     return ".ic " + " ".join(parts)
 
 
+def rising_edges(t: np.ndarray, v: np.ndarray, level: float, start: float, stop: float) -> int:
+    """How many times v rises through level at a time in [start, stop)."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise spice.SimError("waveform: time and signal must be two equal columns of two points or more")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise spice.SimError("waveform: a value is not a finite number")
+    if np.any(np.diff(t) < 0):
+        raise spice.SimError("waveform: time runs backwards")
+    if not stop > start:
+        raise spice.SimError(f"edge window [{start:g}, {stop:g}) is empty")
+    below = v[:-1] < level
+    up = below & (v[1:] >= level)
+    i = np.nonzero(up)[0]
+    # crossing time by linear interpolation between the two samples
+    tc = t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+    return int(np.count_nonzero((tc >= start) & (tc < stop)))
+
+
+def period_error(edges: list[float], f_ref: float) -> float:
+    """Worst |period x f_ref - 1| in percent over consecutive edges."""
+    periods = np.diff(edges)
+    if not np.all(periods > 0):
+        raise spice.SimError("CLK edges out of order")
+    return float(np.max(np.abs(periods * f_ref - 1.0)) * 100)
+
+
 def deck(code: int, temp: float, vdd: float, f_ref_hz: float, seed: int, corner: str | None) -> tuple[str, float]:
     t_fall = T_EN + AFTER + (PERIODS + 1.5) / f_ref_hz
     t_en2 = t_fall + OFF
     stop = t_en2 + AFTER + (PERIODS + 2) / f_ref_hz
-    en = f"Ven en 0 PWL(0 0 {T_EN:.4e} 0 {T_EN + 10e-9:.4e} {vdd} {t_fall:.4e} {vdd} {t_fall + 10e-9:.4e} 0 " \
-         f"{t_en2:.4e} 0 {t_en2 + 10e-9:.4e} {vdd})"
-    meas_a = "\n".join(f"meas tran a{k} when clkn=0.5 rise={k} td={T_EN + AFTER:.4e}" for k in range(1, PERIODS + 2))
-    meas_b = "\n".join(f"meas tran b{k} when clkn=0.5 rise={k} td={t_en2 + AFTER:.4e}" for k in range(1, PERIODS + 2))
-    echo = "\n".join(f'echo "a{k} = $&a{k}"\necho "b{k} = $&b{k}"' for k in range(1, PERIODS + 2))
+    en = f"PWL(0 0 {T_EN:.4e} 0 {T_EN + EDGE:.4e} {vdd} {t_fall:.4e} {vdd} {t_fall + EDGE:.4e} 0 " \
+         f"{t_en2:.4e} 0 {t_en2 + EDGE:.4e} {vdd})"
+    # counted periods: a, b from 20 us after each EN rise; p, q from 10 us
+    meas = []
+    for name, td in (("a", T_EN + AFTER), ("b", t_en2 + AFTER), ("p", T_EN + AIM), ("q", t_en2 + AIM)):
+        meas += [f"meas tran {name}{k} when clkn=0.5 rise={k} td={td:.4e}" for k in range(1, PERIODS + 2)]
+    echo = "\n".join(f'echo "{n}{k} = $&{n}{k}"' for n in "abpq" for k in range(1, PERIODS + 2))
     text = f"""sylrosc start-up: code {code}, {temp} C, VDD {vdd} V, seed {seed}
 * The corner's own temperature and supply; ring nodes at seeded random voltages; EN rises at
 * {T_EN:.3g} s, falls at {t_fall:.4g} s and rises again at {t_en2:.4g} s.
@@ -58,9 +75,12 @@ set num_threads=1
 option temp={temp}
 save v(clk) v(xdut.rail) v(xdut.rdy)
 tran {macro.MAXSTEP} {stop:.4e}
+set wr_singlescale
+set wr_vecnames
+wrdata {WAVE} v(clk) v(xdut.rdy)
 let clkn = v(clk) / {vdd}
-{meas_a}
-{meas_b}
+{chr(10).join(meas)}
+meas tran railmin min v(xdut.rail)
 meas tran trdy when v(xdut.rdy)=0.3 rise=1
 meas tran vrr find v(xdut.rail) at=trdy
 meas tran trdy2 when v(xdut.rdy)=0.3 rise=2
@@ -69,6 +89,7 @@ meas tran c2 when clkn=0.5 rise=2 td=trdy
 meas tran c3 when clkn=0.5 rise=1 td=trdy2
 meas tran c4 when clkn=0.5 rise=2 td=trdy2
 {echo}
+echo "rail_min = $&railmin"
 echo "t_rdy = $&trdy"
 echo "t_rdy2 = $&trdy2"
 echo "rail_at_rdy = $&vrr"
@@ -82,30 +103,56 @@ echo "c4 = $&c4"
     return text, t_en2
 
 
+def read_wave(path: Path) -> dict[str, np.ndarray]:
+    if not path.is_file():
+        raise spice.SimError(f"the run wrote no waveform file {path}")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise spice.SimError(f"waveform file {path} holds no data")
+    names = lines[0].split()
+    try:
+        data = np.array([[float(x) for x in line.split()] for line in lines[1:]])
+    except ValueError:
+        raise spice.SimError(f"waveform file {path} holds a value that is not a number")
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise spice.SimError(f"waveform file {path}: {data.shape} does not match its {len(names)} names")
+    return {n: data[:, i] for i, n in enumerate(names)}
+
+
 def run(code: int, corner: str | None, temp: float, vdd: float, seed: int, folder: Path) -> dict[str, float]:
     ref = macro.simulate(code, temp, vdd, macro.rail_guess(code), folder, corner)
     f_ref = ref.f_mhz * 1e6
     print(f"# reference: code {code}, f_ref = {ref.f_mhz:.4f} MHz", flush=True)
     text, t_en2 = deck(code, temp, vdd, f_ref, seed, corner)
-    names = [f"{p}{k}" for p in "ab" for k in range(1, PERIODS + 2)] + ["t_rdy", "t_rdy2", "rail_at_rdy",
-                                                                          "c1", "c2", "c3", "c4"]
-    log = spice.run(text, folder, f"startup_code{code:02d}_seed{seed}")
+    names = [f"{p}{k}" for p in "abpq" for k in range(1, PERIODS + 2)]
+    names += ["rail_min", "t_rdy", "t_rdy2", "rail_at_rdy", "c1", "c2", "c3", "c4"]
+    name = f"startup_code{code:02d}_seed{seed}"
+    log = spice.run(text, folder, name)
     fig = spice.figures(log, names)
-    worst, means = 0.0, {}
-    for p in "ab":
+    worst, aim, means = 0.0, 0.0, {}
+    for p, q in (("a", "p"), ("b", "q")):
         edges = [fig[f"{p}{k}"] for k in range(1, PERIODS + 2)]
-        periods = np.diff(edges)
-        if not np.all(periods > 0):
-            raise spice.SimError(f"enable {p}: CLK edges out of order")
-        worst = max(worst, float(np.max(np.abs(periods * f_ref - 1.0)) * 100))
+        worst = max(worst, period_error(edges, f_ref))
+        aim = max(aim, period_error([fig[f"{q}{k}"] for k in range(1, PERIODS + 2)], f_ref))
         means[p] = PERIODS / (edges[-1] - edges[0]) / 1e6
-        print(f"# enable {p}: periods (ns) " + " ".join(f"{x * 1e9:.2f}" for x in periods), flush=True)
-    # the first whole CLK period after each rdy rise, against the settled period: one edge gives
-    # ~0.85-1.03 (the rail's load step), a ring that kept 3 edges ~0.33 (second review, case 3)
+        print(f"# enable {p}: periods (ns) " + " ".join(f"{x * 1e9:.2f}" for x in np.diff(edges)), flush=True)
+
+    # CLK edges between each EN rise and rdy (design review R16)
+    wave = read_wave(Path(folder) / WAVE)
+    if "v(clk)" not in wave or "time" not in wave:
+        raise spice.SimError("the waveform file lacks time or v(clk)")
+    early = [rising_edges(wave["time"], wave["v(clk)"], vdd / 2, t0, t1)
+             for t0, t1 in ((T_EN, fig["t_rdy"]), (t_en2, fig["t_rdy2"]))]
+    print(f"# CLK edges before rdy: {early[0]} (enable), {early[1]} (re-enable)", flush=True)
+
+    # first whole CLK period after each rdy rise against the settled period: one edge in the ring
+    # gives about 1, three edges about 0.33
     first_ratio = min((fig["c2"] - fig["c1"]) * f_ref, (fig["c4"] - fig["c3"]) * f_ref)
-    return {"err_pct": worst, "first_ratio": first_ratio, "rail_at_rdy_v": fig["rail_at_rdy"],
-            "t_rdy_us": fig["t_rdy"] * 1e6, "t_rdy2_us": fig["t_rdy2"] * 1e6,
-            "f_ref_mhz": ref.f_mhz, "first_mhz": means["a"], "reen_mhz": means["b"]}
+    return {"err_pct": worst, "err_10us_pct": aim, "first_ratio": first_ratio,
+            "early_edges": sum(early), "rail_min_mv": fig["rail_min"] * 1e3,
+            "rail_at_rdy_v": fig["rail_at_rdy"], "t_rdy_us": (fig["t_rdy"] - T_EN) * 1e6,
+            "t_rdy2_us": (fig["t_rdy2"] - t_en2) * 1e6, "f_ref_mhz": ref.f_mhz,
+            "first_mhz": means["a"], "reen_mhz": means["b"]}
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -118,10 +165,14 @@ def main(argv: list[str] | None = None) -> int:
 
     def work() -> dict[str, float]:
         c = spice.setup(a.corner)
+        # the tool may pass a code as 63.0 (`signoff sim ... --at code=63`)
         try:
-            code, seed = int(a.code), int(a.seed)
+            code, seed = float(a.code), int(a.seed)
         except ValueError:
+            code, seed = None, None
+        if code is None or not code.is_integer():
             raise spice.InputError(f"code '{a.code}' and seed '{a.seed}' must be whole numbers (give --code)")
+        code = int(code)
         spice.code_bits(code)
         temp = float(os.environ.get("SIGNOFF_TEMP") or c["temp"])
         vdd = float(os.environ.get("SIGNOFF_VDD") or c["vdd"])

@@ -28,7 +28,8 @@ def test_unknown_corner(module, tmp_path):
     assert not out.exists()
 
 
-@pytest.mark.parametrize("module,code", [("trim", "64"), ("trim", "-1"), ("startup", "64"), ("startup", "x")])
+@pytest.mark.parametrize("module,code", [("trim", "64"), ("trim", "-1"), ("startup", "64"), ("startup", "x"),
+                                         ("startup", "1.5"), ("startup", "64.0")])
 def test_code_out_of_range(module, code, tmp_path):
     proc, out = bench(module, ["--corner", "tt", "--code", code], tmp_path)
     assert proc.returncode == 2

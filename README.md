@@ -1,16 +1,16 @@
 # sylrosc
 
 sylrosc is a trimmed 4.00 MHz, 5 uA clock macro for a microcontroller's always-on domain, on
-SKY130. A 13-stage Schmitt-trigger ring runs from its own capless LDO; a 6-bit trim code picks the
-LDO's feedback tap, and so the ring's rail and its frequency; a level shifter gives CLK at 1.8 V.
-The ring's stage is characterised by small-signal (AC) benches that predict the frequency and the
-start-up gain before any transient, and that prediction sets the trim ladder's taps.
+SKY130. A 13-stage Schmitt-trigger ring runs from its own capless LDO. A 6-bit trim code picks the
+LDO's feedback tap, and so the ring's rail and its frequency, and a level shifter gives CLK at
+1.8 V. The ring's stage is characterised by small-signal (AC) benches that predict the frequency
+before any transient, and that prediction sets the trim ladder's taps (`doc/characterisation.md`).
 
-Status: first-cut transistors of every block, at every corner of the specification, with a bench
-for each transistor row; every built row is met on the schematic netlists (results below). Not
-built yet: layout, the Verilog-A model, the trim logic and its flow, the boot run, the mismatch
-rows and the datasheet; the model and boot rows are open for that (see `signoff/pending`). Nothing
-is signed off: the sign-off run ends SIGNOFF OPEN.
+The ring and the level shifter are drawn (`layout/`), clean in DRC and matched in LVS, and every
+row of the specification runs on them as Magic extracts them. The LDO and the ladder are
+schematics carrying estimated wire loads. The trim logic, the Verilog-A model and the datasheet are
+not built yet, so their rows stand in `signoff/pending`. Nothing is signed off until a sign-off run
+ends SIGNOFF PASS.
 
 ## Block diagram
 
@@ -20,13 +20,25 @@ is signed off: the sign-off run ends SIGNOFF OPEN.
  VREF 0.60 V -->+---+----------------+  rail   |  +-----------------+  y   +-+-------------+
  IBIAS 100 nA ->| sylrosc_ldo        +---------+->| sylrosc_ring    +----->| sylrosc_ls    +--> CLK
  EN ----------->| 5T OTA, PMOS pass, |   rdy      | 13 x            |  EN->| rail -> VDD,  |    (20 fF)
-                | Cc+Rz, Cout (MIM)  +----------->| sylrosc_stage,  |      | cross-coupled |
-                +---------+----------+    (run)   | run clamp       |      +---------------+
-                          ^ fb                    +-----------------+
+                | Cc+Rz, Cout (MIM), +----------->| sylrosc_stage,  |      | cross-coupled |
+                | ready detector     +---+ (run)  | run clamp       |  +-->| ready gate    |
+                +---------+----------+   |        +-----------------+  |   +---------------+
+                          ^ fb           +-----------------------------+ ready (VDD domain)
                 +---------+----------+
  TRIM[5:0] ---->| sylrosc_ladder     |  res_high_po string, 64 taps, 6-level TG tree
                 +--------------------+
 ```
+
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.62-1.98 V | the only supply |
+| VREF | input | 0.60 V | reference, drives gates only |
+| IBIAS | input | 100 nA | bias current into the macro, counted in the supply current |
+| EN | input | VDD logic | high runs the macro; low turns the LDO off, discharges the rail, clamps the ring and holds CLK low |
+| TRIM5..TRIM0 | input | VDD logic | trim code, 0 the lowest rail (slowest), 63 the highest (fastest) |
+| CLK | output | VDD logic | 4.00 MHz at the trimmed code into 20 fF, low until the ring runs |
 
 <!-- RESULTS -->
 ## Results
@@ -68,45 +80,48 @@ Each corner's figures (trim and hold at 27 C and 1.8 V set by the bench; loop an
 
 ## Set up and run
 
-Needs: ngspice (45), the SKY130 kit under `PDK_ROOT` (`$PDK_ROOT/sky130A`), Python 3.11 with
-numpy, scipy and pytest, GNU make, and the sign-off command `signoff`, which this project needs
-and does not contain. Its last line decides: only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
-means that everything that failed is on the pending list, `signoff/pending`.
+You need ngspice, the SKY130 kit under `PDK_ROOT` (`$PDK_ROOT/sky130A`), Magic and netgen, a
+Python with KLayout's `klayout.db` module in `PYTHON_EXE`, Python 3.11, GNU make, and the
+sign-off command `signoff`, which this project needs and does not contain. The Makefile makes the
+project's own venv (numpy, scipy and pytest at pinned versions) under `build/` on first use, so
+nothing is installed into the machine's Python. The last line of `signoff run` decides: only
+`SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that everything that failed stands in
+`signoff/pending`.
 
 ```
 make run            # the trim search at tt: prints code, frequency and supply current
-make test           # what CI runs: pytest, then `signoff run signoff/sylrosc.toml`
+make test           # what CI runs: pytest, then the sign-off run of every configuration
 ```
 
-`make run CORNER=ss_cold` runs another corner; `make predict` runs the characterisation at every
-corner and prints the predicted frequency against rail, the predicted drift, the rail for
-4.00 MHz, the ladder's taps, the largest step and the grid-halving change; `make ladder` writes
-`cells/sylrosc_ladder.spice` from that prediction; `make sim BENCH=hold CORNER=tt` runs one
-sign-off bench at one corner. Bad input stops with a message and a non-zero exit, writing nothing:
-`make run CORNER=nokit` (unknown corner), `python3 -m sylrosc.trim --code 64` (a code outside
-0-63), any bench without `PDK_ROOT`.
+| target | what it does |
+|---|---|
+| `make run CORNER=ss_cold` | the trim search at another corner |
+| `make layout` | draws the stage, the ring and the level shifter into `build/layout/` |
+| `make pictures` | redraws the layout pictures in `doc/` |
+| `make extract` | the layout, then the extracted stage and ring in `build/extracted/` |
+| `make predict` | the characterisation of the extracted stage at every corner, and the ladder's rails |
+| `make ladder` | writes `cells/sylrosc_ladder.spice` and the trim search's start codes from the last prediction |
+| `make sim BENCH=hold CORNER=tt` | one sign-off bench at one corner |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges (outside CI) |
+| `make slow-settling` | the slow-settling case planted in a copy, run at sf_cold (outside CI) |
+
+Bad input stops with a message and a non-zero exit, writing nothing: `make run CORNER=nokit` (an
+unknown corner), `python3 -m sylrosc.trim --code 64` (a code outside 0-63), any bench without
+`PDK_ROOT`, `make predict` without an extraction, `make layout` without KLayout's Python.
 
 ## Blocks
 
-| block | what it is | first-cut figures (run) |
+| block | contents | figures (run) |
 |---|---|---|
-| sylrosc_stage | 6-transistor Schmitt trigger, NMOS-dominated: NMOS stack 0.42/2.5, PMOS stack 0.42/0.5, feedback NMOS 0.42/1, feedback PMOS 0.42/2 (um) | ring at 4.0 MHz on 0.892 V at tt; drift within +-3.5% at every process at its 4 MHz rail (ring transients on an ideal rail, docs/notes.md) |
-| sylrosc_ring | 13 stage instances in a loop, an NMOS clamp on one node while `run` (the LDO's rdy) is low | 1.51 uA at 4 MHz, tt |
-| sylrosc_ldo | NMOS-input 5T OTA (tail 0.2 uA from IBIAS), pfet pass device 8/1, Miller Cc 1.3 pF with Rz 240 kohm, Cout 4 pF (MIM); rdy after the loop has closed (fb against VREF) and a 1.4-2.7 us timer | phase margin, line and start-up in the results above |
-| sylrosc_ladder | res_high_po string of ~2 Mohm, 64 taps at equal steps of predicted ln f (rail 0.750-1.055 V), 6-level transmission-gate tree; generated by `sylrosc/ladder.py` from `make predict` | largest predicted step 2.08% (sf_cold, codes 0-1, the range's low end); trim step at the best code in the results above |
-| sylrosc_ls | rail-domain inverter, NMOS pair 2/0.35 against cross-coupled pfet 0.42/2, NOR output with EN | works at every corner; 0.6 uA at tt with 20 fF (level-shifter bench on a 0.9 V rail, 4 MHz) |
+| sylrosc_stage | 6-transistor Schmitt trigger, NMOS-dominated: NMOS stack 0.42/2.2, PMOS stack 0.42/0.46, feedback devices 0.42/3 (um) | extracted ring at tt: 4.00 MHz on 0.908 V, 1.50 uA; drift within 2% at each process's own 4 MHz rail (`signoff sim signoff/sylrosc_ring.toml ring`) |
+| sylrosc_ring | 13 stage instances in one row with a dummy stage at each end, an NMOS clamp on n1 while `run` is low, the loop wire on metal 2; 532 um2 | `signoff/sylrosc_ring.toml` |
+| sylrosc_ldo | @LDO@ | `signoff/sylrosc.toml` |
+| sylrosc_ladder | res_high_po string of 2 Mohm, 64 taps at equal steps of predicted ln f (rail 0.764-1.058 V), 6-level transmission-gate tree, estimated wire loads; generated by `sylrosc/ladder.py` | largest predicted step 1.96% |
+| sylrosc_ls | rail-domain inverter, NMOS pair 2/0.35 against minimum cross-coupled pfets each under a static 0.42/8 header, CLK gated by EN and ready; 214 um2 | `signoff/sylrosc_ls.toml`: 0.46 uA at tt, pull-down 5.3 times the load at fs_cold on 0.75 V |
 
-The characterisation (`sylrosc/char.py`, decks `benches/char_stage.sp`) runs the stage loaded by
-the next at every process and at 0, 27 and 70 C. The architecture's average of G along the static
-transfer curve fails on this Schmitt stage (mean G < 0 on its regenerative middle branch: a negative
-frequency), and the second review's phase average is 2.4-2.6 times high; `make predict` uses a
-quasi-static ring model built on the characterisation's static current table and capacitances,
-which lands 16-21% high at tt over rail and temperature and at 1.000 times the transient on a square-law test ring
-(docs/notes.md, "Characterisation and prediction"). Its measured error is the ladder range's margin.
-
-The startup bench is a command (`sylrosc/startup.py`) rather than the plain deck the architecture
-names: its reference run comes first, and the enable times and stop time follow from the reference
-frequency, which halves the simulated time against a deck carrying two macros.
+The startup bench is a command (`sylrosc/startup.py`) rather than a plain deck. Its reference run
+comes first, and the enable times and the stop time follow from the reference frequency, which
+halves the simulated time against a deck carrying two macros.
 
 <!-- RUNTIMES -->
 ## Bench run times
@@ -123,16 +138,15 @@ Core-minutes a run (one single-threaded ngspice at a time), per corner, from the
 | all |  |  |  |  |  | 108.3 |
 <!-- /RUNTIMES -->
 
-The whole CI (`.ci/run`) of commit abdddac took 17 minutes on 8 cores, 108 core-minutes in all
-(pytest, the sign-off run and its fault reruns), against the plan's 150.
-
 ## Files
 
 | path | what |
 |---|---|
-| `cells/` | one block a file (hand-written SPICE): sylrosc_stage, sylrosc_ring, sylrosc_ldo, sylrosc_ladder (generated by `sylrosc/ladder.py`), sylrosc_ls, and the level above, sylrosc |
-| `benches/` | plain ngspice decks: loop; the characterisation's decks |
-| `sylrosc/` | Python: spice runner, characterisation and prediction, ladder generator, command benches (trim, hold, startup), the README's results and run-time tables (`readme.py`, `runtimes.py`) |
-| `signoff/` | `sylrosc.toml` (the configuration), `sylrosc.limits.toml` (locked copy), `pending` |
+| `cells/` | one block a file (hand-written SPICE, the ladder generated by `sylrosc/ladder.py`), and the level above, sylrosc |
+| `layout/` | `draw_core.py` (device shapes, stage and ring) and `draw_ls.py` (level shifter), klayout.db |
+| `benches/` | plain ngspice decks (loop, ring, level shifter, the characterisation's templates) |
+| `sylrosc/` | Python: ngspice runner, characterisation and prediction, ladder generator, command benches (trim, hold, startup), the README's tables |
+| `signoff/` | the configurations `sylrosc.toml` (models), `sylrosc_ring.toml` and `sylrosc_ls.toml` (analog), their locked limits, and `pending` |
+| `crossings/` | configurations for `make crossings` |
 | `tests/` | pytest; `tests/cases/` the project's own inputs, `tests/faults/` planted faults |
-| `docs/` | `notes.md` (design failures, causes and fixes), `review.md` (what guards each review finding) |
+| `doc/` | `characterisation.md`, `design_review.rst`, `notes.md` (design failures, causes and fixes, recorded runs), layout pictures |

@@ -179,3 +179,25 @@ side, so the loop could not close. Fix: L = 4 um: 0.1 nA, rail 0.7545 V.
 side (the mirror is off during the slew and its node was pulled back on ~10 nA); an output falling
 at ~0.35 V/us. Fixes: VREF on the diode side and fb on the output side (3:1); skewed inverters.
 The remaining delay is repeatable and is part of the timer's measured delay.
+
+## Crossings
+
+Each block's shortest bench at the crossings of the specification's ranges (`make crossings`, the
+corners in `crossings/`), on the extracted ring and level shifter, outside CI.
+
+| crossing | process, VDD, temperature, passives |
+|---|---|
+| x_ff_hot_low | ff, 1.62 V, 70 C |
+| x_ss_cold_high | ss, 1.98 V, 0 C |
+| x_ff_rescap_high | ff, 1.98 V, 70 C, res and cap high |
+| x_ss_rescap_low | ss, 1.62 V, 0 C, res and cap low |
+
+Level shifter (`signoff sim crossings/sylrosc_ls.toml ls --corner ... --samples 0`, 2026-12-25,
+rail 1.12 V at the ff crossings and 0.75 V at the ss ones): every crossing works.
+
+| crossing | duty (%) | pull-down / load | delay (ns) | VDD current (uA) |
+|---|---|---|---|---|
+| x_ff_hot_low | 50.6 | 93.7 | 2.3 | 1.23 |
+| x_ss_cold_high | 49.4 | 9.42 | 15.8 | 0.49 |
+| x_ff_rescap_high | 50.3 | 58.6 | 1.4 | 1.50 |
+| x_ss_rescap_low | 50.1 | 15.5 | 14.8 | 0.35 |
