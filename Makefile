@@ -64,21 +64,21 @@ pictures: layout
 	$(KLAYOUT_PYTHON) layout/draw_ls.py --out build/layout --png doc
 
 # Crossings of the specification's ranges, outside CI: each block's shortest bench at the corners
-# of crossings/ (figures recorded in doc/notes.md). Rerun whenever the ladder changes.
+# of crossings/ (figures recorded in doc/notes.md). Rerun whenever the ladder changes. Start-up
+# runs at code 63 only, its slowest start and heaviest load.
 CROSSINGS := x_ff_hot_low x_ss_cold_high x_ff_rescap_high x_ss_rescap_low
 
 crossings: layout venv
-	@rm -rf build/crossings; mkdir -p build/crossings; failed=""; \
-	for c in $(CROSSINGS); do \
-	  echo "== $$c: loop, startup (codes 0 and 63), level shifter"; \
-	  signoff sim crossings/sylrosc.toml loop startup --corner $$c --at code=0,63 -j 4 \
-	    --out build/crossings/$$c > build/crossings/$$c.log 2>&1 || failed="$$failed $$c"; \
-	  signoff sim crossings/sylrosc_ls.toml ls --corner $$c --samples 0 -j 2 \
-	    --out build/crossings/$$c.ls > build/crossings/$$c.ls.log 2>&1 || failed="$$failed $$c(ls)"; \
-	  grep -hE "^[^#]*\b(pm_deg|gain_dc|offset_mv|err_pct|rail_min_mv|early_edges|first_ratio|t_rdy_us|duty_pct|ratio)\b" \
-	    build/crossings/$$c.log build/crossings/$$c.ls.log; \
-	done; \
-	if [ -n "$$failed" ]; then echo "make crossings: failed at$$failed (logs in build/crossings)" >&2; exit 1; fi
+	@rm -rf build/crossings; mkdir -p build/crossings; failed=""; corners=$$(echo $(CROSSINGS) | tr ' ' ','); \
+	echo "== loop (codes 0 and 63), startup (code 63), level shifter at $$corners"; \
+	signoff sim crossings/sylrosc.toml loop --corner $$corners --at code=0,63 --samples 0 -j 4 \
+	  --out build/crossings/loop > build/crossings/loop.log 2>&1 || failed="$$failed loop"; \
+	signoff sim crossings/sylrosc.toml startup --corner $$corners --at code=63 --samples 0 -j 4 \
+	  --out build/crossings/startup > build/crossings/startup.log 2>&1 || failed="$$failed startup"; \
+	signoff sim crossings/sylrosc_ls.toml ls --corner $$corners --samples 0 -j 4 \
+	  --out build/crossings/ls > build/crossings/ls.log 2>&1 || failed="$$failed ls"; \
+	grep -hE "^(loop|startup|ls) |^row " build/crossings/loop.log build/crossings/startup.log build/crossings/ls.log; \
+	if [ -n "$$failed" ]; then echo "make crossings: failed:$$failed (logs in build/crossings)" >&2; exit 1; fi
 
 # The slow-settling case (design review R5), planted in a copy of the project and run at one corner:
 # the startup row must fail on it.
@@ -87,7 +87,7 @@ slow-settling: layout venv
 	rsync -a --exclude build --exclude .git ./ build/slow_settling/
 	cp -r build/layout build/slow_settling/build/
 	cd build/slow_settling && patch -p1 < tests/faults/slow_settling.patch && \
-	  signoff sim signoff/sylrosc.toml startup --corner sf_cold --at code=63
+	  signoff sim signoff/sylrosc.toml startup --corner sf_cold --at code=63 --samples 0
 
 # pytest's exit 5 (no test collected) is a failure here too: the suite must run
 pytest: venv

@@ -19,9 +19,10 @@ OPTIONS = ".option trtol=1"
 MAXSTEP = "1n"
 # The rail starts settled: during the operating point a sink draws the ring's expected current,
 # and steps off in the first 5 ns. Without it the ring's load step (60 mV at code 63, tt) took
-# over 6 us to recover. C_RING is the ring's switched capacitance for the estimate I = C.rail.f
-# (0.39-0.49 pF at tt); a 20% error in the sink moved f by 0.05% (tt, code 63).
-C_RING = 0.45e-12
+# over 6 us to recover. C_RING is the switched capacitance of ring and level shifter for the
+# estimate I = C.rail.f (the loop bench's load_pf, 0.29-0.43 pF over the corners). A sink 0.6 uA
+# too large still left the rail 3 mV high after 3 us (f +0.43%, sf_cold, code 63).
+C_RING = 0.34e-12
 # Stop times tried in turn: enough for 10 cycles above 3 MHz, then above 1 MHz (a count).
 LOWEST_MHZ = (3.0, 1.0)
 
@@ -104,15 +105,15 @@ def rail_guess(code: int) -> float:
 
 def sink_guess(code: int, f_mhz: float | None = None) -> float:
     """The ring's expected mean rail current (A) at a code: C_RING x rail x f, with f from a nearby
-    run when there is one, else a rough tt law (4 MHz at 0.9 V, f ~ rail^2.5)."""
+    run when there is one, else a rough tt law (4 MHz at 0.84 V, f ~ rail^2.6)."""
     rail = rail_guess(code)
-    f = (f_mhz * 1e6) if f_mhz else 4.0e6 * (rail / 0.9) ** 2.5
+    f = (f_mhz * 1e6) if f_mhz else 4.0e6 * (rail / 0.84) ** 2.6
     return C_RING * rail * f
 
 
 def deck(code: int, temp: float, vdd: float, rail_ic: float, corner: str | None,
-         lowest_mhz: float = LOWEST_MHZ[0], sink: float = 0.0) -> str:
-    t0, stop = SETTLE_US * 1e-6, SETTLE_US * 1e-6 + (CYCLES + 1.5) / (lowest_mhz * 1e6)
+         lowest_mhz: float = LOWEST_MHZ[0], sink: float = 0.0, settle_us: float = SETTLE_US) -> str:
+    t0, stop = settle_us * 1e-6, settle_us * 1e-6 + (CYCLES + 1.5) / (lowest_mhz * 1e6)
     return f"""sylrosc macro transient: code {code}, {temp} C, VDD {vdd} V
 * This bench sets its own temperature ({temp} C, 'option temp' before the analysis) and supply
 * ({vdd} V, the VDD source), over the header's; rprobe_kohm shows the temperature took effect.
@@ -144,7 +145,8 @@ echo "vprobe = $&vrp"
 
 
 def simulate(code: int, temp: float, vdd: float, rail_ic: float, folder: Path,
-             corner: str | None = None, f_near_mhz: float | None = None) -> Run:
+             corner: str | None = None, f_near_mhz: float | None = None,
+             settle_us: float = SETTLE_US) -> Run:
     """Run the macro at one code; every measure is checked, a failed one fails the run.
 
     A run too short for 10 cycles (a code below 3 MHz: the last CLK measure finds no edge) is run
@@ -152,7 +154,7 @@ def simulate(code: int, temp: float, vdd: float, rail_ic: float, folder: Path,
     """
     name = f"code{code:02d}_t{temp:g}_v{vdd:g}"
     for i, lowest in enumerate(LOWEST_MHZ):
-        text = deck(code, temp, vdd, rail_ic, corner, lowest, sink_guess(code, f_near_mhz))
+        text = deck(code, temp, vdd, rail_ic, corner, lowest, sink_guess(code, f_near_mhz), settle_us)
         log = spice.execute(text, Path(folder), name)
         # too short: ngspice's own line for the last-edge measure 'tb' failing; the rerun's log is
         # checked in full, so a run that fails for another reason as well still fails

@@ -187,7 +187,18 @@ def code_bits(code: int) -> list[int]:
 
 
 def setup(corner_name: str) -> dict:
-    """Check a bench's corner, and the kit when the sign-off tool does not supply the header."""
+    """Check a bench's corner, and the kit when the sign-off tool does not supply the header.
+
+    Run by the sign-off tool, the corner is the tool's, which may be one of the crossings that
+    the locked table does not hold."""
+    env = os.environ
+    if in_signoff() and env.get("SIGNOFF_CORNER") == corner_name and env.get("SIGNOFF_PROCESS"):
+        try:
+            return {"name": corner_name, "process": env["SIGNOFF_PROCESS"],
+                    "vdd": float(env["SIGNOFF_VDD"]), "temp": float(env["SIGNOFF_TEMP"])}
+        except (KeyError, ValueError):
+            raise InputError(f"the sign-off tool gave corner {corner_name} without a number for "
+                             "SIGNOFF_VDD or SIGNOFF_TEMP")
     c = corner(corner_name)
     if not in_signoff():
         pdk_root()

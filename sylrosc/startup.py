@@ -16,6 +16,10 @@ AIM = 10e-6           # and from this long, for the design's aim (printed, no ro
 OFF = 2e-6            # EN low time of the re-enable (rail discharged in < 1 us)
 EDGE = 1e-9           # EN source's ramp, before the pin driver
 PERIODS = 8
+# The reference settles 6 us, not the trim bench's 3: its sink has no nearby run to size it
+# from, and the rail's recovery from the sink's error left f_ref 0.43% high at 3 us (sf_cold,
+# code 63) against 0.02% at 10 us.
+REF_SETTLE_US = 6.0
 WAVE = "wave.txt"
 
 
@@ -120,7 +124,7 @@ def read_wave(path: Path) -> dict[str, np.ndarray]:
 
 
 def run(code: int, corner: str | None, temp: float, vdd: float, seed: int, folder: Path) -> dict[str, float]:
-    ref = macro.simulate(code, temp, vdd, macro.rail_guess(code), folder, corner)
+    ref = macro.simulate(code, temp, vdd, macro.rail_guess(code), folder, corner, settle_us=REF_SETTLE_US)
     f_ref = ref.f_mhz * 1e6
     print(f"# reference: code {code}, f_ref = {ref.f_mhz:.4f} MHz", flush=True)
     text, t_en2 = deck(code, temp, vdd, f_ref, seed, corner)

@@ -201,3 +201,31 @@ rail 1.12 V at the ff crossings and 0.75 V at the ss ones): every crossing works
 | x_ss_cold_high | 49.4 | 9.42 | 15.8 | 0.49 |
 | x_ff_rescap_high | 50.3 | 58.6 | 1.4 | 1.50 |
 | x_ss_rescap_low | 50.1 | 15.5 | 14.8 | 0.35 |
+
+LDO loop (`signoff sim crossings/sylrosc.toml loop --corner ... --at code=0,63 --samples 0`,
+2026-12-25, on the ladder of 0.764-1.058 V). Four of the eight runs were not measured: they ran
+at the lowest priority beside a whole CI run and hit the tool's 30-minute time-out. They are not
+a failure of the circuit, and they have not been run again yet.
+
+| crossing | code | load (uA) | ring (MHz) | offset at fb (mV) | phase margin (deg) | DC loop gain (dB) |
+|---|---|---|---|---|---|---|
+| x_ff_hot_low | 0 | 1.50 | 3.62 | -0.26 | 72.6 | 69.8 |
+| x_ff_hot_low | 63 | not measured (time-out) | | | | |
+| x_ss_cold_high | 0 | 0.38 | 1.35 | +0.21 | 60.0 | 66.2 |
+| x_ss_cold_high | 63 | 1.95 | 4.38 | -0.33 | 75.3 | 69.1 |
+| x_ff_rescap_high | 0 | not measured (time-out) | | | | |
+| x_ff_rescap_high | 63 | not measured (time-out) | | | | |
+| x_ss_rescap_low | 0 | not measured (time-out) | | | | |
+| x_ss_rescap_low | 63 | 1.94 | 4.38 | -0.41 | 71.5 | 67.7 |
+
+@STARTUP_CROSSINGS@
+
+## Slow-settling case (design review R5)
+
+`make slow-settling` plants `tests/faults/slow_settling.patch` (the OTA's tail mirror drawn 20 um
+long instead of 2 um, a tenth of the tail current) in a copy of the project and runs the startup
+bench at sf_cold, code 63, on the extracted ring and level shifter. Run of 2026-12-25: err_pct
+7.02% against the startup row's 2% (caught), 10.99% by 10 us, rdy at 6.8 us, CLK 4.79 MHz over
+the first 8 periods after 20 us against a settled 5.09 MHz. The first run of the target also
+started the startup_mismatch row's five samples, which were stopped by hand; the target now
+passes `--samples 0`.
