@@ -163,8 +163,8 @@ margin or hides a fault from every row, *low* costs time or reporting only.
      - high
      - The detector's 3:1 pair trips at fb = VREF - 48 mV against an offset sigma of 2.6 mV (40
        mismatch samples at four corners), 18 sigma.
-     - Runs at sf_cold and ss_cold with a 4-sigma offset planted in a copy (``doc/notes.md``);
-       ``startup_mismatch``
+     - Runs at sf_cold and ss_cold, code 63, with a 4-sigma offset planted in a copy: rdy at
+       5.83 and 6.58 us (``doc/notes.md``); ``startup_mismatch``
    * - Case 1
      - Averaging G along the static curve predicts a frequency far too low.
      - high

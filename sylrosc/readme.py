@@ -13,6 +13,23 @@ from pathlib import Path
 from . import runtimes, spice
 
 
+def _cell(values: list[str]) -> str:
+    """A corner's values; mismatch samples as their range."""
+    if len(values) <= 3:
+        return "; ".join(values)
+    numbers = sorted(float(v.split()[0]) for v in values)
+    return f"{numbers[0]:.4g} to {numbers[-1]:.4g} ({len(values)} samples)"
+
+
+def _minutes(runs: list[float]) -> str:
+    """A corner's run times; many runs (mismatch samples) as their sum."""
+    if not runs:
+        return "-"
+    if len(runs) <= 3:
+        return " + ".join(f"{m:.1f}" for m in runs)
+    return f"{sum(runs):.1f} ({len(runs)} runs)"
+
+
 NETLIST = {"layout": "extracted", "schematic": "schematic", "model": "model"}
 
 
@@ -39,7 +56,7 @@ def results(run: Path, commit: str) -> str:
                   "|---|---|---|" + "---|" * len(corners)]
     for name, by in cells.items():
         per_corner.append(f"| {name} | {', '.join(sorted(netlists[name]))} | {units[name]} | "
-                          + " | ".join("; ".join(by.get(c, ["-"])) for c in corners) + " |")
+                          + " | ".join(_cell(by.get(c, ["-"])) for c in corners) + " |")
     config = report.get("name", run.name)
     return "\n".join([
         f"### {config}",
@@ -77,8 +94,7 @@ def runtime_table(run: Path) -> str:
             by[r.split("_temp_")[0].split("_code_")[0].split("_sample_")[0]].append(m)
         s = sum(runs.values())
         total += s
-        lines.append(f"| {bench} | " + " | ".join(" + ".join(f"{m:.1f}" for m in by.get(c, [])) or "-" for c in corners)
-                     + f" | {s:.1f} |")
+        lines.append(f"| {bench} | " + " | ".join(_minutes(by.get(c, [])) for c in corners) + f" | {s:.1f} |")
     lines.append("| all | " + " | ".join("" for _ in corners) + f" | {total:.1f} |")
     return "\n".join(lines)
 

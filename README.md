@@ -43,39 +43,73 @@ ends SIGNOFF PASS.
 <!-- RESULTS -->
 ## Results
 
-From the whole sign-off run `signoff run signoff/sylrosc.toml` of commit abdddac, finished 2026-12-25 06:59 UTC (CI on a clean clone): verdict OPEN (the tool's last line decides). Every figure is from the schematic netlists: no block is drawn yet. This section is written by `python3 -m sylrosc.readme` from that run's `spec/table.md`, `spec/values.csv` and `report.json`.
+From the whole sign-off runs of every configuration in `signoff/`, on a clean clone (CI). The tool's last line decides each verdict. "extracted" marks a figure simulated on the drawn ring and level shifter as Magic extracts them (with the LDO and ladder as schematics carrying estimated wire loads), "schematic" one on schematics alone. Written by `python3 -m sylrosc.readme` from each run's `spec/table.md`, `spec/values.csv` and `report.json`.
+
+### sylrosc_ring
+
+`signoff run signoff/sylrosc_ring.toml` of commit 589ca1f, finished 2026-12-25 11:46 UTC: verdict PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| 4.00 MHz within 1.5% at the best trim code, 27 C, 1.8 V | at least 3.94, at most 4.06 | 3.9823 | MHz | ss_cold temp=27 vdd=1.8 | 3.9823 | 4.0039 | met on the schematic |
-| frequency change over 1.62 to 1.98 V at the held code, worst of 0, 27 and 70 C | at most 1 | 0.22862 | % | sf_cold | 0.20437 | 0.22862 | met on the schematic |
-| largest departure from the 27 C frequency over 0 to 70 C at the held code, worst of 1.62, 1.8 and 1.98 V | at most 10 | 3.1278 | % | ss_cold | 0.35147 | 3.1278 | met on the schematic |
-| stretch: drift within 5% | at most 5 | 3.1278 | % | ss_cold | 0.35147 | 3.1278 | met on the schematic (stretch) |
-| mean VDD plus IBIAS current at the best code, running, CLK into its load | at most 5 | 2.959 | uA | tt temp=27 vdd=1.8 | 2.959 | 2.959 | met on the schematic |
-| stretch: supply current at most 3 uA | at most 3 | 2.959 | uA | tt temp=27 vdd=1.8 | 2.959 | 2.959 | met on the schematic (stretch) |
-| LDO loop phase margin, loaded by the ring's mean current and capacitance, at both ends of the trim range | at least 45 | 66.069 | deg | ss_cold code=0 | 66.069 | 88.029 | met on the schematic |
-| worst of the first 8 periods starting at or after 20 us from EN rising, against the settled single-edge frequency, at both ends of the trim range | at most 2 | 0.35973 | % | sf_cold code=63 | 0.014016 | 0.35973 | met on the schematic |
-| Verilog-A model against the transistors at the mid code (32) | at most 15 |  | % |  |  |  | not measured |
-| trim logic through d_cosim with the model: final code against the model's best code | at most 1 |  | codes |  |  |  | not measured |
-| the best code lies at least 4 codes inside 0 and 63 (mismatch margin, design review R7) | at least 4 | 6 | codes | ss_cold temp=27 vdd=1.8 | 6 | 31 | met on the schematic |
-| the larger frequency step to either neighbour of the best code (design review R10) | at most 2 | 1.7611 | % | sf_cold temp=27 vdd=1.8 | 1.2897 | 1.7611 | met on the schematic |
-| first CLK period after each rdy rise against the settled period: one edge gives ~1, three edges ~0.33 | at least 0.6 | 0.85139 | x | fs_cold code=0 | 0.85139 | 1.0348 | met on the schematic |
+| switched capacitance C = I/(f vrail) of the extracted ring, from a single edge | at most 0.79 | 0.50533 | pF | ff_hot | 0.35991 | 0.50533 | met |
+| drawn area of the ring with its stages, dummies, clamp and run inverter | at most 2500 | 532.49 | um2 | the bounding box of sylrosc_ring | 532.49 | 532.49 | met |
 
-Each corner's figures (trim and hold at 27 C and 1.8 V set by the bench; loop and startup at the corner's own temperature and supply, codes 0 and 63):
+Each corner's figures, with the netlist each was simulated on:
 
-| row | unit | tt | ss_cold | ff_hot | sf_cold | fs_cold |
-|---|---|---|---|---|---|---|
-| frequency | MHz | 3.985 | 3.982 | 4.004 | 3.988 | 4 |
-| line | % | 0.211 | 0.2044 | 0.2248 | 0.2286 | 0.2051 |
-| drift | % | 1.747 | 3.128 | 0.3515 | 2.694 | 2.61 |
-| drift_5pct | % | 1.747 | 3.128 | 0.3515 | 2.694 | 2.61 |
-| supply_current | uA | 2.959 | - | - | - | - |
-| supply_current_3ua | uA | 2.959 | - | - | - | - |
-| ldo_phase_margin | deg | 71.24 (code=0); 83.24 (code=63) | 66.07 (code=0); 84.89 (code=63) | 75.83 (code=0); 81.8 (code=63) | 68.92 (code=0); 88.03 (code=63) | 70.94 (code=0); 82.25 (code=63) |
-| startup | % | 0.0227 (code=0); 0.03475 (code=63) | 0.01402 (code=0); 0.105 (code=63) | 0.06308 (code=0); 0.1121 (code=63) | 0.04446 (code=0); 0.3597 (code=63) | 0.03462 (code=0); 0.1414 (code=63) |
-| trim_headroom | codes | 27 | 6 | 14 | 12 | 31 |
-| trim_step | % | 1.357 | 1.653 | 1.29 | 1.761 | 1.362 |
-| startup_one_edge | x | 0.9275 (code=0); 0.9459 (code=63) | 0.9742 (code=0); 0.9672 (code=63) | 0.9134 (code=0); 0.9377 (code=63) | 1.035 (code=0); 1.008 (code=63) | 0.8514 (code=0); 0.912 (code=63) |
+| row | netlist | unit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| ring_cap | extracted | pF | 0.4103 | 0.3599 | 0.5053 |
+| ring_area | extracted | um2 | - | - | - |
+
+### sylrosc_ls
+
+`signoff run signoff/sylrosc_ls.toml` of commit 589ca1f, finished 2026-12-25 11:46 UTC: verdict PASS.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| CLK duty cycle over 8 cycles, driven by ring stages on the rail | at least 40, at most 60 | 48.302 | % | fs_cold | 48.302 | 50.188 | met |
+| CLK duty cycle with fixed-seed mismatch samples at fs_cold | at least 40, at most 60 | 47.323 | % | fs_cold sample 2 | 47.323 | 49.612 | met |
+| pull-down current over load current with x at VDD/2 and the load fully on | at least 3 | 5.3007 | x | fs_cold | 5.3007 | 55.736 | met |
+| pull-down over load with fixed-seed mismatch samples at fs_cold | at least 3 | 4.846 | x | fs_cold sample 4 | 4.846 | 5.8596 | met |
+| drawn area of the level shifter | at most 400 | 214.03 | um2 | the bounding box of sylrosc_ls | 214.03 | 214.03 | met |
+
+Each corner's figures, with the netlist each was simulated on:
+
+| row | netlist | unit | tt | fs_cold | ff_hot |
+|---|---|---|---|---|---|
+| ls_duty | extracted | % | 50.02 | 48.3 | 50.19 |
+| ls_duty_mismatch | extracted | % | - | 47.32 to 49.61 (20 samples) | - |
+| ls_strength | extracted | x | 35.33 | 5.301 | 55.74 |
+| ls_strength_mismatch | extracted | x | - | 4.846 to 5.86 (20 samples) | - |
+| ls_area | extracted | um2 | - | - | - |
+### sylrosc
+
+No whole run of `signoff run signoff/sylrosc.toml` on the extracted ring and level shifter has
+finished yet. The CI run of commit 589ca1f (2026-12-25, started 11:46 UTC) shared the machine with
+other simulations, and the sign-off tool's 30-minute time-out stopped its trim searches at tt,
+ss_cold and ff_hot before their last transient. It was then stopped by hand, and the per-bench
+time-outs were raised. The figures below come from the bench runs of that whole run which had
+finished (extracted ring and level shifter), and from start-up runs made outside the sign-off tool
+(`python3 -m sylrosc.startup --corner C --code K`, same LDO and ladder, schematic ring and level
+shifter). They are not a sign-off. This table is written by hand from those logs.
+
+| row | limit | tt | ss_cold | ff_hot | sf_cold | fs_cold | netlist |
+|---|---|---|---|---|---|---|---|
+| frequency (best code) | 3.94-4.06 MHz | 4.008 (code 36) | 3.972 (code 58) | 3.980 (code 11) | 3.980 (code 51) | 3.989 (code 31) | extracted; tt, ss_cold, ff_hot from the search's transients |
+| supply current | at most 5 uA | 2.75 | - | - | - | - | extracted |
+| trim step | at most 2% | 1.47 | 1.60 | 1.29 | 1.69 | 1.37 | extracted |
+| trim headroom | at least 4 codes | 27 | 5 | 11 | 12 | 31 | extracted |
+| line | at most 1% | - | - | - | 0.059 | 0.091 | extracted |
+| drift | at most 10% (5% stretch) | - | - | - | 3.78 | 1.72 | extracted |
+| LDO phase margin, codes 0 / 63 | at least 45 deg | 66.3 / 76.0 | 62.4 / 77.7 | 69.0 / 74.2 | 64.3 / 80.5 | 65.9 / 75.1 | extracted |
+| LDO offset at fb, codes 0 / 63 | within 2 mV | +0.06 / -0.51 | +0.21 / -0.38 | -0.24 / -0.81 | +0.18 / -0.46 | +0.10 / -0.47 | extracted |
+| start-up, codes 0 / 63 | at most 2% | 0.024 / 0.188 | 0.016 / - | 0.054 / 0.132 | - / 0.499 | 0.032 / 0.097 | schematic |
+| rail minimum at start, codes 0 / 63 | at least -30 mV | -5.0 / -5.0 | -4.9 / - | -5.7 / -5.7 | - / -4.1 | -5.4 / -5.4 | schematic |
+| CLK edges before ready, codes 0 / 63 | 0 | 0 / 0 | 0 / - | 0 / 0 | - / 0 | 0 / 0 | schematic |
+| first period after rdy, codes 0 / 63 | at least 0.6 | 0.92 / 0.93 | 0.99 / - | 0.89 / 0.91 | - / 1.00 | 0.85 / 0.90 | schematic |
+
+A dash marks a figure not measured in those runs. The model and logic rows have no bench yet.
+
 <!-- /RESULTS -->
 
 ## Set up and run
@@ -126,16 +160,29 @@ halves the simulated time against a deck carrying two macros.
 <!-- RUNTIMES -->
 ## Bench run times
 
-Core-minutes a run (one single-threaded ngspice at a time), per corner, from the same run's folders (`python3 -m sylrosc.runtimes`): a benchmark of that machine under the run's own parallel load, not a timed test. Codes 0 and 63 are two runs.
+### sylrosc_ring
 
-| bench | tt | ss_cold | ff_hot | sf_cold | fs_cold | total |
-|---|---|---|---|---|---|---|
-| fault no_miller_cap: loop | 1.0 + 2.0 | 0.9 + 1.6 | 1.4 + 2.2 | 1.0 + 1.6 | 1.0 + 2.4 | 15.3 |
-| hold | 5.9 | 5.8 | 6.3 | 6.7 | 6.2 | 30.9 |
-| loop | 1.1 + 1.7 | 1.0 + 1.4 | 1.2 + 1.4 | 0.9 + 1.4 | 1.1 + 1.7 | 12.8 |
-| startup | 4.1 + 3.3 | 3.9 + 2.7 | 3.4 + 3.7 | 3.9 + 2.9 | 3.8 + 3.3 | 35.0 |
-| trim | 2.5 | 3.4 | 3.0 | 3.3 | 2.0 | 14.3 |
-| all |  |  |  |  |  | 108.3 |
+Core-minutes a run (one single-threaded ngspice at a time), per corner, from the run's folders (`python3 -m sylrosc.runtimes`): a benchmark of that machine under the run's own parallel load, not a timed test. Codes 0 and 63, and mismatch samples, are separate runs.
+
+| bench | ff_hot | ss_cold | tt | total |
+|---|---|---|---|---|
+| ring | 0.9 | 0.7 | 0.8 | 2.4 |
+| all |  |  |  | 2.4 |
+
+### sylrosc_ls
+
+Core-minutes a run (one single-threaded ngspice at a time), per corner, from the run's folders (`python3 -m sylrosc.runtimes`): a benchmark of that machine under the run's own parallel load, not a timed test. Codes 0 and 63, and mismatch samples, are separate runs.
+
+| bench | ff_hot | fs_cold | tt | total |
+|---|---|---|---|---|
+| ls | 0.2 | 4.1 (21 runs) | 0.2 | 4.5 |
+| all |  |  |  | 4.5 |
+### sylrosc
+
+Not measured as a table, because no whole run finished. In the interrupted run of commit 589ca1f,
+beside other simulations, one transient of the trim search took 7 to 8 minutes and one start-up
+run 13 to 26 minutes, several times the first cut's schematic figures. The whole CI's time on the
+extracted core is not known yet.
 <!-- /RUNTIMES -->
 
 ## Files

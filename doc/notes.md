@@ -97,6 +97,38 @@ option is set after `reset`.
 11.2-12.5 fF); it is exact on the linear test networks. Open: the Schmitt stage's input capacitance
 at 1 kHz includes its internal nodes, which the loaded output does not see in full.
 
+## LDO repairs after the first landing
+
+Figures from the loop bench of the interrupted CI run of commit 589ca1f (extracted ring and level
+shifter) and from start-up runs outside the sign-off tool (`python3 -m sylrosc.startup --corner C
+--code K`, schematic ring and level shifter), 2026-12-25.
+
+**The OTA's output mirror left saturation at ff_hot, code 0 (systematic offset 5-9.5 mV).** Cause:
+the 0.42/17 mirror ran in strong inversion (Vdsat 0.41 V) while the lightly loaded pass device
+left it 0.29 V. Fix: a square 8/8 mirror in weak inversion (Vdsat about 0.09 V) and a 12/4 pair.
+Its pole (0.6 MHz) cost phase at sf_cold, code 0 (59 deg), so Rz went from 240 to 300 kohm
+(65 deg). Offset at fb now -0.81 to +0.21 mV at every corner, codes 0 and 63; phase margin 62.4 to
+80.5 deg; DC loop gain 66 to 71 dB.
+
+**The rail fell to -90 mV after EN at sf_cold, code 63.** Cause: while the pass device is off the
+rail floats, and Cc couples the pass gate's fall onto it. Fix: after EN rises the rail is held at
+vss, and the Miller node pulled down at 1 uA, until a replica of the pass device (1/19 of it)
+carries 20 nA, that is until the pass device conducts about 0.4 uA. The hold then latches off and
+draws nothing. A tail boost of 0.3 uA speeds the rise until the loop closes. Rail minimum now -4.1
+to -5.7 mV, rdy 3.6 to 6.8 us after EN, start-up error at most 0.50% (sf_cold, code 63).
+
+**The loop-closed detector tripped at about 3 sigma of its own offset.** Fix: a 9/3 against 3/3
+pair with a 2/6 mirror and a 0.3 uA tail, which trips at fb = VREF - 48 mV against an offset sigma
+of 2.6 mV (40 mismatch samples at tt, ss_cold, sf_cold and ff_hot). The detector, timer and
+comparator switch off once ready latches. A 4-sigma offset (10.7 mV against the fb device, a
+series source in a scratch copy) was planted at code 63: at ss_cold rdy rose at 6.58 us (6.49 us
+without it), at sf_cold at 5.83 us. Neither die stays clamped.
+
+**Wire loads and pin drivers.** The LDO stays a schematic, so each internal net carries
+0.5 fF + 0.1 fF/um of route from a floorplan of about 150 x 100 um, and the ladder's generator adds
+0.5 fF + 0.1 fF/um on a 4 um mux pitch. The benches drive EN and TRIM through two minimum VDD
+inverters from a supply of their own.
+
 ## Layout
 
 Figures from `signoff sim signoff/sylrosc_ring.toml ring --corner C --at vrail=V --at temp=T` on the
