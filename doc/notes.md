@@ -212,6 +212,18 @@ side (the mirror is off during the slew and its node was pulled back on ~10 nA);
 at ~0.35 V/us. Fixes: VREF on the diode side and fb on the output side (3:1); skewed inverters.
 The remaining delay is repeatable and is part of the timer's measured delay.
 
+## Mismatch
+
+**The best code at ss_cold lies too near the top of the range with mismatch.** Run:
+`signoff sim signoff/sylrosc.toml trim --corner ss_cold --samples 5` (2026-12-25, extracted ring and
+level shifter). Nominal: code 58, 3.970 MHz, 4.00 MHz at 4.53 codes from code 63. Samples 1 to 5:
+codes 58, 59, 58, 58, 59, frequencies 3.974-4.030 MHz (the frequency row is met in each),
+headroom 4.87, 4.48, 5.03, 4.97 and 3.58 codes. Sample 5 misses the headroom row's 4 codes. Cause:
+the ladder's top was set for 6-7 codes at ss_cold from the prediction (error +8 to +13%, mismatch
+factor 1.08), and the macro at ss lands about 1.5 codes higher than that. Not fixed yet (first
+attempt): the row headroom_mismatch stands in `signoff/pending`, and the next ladder needs more
+room at its top.
+
 ## Crossings
 
 Each block's shortest bench at the crossings of the specification's ranges (`make crossings`, the
