@@ -59,7 +59,7 @@ margin or hides a fault from every row, *low* costs time or reporting only.
      - high
      - OTA sized for an offset sigma of 2 mV or less. The best code must lie 4 codes inside the
        range.
-     - ``trim_headroom``; ``frequency_mismatch`` at ss_cold and ff_hot
+     - ``trim_headroom``; ``frequency_mismatch`` and ``headroom_mismatch`` at ss_cold and ff_hot
    * - R8
      - A torn count across clock domains gives a wrong code.
      - high
@@ -91,7 +91,8 @@ margin or hides a fault from every row, *low* costs time or reporting only.
      - Ring and level shifter drawn and extracted. The ladder is derived from the extracted
        stage with the ring's wire, and its range follows the prediction's one-sided error.
        Undrawn blocks carry estimated wire loads.
-     - ``trim_headroom`` and ``trim_step`` on the extracted ring; ``frequency_mismatch``
+     - ``trim_headroom`` and ``trim_step`` on the extracted ring; ``frequency_mismatch``;
+       ``headroom_mismatch``, not met in one of five samples at ss_cold (3.58 codes) and pending
    * - R14
      - ff_hot code 0: the OTA's output mirror leaves saturation, systematic offset 5-9.5 mV.
      - medium
