@@ -262,7 +262,15 @@ a failure of the circuit, and they have not been run again yet.
 | x_ss_rescap_low | 0 | not measured (time-out) | | | | |
 | x_ss_rescap_low | 63 | 1.94 | 4.38 | -0.41 | 71.5 | 67.7 |
 
-@STARTUP_CROSSINGS@
+Start-up at code 63 (`signoff sim crossings/sylrosc.toml startup --corner ... --at code=63
+--samples 0`, 2026-12-25, extracted ring and level shifter): every crossing starts cleanly.
+
+| crossing | f_ref (MHz) | error after 20 us (%) | first period after rdy | CLK edges before ready | rail minimum (mV) | rdy (us) |
+|---|---|---|---|---|---|---|
+| x_ff_hot_low | 7.120 | 0.043 | 0.93 | 0 | -4.7 | 5.03 |
+| x_ss_cold_high | 4.353 | 0.023 | 0.96 | 0 | -5.3 | 5.83 |
+| x_ff_rescap_high | 7.115 | 0.040 | 0.94 | 0 | -4.8 | 5.57 |
+| x_ss_rescap_low | 4.361 | 0.051 | 0.96 | 0 | -5.2 | 5.33 |
 
 ## Slow-settling case (design review R5)
 
