@@ -224,6 +224,11 @@ factor 1.08), and the macro at ss lands about 1.5 codes higher than that. Not fi
 attempt): the row headroom_mismatch stands in `signoff/pending`, and the next ladder needs more
 room at its top.
 
+**Start-up with mismatch at sf_cold, code 63** (`signoff sim signoff/sylrosc.toml startup --corner
+sf_cold --at code=63 --samples 2`, 2026-12-25, extracted ring and level shifter): error after
+20 us 0.066% nominal, 0.060% and 0.042% in the two samples; no CLK edge before ready; rail
+minimum -4.1 to -4.5 mV; first period after rdy 0.99-1.00 of the settled one.
+
 ## Crossings
 
 Each block's shortest bench at the crossings of the specification's ranges (`make crossings`, the
@@ -247,19 +252,20 @@ rail 1.12 V at the ff crossings and 0.75 V at the ss ones): every crossing works
 | x_ss_rescap_low | 50.1 | 15.5 | 14.8 | 0.35 |
 
 LDO loop (`signoff sim crossings/sylrosc.toml loop --corner ... --at code=0,63 --samples 0`,
-2026-12-25, on the ladder of 0.764-1.058 V). Four of the eight runs were not measured: they ran
-at the lowest priority beside a whole CI run and hit the tool's 30-minute time-out. They are not
-a failure of the circuit, and they have not been run again yet.
+2026-12-25, on the ladder of 0.764-1.058 V). The first pass ran at the lowest priority beside a
+whole CI run, and four of its eight runs hit the tool's 30-minute time-out. Those four were run
+again alone the same day (x_ff_hot_low code 63, x_ff_rescap_high, x_ss_rescap_low code 0). Every
+crossing holds the margin.
 
 | crossing | code | load (uA) | ring (MHz) | offset at fb (mV) | phase margin (deg) | DC loop gain (dB) |
 |---|---|---|---|---|---|---|
 | x_ff_hot_low | 0 | 1.50 | 3.62 | -0.26 | 72.6 | 69.8 |
-| x_ff_hot_low | 63 | not measured (time-out) | | | | |
+| x_ff_hot_low | 63 | 4.09 | 7.14 | -0.86 | 77.2 | 69.8 |
 | x_ss_cold_high | 0 | 0.38 | 1.35 | +0.21 | 60.0 | 66.2 |
 | x_ss_cold_high | 63 | 1.95 | 4.38 | -0.33 | 75.3 | 69.1 |
-| x_ff_rescap_high | 0 | not measured (time-out) | | | | |
-| x_ff_rescap_high | 63 | not measured (time-out) | | | | |
-| x_ss_rescap_low | 0 | not measured (time-out) | | | | |
+| x_ff_rescap_high | 0 | 1.50 | 3.62 | -0.21 | 76.8 | 70.8 |
+| x_ff_rescap_high | 63 | 4.09 | 7.14 | -0.78 | 80.7 | 71.4 |
+| x_ss_rescap_low | 0 | 0.38 | 1.35 | +0.14 | 57.2 | 65.2 |
 | x_ss_rescap_low | 63 | 1.94 | 4.38 | -0.41 | 71.5 | 67.7 |
 
 Start-up at code 63 (`signoff sim crossings/sylrosc.toml startup --corner ... --at code=63
