@@ -101,6 +101,7 @@ shifter). They are not a sign-off. This table is written by hand from those logs
 | trim headroom | at least 4 codes | 27 | 5 | 11 | 12 | 31 | extracted |
 | headroom with mismatch, 5 samples | at least 4 codes | - | 3.58 to 5.03, not met in sample 5 | - | - | - | extracted (`signoff sim ... trim --corner ss_cold --samples 5`) |
 | frequency with mismatch, 5 samples | 3.94-4.06 MHz | - | 3.974 to 4.030 | - | - | - | extracted (same run) |
+| start-up with mismatch, code 63, 2 samples | at most 2% | - | - | - | 0.042 to 0.060 | - | extracted (`signoff sim ... startup --corner sf_cold --at code=63 --samples 2`) |
 | line | at most 1% | - | - | - | 0.059 | 0.091 | extracted |
 | drift | at most 10% (5% stretch) | - | - | - | 3.78 | 1.72 | extracted |
 | LDO phase margin, codes 0 / 63 | at least 45 deg | 66.3 / 76.0 | 62.4 / 77.7 | 69.0 / 74.2 | 64.3 / 80.5 | 65.9 / 75.1 | extracted |
