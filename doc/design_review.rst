@@ -131,7 +131,7 @@ margin or hides a fault from every row, *low* costs time or reporting only.
      - The loop bench's load leaves out the level shifter's rail current.
      - low
      - The loop bench takes the rail current of ring and level shifter together.
-     - ``loop`` prints ring_ua and ring_pf
+     - ``loop`` prints load_ua and load_pf
    * - R21
      - A slew boost alone still leaves the rail near -105 mV.
      - medium

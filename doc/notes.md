@@ -287,3 +287,20 @@ bench at sf_cold, code 63, on the extracted ring and level shifter. Run of 2026-
 the first 8 periods after 20 us against a settled 5.09 MHz. The first run of the target also
 started the startup_mismatch row's five samples, which were stopped by hand; the target now
 passes `--samples 0`.
+
+## LDO benches (further failures)
+
+**The loop bench took 11 minutes a run.** Cause: with the ring copy powered, the operating point
+fell back to a transient operating point for the op and both AC runs. Fix: the copy's EN is
+switched off before the AC; a run takes about 2.5 minutes.
+
+**About 2.6 uA flowed for good after ready** through the timer comparator into the latched n1x.
+Fix: header XC2H, off once ready.
+
+**The start-up reference read f 0.43% high at code 63** (sf_cold). Cause: the settling sink was
+sized from the old ring. Fix: C_RING 0.34 pF, a new f-law, and a 6 us settle for the reference:
+0.09%.
+
+**The hold bench was not rerun by hand on the final LDO**; its first whole run is the landing CI.
+With EN low the macro draws about 2.6 uA at ff_hot, mostly leakage of minimum-length logic pfets;
+no row bounds it.
