@@ -28,11 +28,12 @@ venv: $(VENV)/.installed
 run: venv
 	$(PYTHON) -m sylrosc.trim --corner $(CORNER)
 
-# Prediction error (f predicted / f ring - 1) of the extracted stage against the extracted ring,
-# `python3 -m sylrosc.char --corner C --temp T --rail R` (2026-12-25): +9.8 to +11.5% at tt over
-# 0/27/70 C and 0.8-1.1 V, +8.5 to +12.2% at the other corners at 27 C, 0.80 and 1.05 V. It is
-# one-sided, so the range's margin is too.
-PREDICT_ERROR ?= 0.08 0.13
+# Prediction error (f predicted / f macro - 1), one-sided, so the range's margin is too. Against
+# the extracted ring alone (`python3 -m sylrosc.char --corner C --temp T --rail R`, 2026-12-25) it
+# is +8.5 to +12.2%; the whole macro (LDO offset, level shifter's load) runs slower still: its best
+# codes from the trim bench lay 1 to 3.4 codes above the prediction, about +12% (sf_cold) to +16%
+# (ff_hot) (design notes, "The ladder moved up").
+PREDICT_ERROR ?= 0.12 0.16
 
 # the extracted stage and ring that the characterisation reads
 extract: layout venv
@@ -64,7 +65,7 @@ pictures: layout
 	$(KLAYOUT_PYTHON) layout/draw_ls.py --out build/layout --png doc
 
 # Crossings of the specification's ranges, outside CI: each block's shortest bench at the corners
-# of crossings/ (figures recorded in doc/notes.md). Rerun whenever the ladder changes. Start-up
+# of crossings/ (figures recorded in the design notes). Rerun whenever the ladder changes. Start-up
 # runs at code 63 only, its slowest start and heaviest load.
 CROSSINGS := x_ff_hot_low x_ss_cold_high x_ff_rescap_high x_ss_rescap_low
 

@@ -1,7 +1,8 @@
 * loop: LDO loop gain and offset at one trim code, loaded by the ring and level shifter
 * placeholders, replaced from the transient below
 .param iload=1.2u cload=5p
-.option trtol=1
+* KLU: the same figures as Sparse 1.3, 19% faster (sf_cold, code 63); no .noise here
+.option trtol=1 klu
 
 * trim bits from the code
 .param tb0 = {code - 2*floor(code/2)}
@@ -67,7 +68,7 @@ CCLKT  clkt 0 20f
 * Rail settled at the start: a sink of the load's expected current (0.34 pF x rail x f,
 * f ~ 4 MHz (rail/0.84 V)^2.6) until t = 0, as in the trim bench. rl is a rough rail for the
 * code, for the sink and the ring's single-edge levels only.
-.param rl = {0.764*pow(1.385, code/63)}
+.param rl = {0.774*pow(1.381, code/63)}
 .param isk = {0.34e-12*rl*4e6*pow(rl/0.84, 2.6)}
 ISINKT railt 0 PWL(0 {isk} 5n 0)
 .ic v(yt)={rl} v(xringt.n1)=0 v(xringt.n2)={rl} v(xringt.n3)=0 v(xringt.n4)={rl} v(xringt.n5)=0 v(xringt.n6)={rl} v(xringt.n7)=0 v(xringt.n8)={rl} v(xringt.n9)=0 v(xringt.n10)={rl} v(xringt.n11)=0 v(xringt.n12)={rl}

@@ -91,8 +91,9 @@ margin or hides a fault from every row, *low* costs time or reporting only.
      - Ring and level shifter drawn and extracted. The ladder is derived from the extracted
        stage with the ring's wire, and its range follows the prediction's one-sided error.
        Undrawn blocks carry estimated wire loads.
-     - ``trim_headroom`` and ``trim_step`` on the extracted ring; ``frequency_mismatch``;
-       ``headroom_mismatch``, not met in one of five samples at ss_cold (3.58 codes) and pending
+     - ``trim_headroom`` and ``trim_step`` on the extracted ring; ``frequency_mismatch`` and
+       ``headroom_mismatch`` (ss_cold and ff_hot, 5 samples). The first ladder left 3.58 codes in
+       one ss_cold sample; the ladder moved up by the macro's own error: 5.35 codes at least
    * - R14
      - ff_hot code 0: the OTA's output mirror leaves saturation, systematic offset 5-9.5 mV.
      - medium
@@ -157,8 +158,10 @@ margin or hides a fault from every row, *low* costs time or reporting only.
    * - R25
      - 240 core-minutes do not fit 30 minutes on 8 cores.
      - low
-     - CI at 200 core-minutes or less.
-     - README run-time table
+     - Not met. On the extracted core a whole CI run took 600 core-minutes and 85 minutes of wall
+       clock (CI of 35d2704): one transient costs several times the schematic one's. The KLU
+       solver cut 10-19% with the same figures; the sample counts are below the first review's.
+     - README run-time table; ``.ci/run`` prints each bench's core-minutes
    * - R26
      - A 3-sigma offset in the loop-closed detector keeps rdy low for good.
      - high

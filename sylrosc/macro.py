@@ -14,8 +14,10 @@ CLOAD = "20f"
 SETTLE_US = 3.0     # rail load step and loop settling before the first counted edge
 CYCLES = 10         # whole CLK cycles measured
 # Time step: trtol=1 with a 1 ns ceiling gave 4.1431 MHz against 4.1375 MHz with a forced 0.1 ns
-# step (+0.13%, 40 s against 176 s); a forced 0.5 ns step gave +0.47% (doc/notes.md).
-OPTIONS = ".option trtol=1"
+# step (+0.13%, 40 s against 176 s); a forced 0.5 ns step gave +0.47% (design notes).
+# KLU solver: the same figures as Sparse 1.3 in 10-19% less time (hold deck at tt, loop deck at
+# sf_cold, code 63); it breaks .noise, which no transient bench runs.
+OPTIONS = ".option trtol=1 klu"
 MAXSTEP = "1n"
 # The rail starts settled: during the operating point a sink draws the ring's expected current,
 # and steps off in the first 5 ns. Without it the ring's load step (60 mV at code 63, tt) took
@@ -100,7 +102,7 @@ def sources(code: int, vdd: float, en_wave: str | None = None) -> str:
 
 def rail_guess(code: int) -> float:
     """Rough rail for the ring's initial levels only (the operating point finds the real one)."""
-    return 0.764 * (1.058 / 0.764) ** (code / 63)
+    return 0.774 * (1.069 / 0.774) ** (code / 63)
 
 
 def sink_guess(code: int, f_mhz: float | None = None) -> float:

@@ -26,10 +26,14 @@ set ngbehavior=hsa
 _FATAL = re.compile(
     r"(^\s*Error\b|\berror:|simulation\(s\) aborted|Timestep too small|"
     r"could not find a valid modelname|doAnalyses: |no such vector|"
-    r"Unknown model type|unknown subckt|singular matrix|gmin stepping failed|"
-    r"source stepping failed|Transient op started|transient operating point)",
+    r"Unknown model type|unknown subckt|singular matrix|"
+    r"Transient op started|transient operating point)",
     re.IGNORECASE | re.MULTILINE,
 )
+# ngspice tries dynamic gmin, true gmin, then source stepping: the operating point holds when the
+# last of them that ran completed ('Dynamic gmin stepping failed' then 'True gmin stepping
+# completed' is a good point).
+_STEPPING = re.compile(r"^.*\b(gmin|source) stepping (failed|completed)", re.IGNORECASE | re.MULTILINE)
 _FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.MULTILINE)
 
 
@@ -144,6 +148,10 @@ def execute(deck: str, folder: Path, name: str) -> str:
 def check(log: str, where: str) -> None:
     """Raise SimError if the log holds a line that voids the run."""
     bad = _FATAL.search(log)
+    if not bad:
+        steps = list(_STEPPING.finditer(log))
+        if steps and steps[-1].group(2).lower() == "failed":
+            bad = steps[-1]
     if bad:
         line = log[log.rfind("\n", 0, bad.start()) + 1: log.find("\n", bad.end())]
         raise SimError(f"ngspice run {where} is void: '{line.strip()}'")

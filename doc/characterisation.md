@@ -72,15 +72,18 @@ the state are the planned next step.
 1.20 V) and prints the predicted frequency against rail, the rail for 4.00 MHz, the predicted
 drift and the grid-halving change. The ladder's 64 rails are then set at equal steps of predicted
 ln f at tt and 27 C. The range is one-sided, like the error. The lowest code must give
-4.00 MHz / 1.08 at the fastest corner when the prediction errs least (+8%), and the highest code
-4.00 MHz x 1.08 at the slowest corner when it errs most (+13%). The factor 1.08 holds 4 sigma of
-OTA offset and ring mismatch. `make ladder` then writes `cells/sylrosc_ladder.spice` and the trim
+4.00 MHz / 1.08 at the fastest corner when the prediction errs least (+12%), and the highest code
+4.00 MHz x 1.08 at the slowest corner when it errs most (+16%). The factor 1.08 holds 4 sigma of
+OTA offset and ring mismatch. The error used is the whole macro's, not the ring's: the macro runs
+slower than its ring alone (the LDO's offset, the level shifter's load), and the trim bench's best
+codes on the first ladder lay 1 to 3.4 codes above the prediction, about +12% (sf_cold) to +16%
+(ff_hot). The first ladder used the ring's +8 to +13% and left too little room at ss_cold. `make ladder` then writes `cells/sylrosc_ladder.spice` and the trim
 search's start codes.
 
 | figure (make predict, 2026-12-25) | value |
 |---|---|
-| rail range | 0.764 to 1.058 V |
-| largest predicted step | 1.96% |
+| rail range | 0.774 to 1.069 V |
+| largest predicted step | 1.92% |
 | predicted rail for 4.00 MHz at tt, 27 C, uncorrected | 0.864 V |
 | predicted drift at tt, 0 and 70 C | -2.15% and +2.49% |
 | start codes (tt, ss_cold, ff_hot, sf_cold, fs_cold) | 34, 57, 8, 50, 28 |

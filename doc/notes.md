@@ -220,12 +220,24 @@ level shifter). Nominal: code 58, 3.970 MHz, 4.00 MHz at 4.53 codes from code 63
 codes 58, 59, 58, 58, 59, frequencies 3.974-4.030 MHz (the frequency row is met in each),
 headroom 4.87, 4.48, 5.03, 4.97 and 3.58 codes. Sample 5 misses the headroom row's 4 codes. Cause:
 the ladder's top was set for 6-7 codes at ss_cold from the prediction (error +8 to +13%, mismatch
-factor 1.08), and the macro at ss lands about 1.5 codes higher than that. Not fixed yet (first
-attempt): the row headroom_mismatch stands in `signoff/pending`, and the next ladder needs more
-room at its top.
+factor 1.08), and the macro at ss lands about 1.5 codes higher than that.
+
+Second attempt, **the ladder moved up**: the macro's best codes on that ladder lay above the prediction at every corner (tt 36 against 34,
+ss_cold 58.5 against 57, ff_hot 11.4 against 8, sf_cold 51 against 50, fs_cold 31 against 28), so
+the whole macro runs about +12% (sf_cold) to +16% (ff_hot) slower than predicted, against the
+ring's own +8.5 to +12.2%. `make predict` with that error range (PREDICT_ERROR 0.12 0.16) and
+`make ladder` gave 0.774-1.069 V (was 0.764-1.058 V), largest predicted step 1.92%. Run:
+`signoff sim signoff/sylrosc.toml trim --corner ss_cold,ff_hot --samples 5` (2026-12-25):
+
+| corner | nominal code, f (MHz), headroom (codes) | samples 1-5: f (MHz) | samples: headroom (codes) | step (%) |
+|---|---|---|---|---|
+| ss_cold | 57, 4.023, 6.33 | 3.975-4.020 | 5.35-6.80 | 1.56-1.76 |
+| ff_hot | 9, 4.021, 8.58 | 3.981-4.019 | 7.57-9.38 | 1.24-1.25 |
+
+Both mismatch rows are met; headroom_mismatch left `signoff/pending`.
 
 **Start-up with mismatch at sf_cold, code 63** (`signoff sim signoff/sylrosc.toml startup --corner
-sf_cold --at code=63 --samples 2`, 2026-12-25, extracted ring and level shifter): error after
+sf_cold --at code=63 --samples 2`, 2026-12-25, extracted ring and level shifter, first ladder): error after
 20 us 0.066% nominal, 0.060% and 0.042% in the two samples; no CLK edge before ready; rail
 minimum -4.1 to -4.5 mV; first period after rdy 0.99-1.00 of the settled one.
 
@@ -242,7 +254,8 @@ corners in `crossings/`), on the extracted ring and level shifter, outside CI.
 | x_ss_rescap_low | ss, 1.62 V, 0 C, res and cap low |
 
 Level shifter (`signoff sim crossings/sylrosc_ls.toml ls --corner ... --samples 0`, 2026-12-25,
-rail 1.12 V at the ff crossings and 0.75 V at the ss ones): every crossing works.
+rail 1.12 V at the ff crossings and 0.75 V at the ss ones): every crossing works. The run of
+`make crossings` on the second ladder gave the same figures (the bench has no ladder).
 
 | crossing | duty (%) | pull-down / load | delay (ns) | VDD current (uA) |
 |---|---|---|---|---|
@@ -252,31 +265,30 @@ rail 1.12 V at the ff crossings and 0.75 V at the ss ones): every crossing works
 | x_ss_rescap_low | 50.1 | 15.5 | 14.8 | 0.35 |
 
 LDO loop (`signoff sim crossings/sylrosc.toml loop --corner ... --at code=0,63 --samples 0`,
-2026-12-25, on the ladder of 0.764-1.058 V). The first pass ran at the lowest priority beside a
-whole CI run, and four of its eight runs hit the tool's 30-minute time-out. Those four were run
-again alone the same day (x_ff_hot_low code 63, x_ff_rescap_high, x_ss_rescap_low code 0). Every
-crossing holds the margin.
+2026-12-25, `make crossings` on the ladder of 0.774-1.069 V). Every crossing holds the margin. (On
+the first ladder, 0.764-1.058 V, the margins were within 0.8 degrees of these.)
 
 | crossing | code | load (uA) | ring (MHz) | offset at fb (mV) | phase margin (deg) | DC loop gain (dB) |
 |---|---|---|---|---|---|---|
-| x_ff_hot_low | 0 | 1.50 | 3.62 | -0.26 | 72.6 | 69.8 |
-| x_ff_hot_low | 63 | 4.09 | 7.14 | -0.86 | 77.2 | 69.8 |
-| x_ss_cold_high | 0 | 0.38 | 1.35 | +0.21 | 60.0 | 66.2 |
-| x_ss_cold_high | 63 | 1.95 | 4.38 | -0.33 | 75.3 | 69.1 |
-| x_ff_rescap_high | 0 | 1.50 | 3.62 | -0.21 | 76.8 | 70.8 |
-| x_ff_rescap_high | 63 | 4.09 | 7.14 | -0.78 | 80.7 | 71.4 |
-| x_ss_rescap_low | 0 | 0.38 | 1.35 | +0.14 | 57.2 | 65.2 |
-| x_ss_rescap_low | 63 | 1.94 | 4.38 | -0.41 | 71.5 | 67.7 |
+| x_ff_hot_low | 0 | 1.56 | 3.74 | -0.29 | 72.9 | 69.9 |
+| x_ff_hot_low | 63 | 4.21 | 7.27 | -0.88 | 77.3 | 69.7 |
+| x_ss_cold_high | 0 | 0.41 | 1.44 | +0.19 | 60.8 | 66.3 |
+| x_ss_cold_high | 63 | 2.03 | 4.51 | -0.35 | 75.6 | 69.1 |
+| x_ff_rescap_high | 0 | 1.57 | 3.74 | -0.23 | 77.0 | 70.9 |
+| x_ff_rescap_high | 63 | 4.22 | 7.27 | -0.80 | 80.8 | 71.4 |
+| x_ss_rescap_low | 0 | 0.41 | 1.43 | +0.12 | 57.9 | 65.3 |
+| x_ss_rescap_low | 63 | 2.03 | 4.51 | -0.42 | 71.8 | 67.7 |
 
 Start-up at code 63 (`signoff sim crossings/sylrosc.toml startup --corner ... --at code=63
---samples 0`, 2026-12-25, extracted ring and level shifter): every crossing starts cleanly.
+--samples 0`, 2026-12-25, `make crossings` on the ladder of 0.774-1.069 V, extracted ring and level
+shifter): every crossing starts cleanly.
 
 | crossing | f_ref (MHz) | error after 20 us (%) | first period after rdy | CLK edges before ready | rail minimum (mV) | rdy (us) |
 |---|---|---|---|---|---|---|
-| x_ff_hot_low | 7.120 | 0.043 | 0.93 | 0 | -4.7 | 5.03 |
-| x_ss_cold_high | 4.353 | 0.023 | 0.96 | 0 | -5.3 | 5.83 |
-| x_ff_rescap_high | 7.115 | 0.040 | 0.94 | 0 | -4.8 | 5.57 |
-| x_ss_rescap_low | 4.361 | 0.051 | 0.96 | 0 | -5.2 | 5.33 |
+| x_ff_hot_low | 7.253 | 0.058 | 0.93 | 0 | -4.7 | 5.07 |
+| x_ss_cold_high | 4.479 | 0.025 | 0.96 | 0 | -5.3 | 5.86 |
+| x_ff_rescap_high | 7.246 | 0.064 | 0.94 | 0 | -4.8 | 5.62 |
+| x_ss_rescap_low | 4.489 | 0.029 | 0.96 | 0 | -5.2 | 5.36 |
 
 ## Slow-settling case (design review R5)
 
@@ -301,6 +313,13 @@ Fix: header XC2H, off once ready.
 sized from the old ring. Fix: C_RING 0.34 pF, a new f-law, and a 6 us settle for the reference:
 0.09%.
 
-**The hold bench was not rerun by hand on the final LDO**; its first whole run is the landing CI.
+**The hold bench failed at tt in its first whole run** (CI of 35d2704, code 36, 70 C, 1.98 V: 'Dynamic
+gmin stepping failed'), so drift and line had no figure at tt. Cause: the run check voided any log
+with that line, though ngspice went on to true gmin stepping, which completed; the run's
+frequency, 4.020 MHz, and rail were sound (rerun by hand on the CI's netlist). Fix: the check
+voids a run when the last stepping method that ran failed, or when ngspice fell back to a
+transient operating point; `tests/test_log.py` holds both logs. The hold runs at the other four
+corners finished in that CI run (22-24 core-minutes each).
+
 With EN low the macro draws about 2.6 uA at ff_hot, mostly leakage of minimum-length logic pfets;
 no row bounds it.
