@@ -318,7 +318,9 @@ gmin stepping failed'), so drift and line had no figure at tt. Cause: the run ch
 with that line, though ngspice went on to true gmin stepping, which completed; the run's
 frequency, 4.020 MHz, and rail were sound (rerun by hand on the CI's netlist). Fix: the check
 voids a run when the last stepping method that ran failed, or when ngspice fell back to a
-transient operating point; `tests/test_log.py` holds both logs. The hold runs at the other four
+transient operating point; `tests/test_log.py` holds both logs. Rerun on the second ladder
+(`signoff sim signoff/sylrosc.toml hold --corner tt --samples 0`, 2026-12-25): code 34, line
+0.075%, drift 0.49%; the point at 70 C and 1.98 V again needed true gmin stepping. The hold runs at the other four
 corners finished in that CI run (22-24 core-minutes each).
 
 With EN low the macro draws about 2.6 uA at ff_hot, mostly leakage of minimum-length logic pfets;
