@@ -160,7 +160,9 @@ margin or hides a fault from every row, *low* costs time or reporting only.
      - low
      - Not met. On the extracted core a whole CI run took 600 core-minutes and 85 minutes of wall
        clock (CI of 35d2704): one transient costs several times the schematic one's. The KLU
-       solver cut 10-19% with the same figures; the sample counts are below the first review's.
+       solver cut 10-19% with the same figures, and start codes nearer the best code cut the
+       searches: 425 core-minutes and 62 minutes (``.ci/run`` of 4a4a504 on a clean clone). The
+       sample counts are below the first review's.
      - README run-time table; ``.ci/run`` prints each bench's core-minutes
    * - R26
      - A 3-sigma offset in the loop-closed detector keeps rdy low for good.

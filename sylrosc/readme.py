@@ -52,6 +52,15 @@ def results(run: Path, commit: str) -> str:
                 f"{float(row['value']):.4g}" + (f" ({extra})" if extra else ""))
             units[row["row"]] = row["unit"]
             netlists[row["row"]].add(NETLIST.get(row.get("netlist", ""), row.get("netlist", "") or "unknown"))
+    # The tool marks a figure "schematic" when any block of its netlist is one; the run's netlists
+    # folder tells which blocks were extracted (NAME.spice) and which not (NAME.schematic.spice).
+    folder = run / "netlists"
+    drawn = sorted(f.name[:-len(".spice")] for f in folder.glob("*.spice")
+                   if not f.name.endswith(".schematic.spice")) if folder.is_dir() else []
+    mixed = f"extracted {' and '.join(drawn)}, the rest schematic" if drawn else ""
+    for name in netlists:
+        if mixed and "schematic" in netlists[name]:
+            netlists[name] = (netlists[name] - {"schematic"}) | {mixed}
     per_corner = ["| row | netlist | unit | " + " | ".join(corners) + " |",
                   "|---|---|---|" + "---|" * len(corners)]
     for name, by in cells.items():
@@ -66,6 +75,9 @@ def results(run: Path, commit: str) -> str:
         "",
         table,
         "",
+        *([f"The tool's status reads \"on the schematic\" when any block is a schematic: here "
+           f"{' and '.join(drawn)} ran as extracted and the other blocks as schematics.", ""]
+          if mixed and "on the schematic" in table else []),
         "Each corner's figures, with the netlist each was simulated on:",
         "",
         *per_corner,

@@ -47,7 +47,7 @@ From the whole sign-off runs of every configuration in `signoff/`, on a clean cl
 
 ### sylrosc_ring
 
-`signoff run signoff/sylrosc_ring.toml` of commit 589ca1f, finished 2026-12-25 11:46 UTC: verdict PASS.
+`signoff run signoff/sylrosc_ring.toml` of commit 4a4a504, finished 2026-12-25 16:05 UTC: verdict PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -63,7 +63,7 @@ Each corner's figures, with the netlist each was simulated on:
 
 ### sylrosc_ls
 
-`signoff run signoff/sylrosc_ls.toml` of commit 589ca1f, finished 2026-12-25 11:46 UTC: verdict PASS.
+`signoff run signoff/sylrosc_ls.toml` of commit 4a4a504, finished 2026-12-25 16:05 UTC: verdict PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -82,37 +82,63 @@ Each corner's figures, with the netlist each was simulated on:
 | ls_strength | extracted | x | 35.33 | 5.301 | 55.74 |
 | ls_strength_mismatch | extracted | x | - | 4.846 to 5.86 (20 samples) | - |
 | ls_area | extracted | um2 | - | - | - |
+
 ### sylrosc
 
-No whole run of `signoff run signoff/sylrosc.toml` on the extracted ring and level shifter has
-finished yet. The CI run of commit 589ca1f (2026-12-25, started 11:46 UTC) shared the machine with
-other simulations, and the sign-off tool's 30-minute time-out stopped its trim searches at tt,
-ss_cold and ff_hot before their last transient. It was then stopped by hand, and the per-bench
-time-outs were raised. The figures below come from the bench runs of that whole run which had
-finished (extracted ring and level shifter), and from start-up runs made outside the sign-off tool
-(`python3 -m sylrosc.startup --corner C --code K`, same LDO and ladder, schematic ring and level
-shifter). They are not a sign-off. This table is written by hand from those logs.
+`signoff run signoff/sylrosc.toml` of commit 4a4a504, finished 2026-12-25 17:07 UTC: verdict OPEN.
 
-| row | limit | tt | ss_cold | ff_hot | sf_cold | fs_cold | netlist |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| frequency (best code) | 3.94-4.06 MHz | 4.008 (code 36) | 3.972 (code 58) | 3.980 (code 11) | 3.980 (code 51) | 3.989 (code 31) | extracted; tt, ss_cold, ff_hot from the search's transients |
-| supply current | at most 5 uA | 2.75 | - | - | - | - | extracted |
-| trim step | at most 2% | 1.47 | 1.60 | 1.29 | 1.69 | 1.37 | extracted |
-| trim headroom | at least 4 codes | 27 | 5 | 11 | 12 | 31 | extracted |
-| headroom with mismatch, 5 samples | at least 4 codes | - | 3.58 to 5.03, not met in sample 5 | - | - | - | extracted (`signoff sim ... trim --corner ss_cold --samples 5`) |
-| frequency with mismatch, 5 samples | 3.94-4.06 MHz | - | 3.974 to 4.030 | - | - | - | extracted (same run) |
-| start-up with mismatch, code 63, 2 samples | at most 2% | - | - | - | 0.042 to 0.060 | - | extracted (`signoff sim ... startup --corner sf_cold --at code=63 --samples 2`) |
-| line | at most 1% | - | - | - | 0.059 | 0.091 | extracted |
-| drift | at most 10% (5% stretch) | - | - | - | 3.78 | 1.72 | extracted |
-| LDO phase margin, codes 0 / 63 | at least 45 deg | 66.3 / 76.0 | 62.4 / 77.7 | 69.0 / 74.2 | 64.3 / 80.5 | 65.9 / 75.1 | extracted |
-| LDO offset at fb, codes 0 / 63 | within 2 mV | +0.06 / -0.51 | +0.21 / -0.38 | -0.24 / -0.81 | +0.18 / -0.46 | +0.10 / -0.47 | extracted |
-| start-up, codes 0 / 63 | at most 2% | 0.024 / 0.188 | 0.016 / - | 0.054 / 0.132 | - / 0.499 | 0.032 / 0.097 | schematic |
-| rail minimum at start, codes 0 / 63 | at least -30 mV | -5.0 / -5.0 | -4.9 / - | -5.7 / -5.7 | - / -4.1 | -5.4 / -5.4 | schematic |
-| CLK edges before ready, codes 0 / 63 | 0 | 0 / 0 | 0 / - | 0 / 0 | - / 0 | 0 / 0 | schematic |
-| first period after rdy, codes 0 / 63 | at least 0.6 | 0.92 / 0.93 | 0.99 / - | 0.89 / 0.91 | - / 1.00 | 0.85 / 0.90 | schematic |
+| 4.00 MHz within 1.5% at the best trim code, 27 C, 1.8 V | at least 3.94, at most 4.06 | 3.9722 | MHz | sf_cold temp=27 vdd=1.8 | 3.9722 | 4.0227 | met on the schematic |
+| frequency change over 1.62 to 1.98 V at the held code, worst of 0, 27 and 70 C | at most 1 | 0.15503 | % | ss_cold | 0.065142 | 0.15503 | met on the schematic |
+| largest departure from the 27 C frequency over 0 to 70 C at the held code, worst of 1.62, 1.8 and 1.98 V | at most 10 | 3.8122 | % | sf_cold | 0.48757 | 3.8122 | met on the schematic |
+| stretch: drift within 5% | at most 5 | 3.8122 | % | sf_cold | 0.48757 | 3.8122 | met on the schematic (stretch) |
+| mean VDD plus IBIAS current at the best code, running, CLK into its load | at most 5 | 2.758 | uA | tt temp=27 vdd=1.8 | 2.758 | 2.758 | met on the schematic |
+| stretch: supply current at most 3 uA | at most 3 | 2.758 | uA | tt temp=27 vdd=1.8 | 2.758 | 2.758 | met on the schematic (stretch) |
+| LDO loop phase margin, loaded by the ring's mean current and capacitance, at both ends of the trim range | at least 45 | 63.269 | deg | ss_cold code=0 | 63.269 | 80.785 | met on the schematic |
+| worst of the first 8 periods starting at or after 20 us from EN rising, against the settled single-edge frequency, at both ends of the trim range | at most 2 | 0.08288 | % | ss_cold code=63 | 0.0078376 | 0.08288 | met on the schematic |
+| Verilog-A model against the transistors at the mid code (32) | at most 15 |  | % |  |  |  | not measured |
+| trim logic through d_cosim with the model: final code against the model's best code | at most 1 |  | codes |  |  |  | not measured |
+| 4.00 MHz within 1.5% at the best trim code, typical corner | at least 3.94, at most 4.06 | 4.0227 | MHz | tt temp=27 vdd=1.8 | 4.0227 | 4.0227 | met on the schematic |
+| self-checking bench of the trim logic around the model: failed checks | at most 0 |  | failures |  |  |  | not measured |
+| reset test in Icarus: outputs unknown (x or z) after reset | at most 0 |  | outputs |  |  |  | not measured |
+| worst setup slack of the routed trim logic at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack of the routed trim logic at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| routing and design-rule violations of the routed trim logic | at most 0 |  | violations |  |  |  | not measured |
+| the best code lies at least 4 codes inside 0 and 63 (mismatch margin, design review R7) | at least 4 | 6 | codes | ss_cold temp=27 vdd=1.8 | 6 | 29 | met on the schematic |
+| the larger frequency step to either neighbour of the best code (design review R10) | at most 2 | 1.7776 | % | sf_cold temp=27 vdd=1.8 | 1.2663 | 1.7776 | met on the schematic |
+| first CLK period after each rdy rise against the settled period: one edge gives ~1, three edges ~0.33 | at least 0.6 | 0.85218 | x | fs_cold code=0 | 0.85218 | 1.0466 | met on the schematic |
+| systematic offset of the LDO, V(fb) - VREF with the ring and level shifter's mean load (design review R14) | at least -2, at most 2 | -0.82458 | mV | ff_hot code=63 | -0.82458 | 0.18431 | met on the schematic |
+| lowest rail voltage over both enables of the start-up run (design review R17, R21) | at least -30 | -5.569 | mV | ff_hot code=0 | -5.569 | -4.1145 | met on the schematic |
+| CLK rising edges between each EN rise and rdy, from a seeded random ring state (design review R16) | at most 0 | 0 | edges | tt code=0 | 0 | 0 | met on the schematic |
+| 4.00 MHz within 1.5% at the best code with mismatch, fixed seeds | at least 3.94, at most 4.06 | 3.9754 | MHz | ss_cold temp=27 vdd=1.8 sample 1 | 3.9754 | 4.0204 | met on the schematic |
+| 4.00 MHz lies at least 4 codes inside 0 and 63 with mismatch, fixed seeds | at least 4 | 5.3549 | codes | ss_cold temp=27 vdd=1.8 sample 5 | 5.3549 | 9.3786 | met on the schematic |
+| worst of the first 8 periods after 20 us with mismatch, fixed seeds | at most 2 | 0.065282 | % | sf_cold code=63 sample 1 | 0.024722 | 0.065282 | met on the schematic |
 
-A dash marks a figure not measured in those runs. The model and logic rows have no bench yet.
+The tool's status reads "on the schematic" when any block is a schematic: here sylrosc_ls and sylrosc_ring ran as extracted and the other blocks as schematics.
 
+Each corner's figures, with the netlist each was simulated on:
+
+| row | netlist | unit | tt | ss_cold | ff_hot | sf_cold | fs_cold |
+|---|---|---|---|---|---|---|---|
+| frequency | extracted sylrosc_ls and sylrosc_ring, the rest schematic | MHz | 4.023 | 4.023 | 4.021 | 3.972 | 4.009 |
+| line | extracted sylrosc_ls and sylrosc_ring, the rest schematic | % | 0.07525 | 0.155 | 0.08707 | 0.06514 | 0.09294 |
+| drift | extracted sylrosc_ls and sylrosc_ring, the rest schematic | % | 0.4876 | 1.433 | 1.663 | 3.812 | 1.766 |
+| drift_5pct | extracted sylrosc_ls and sylrosc_ring, the rest schematic | % | 0.4876 | 1.433 | 1.663 | 3.812 | 1.766 |
+| supply_current | extracted sylrosc_ls and sylrosc_ring, the rest schematic | uA | 2.758 | - | - | - | - |
+| supply_current_3ua | extracted sylrosc_ls and sylrosc_ring, the rest schematic | uA | 2.758 | - | - | - | - |
+| ldo_phase_margin | extracted sylrosc_ls and sylrosc_ring, the rest schematic | deg | 66.93 (code=0); 76.21 (code=63) | 63.27 (code=0); 78.04 (code=63) | 69.25 (code=0); 74.38 (code=63) | 65.29 (code=0); 80.79 (code=63) | 66.53 (code=0); 75.27 (code=63) |
+| startup | extracted sylrosc_ls and sylrosc_ring, the rest schematic | % | 0.01824 (code=0); 0.0376 (code=63) | 0.02028 (code=0); 0.08288 (code=63) | 0.04627 (code=0); 0.04643 (code=63) | 0.02645 (code=0); 0.06245 (code=63) | 0.007838 (code=0); 0.05105 (code=63) |
+| frequency_tt | extracted sylrosc_ls and sylrosc_ring, the rest schematic | MHz | 4.023 | - | - | - | - |
+| trim_headroom | extracted sylrosc_ls and sylrosc_ring, the rest schematic | codes | 29 | 6 | 9 | 14 | 29 |
+| trim_step | extracted sylrosc_ls and sylrosc_ring, the rest schematic | % | 1.449 | 1.7 | 1.266 | 1.778 | 1.319 |
+| startup_one_edge | extracted sylrosc_ls and sylrosc_ring, the rest schematic | x | 0.9216 (code=0); 0.9306 (code=63) | 0.9914 (code=0); 0.9691 (code=63) | 0.8964 (code=0); 0.9151 (code=63) | 1.047 (code=0); 0.9979 (code=63) | 0.8522 (code=0); 0.9007 (code=63) |
+| loop_offset | extracted sylrosc_ls and sylrosc_ring, the rest schematic | mV | 0.03845 (code=0); -0.5252 (code=63) | 0.1843 (code=0); -0.3947 (code=63) | -0.2597 (code=0); -0.8246 (code=63) | 0.1532 (code=0); -0.4844 (code=63) | 0.07674 (code=0); -0.4936 (code=63) |
+| startup_rail_min | extracted sylrosc_ls and sylrosc_ring, the rest schematic | mV | -4.944 (code=0); -4.918 (code=63) | -4.834 (code=0); -4.777 (code=63) | -5.569 (code=0); -5.56 (code=63) | -4.171 (code=0); -4.115 (code=63) | -5.331 (code=0); -5.309 (code=63) |
+| clk_before_ready | extracted sylrosc_ls and sylrosc_ring, the rest schematic | edges | 0 (code=0); 0 (code=63) | 0 (code=0); 0 (code=63) | 0 (code=0); 0 (code=63) | 0 (code=0); 0 (code=63) | 0 (code=0); 0 (code=63) |
+| frequency_mismatch | extracted sylrosc_ls and sylrosc_ring, the rest schematic | MHz | - | 3.975 to 4.02 (5 samples) | 3.981 to 4.019 (5 samples) | - | - |
+| headroom_mismatch | extracted sylrosc_ls and sylrosc_ring, the rest schematic | codes | - | 5.355 to 6.805 (5 samples) | 7.568 to 9.379 (5 samples) | - | - |
+| startup_mismatch | extracted sylrosc_ls and sylrosc_ring, the rest schematic | % | - | - | - | 0.06528 (code=63); 0.02472 (code=63) | - |
 <!-- /RESULTS -->
 
 ## Set up and run
@@ -169,8 +195,8 @@ Core-minutes a run (one single-threaded ngspice at a time), per corner, from the
 
 | bench | ff_hot | ss_cold | tt | total |
 |---|---|---|---|---|
-| ring | 0.9 | 0.7 | 0.8 | 2.4 |
-| all |  |  |  | 2.4 |
+| ring | 0.2 | 0.2 | 0.2 | 0.7 |
+| all |  |  |  | 0.7 |
 
 ### sylrosc_ls
 
@@ -178,14 +204,21 @@ Core-minutes a run (one single-threaded ngspice at a time), per corner, from the
 
 | bench | ff_hot | fs_cold | tt | total |
 |---|---|---|---|---|
-| ls | 0.2 | 4.1 (21 runs) | 0.2 | 4.5 |
-| all |  |  |  | 4.5 |
+| ls | 0.1 | 1.1 (21 runs) | 0.1 | 1.3 |
+| all |  |  |  | 1.3 |
+
 ### sylrosc
 
-Not measured as a table, because no whole run finished. In the interrupted run of commit 589ca1f,
-beside other simulations, one transient of the trim search took 7 to 8 minutes and one start-up
-run 13 to 26 minutes, several times the first cut's schematic figures. The whole CI's time on the
-extracted core is not known yet.
+Core-minutes a run (one single-threaded ngspice at a time), per corner, from the run's folders (`python3 -m sylrosc.runtimes`): a benchmark of that machine under the run's own parallel load, not a timed test. Codes 0 and 63, and mismatch samples, are separate runs.
+
+| bench | ff_hot | fs_cold | sf_cold | ss_cold | tt | total |
+|---|---|---|---|---|---|---|
+| fault no_miller_cap: loop | 4.5 + 6.8 | 3.2 + 5.1 | 3.1 + 5.5 | 3.3 + 5.4 | 3.7 + 6.1 | 46.8 |
+| hold | 14.5 | 14.7 | 15.1 | 15.0 | 16.2 | 75.4 |
+| loop | 2.6 + 3.9 | 2.3 + 4.0 | 2.1 + 3.4 | 2.1 + 3.0 | 2.4 + 3.7 | 29.6 |
+| startup | 11.6 + 16.8 | 14.6 + 16.1 | 50.2 (4 runs) | 14.0 + 12.5 | 13.8 + 15.0 | 164.6 |
+| trim | 38.1 (6 runs) | 5.8 | 6.2 | 53.1 (6 runs) | 5.8 | 108.9 |
+| all |  |  |  |  |  | 425.3 |
 <!-- /RUNTIMES -->
 
 ## Files
