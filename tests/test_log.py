@@ -1,23 +1,15 @@
 """Which ngspice logs void a run."""
+from pathlib import Path
+
 import pytest
 
 from sylrosc import spice
 
-# the operating point of the hold bench at tt, code 36, 70 C, 1.98 V (ngspice's own lines)
-RESCUED = """Note: Starting dynamic gmin stepping
-Warning: Dynamic gmin stepping failed
-Note: Starting true gmin stepping
-Note: True gmin stepping completed
-vrail = 0.905768
-"""
-
-LOST = """Note: Starting dynamic gmin stepping
-Warning: Dynamic gmin stepping failed
-Note: Starting true gmin stepping
-Warning: True gmin stepping failed
-Note: Starting source stepping
-Warning: source stepping failed
-"""
+CASES = Path(__file__).resolve().parent / "cases"
+# op_rescued.log: the operating point of the hold bench at tt, code 36, 70 C, 1.98 V, as ngspice
+# logged it; op_lost.log: the same lines with every stepping method failing (written here)
+RESCUED = (CASES / "op_rescued.log").read_text()
+LOST = (CASES / "op_lost.log").read_text()
 
 
 def test_point_rescued_by_true_gmin_stepping_holds():

@@ -69,16 +69,16 @@ the state are the planned next step.
 ## How the ladder follows
 
 `make predict` characterises the extracted stage at every corner (0, 27 and 70 C, rails 0.60 to
-1.20 V) and prints the predicted frequency against rail, the rail for 4.00 MHz, the predicted
-drift and the grid-halving change. The ladder's 64 rails are then set at equal steps of predicted
-ln f at tt and 27 C. The range is one-sided, like the error. The lowest code must give
-4.00 MHz / 1.08 at the fastest corner when the prediction errs least (+12%), and the highest code
-4.00 MHz x 1.08 at the slowest corner when it errs most (+16%). The factor 1.08 holds 4 sigma of
-OTA offset and ring mismatch. The error used is the whole macro's, not the ring's: the macro runs
-slower than its ring alone (the LDO's offset, the level shifter's load), and the trim bench's best
-codes on the first ladder lay 1 to 3.4 codes above the prediction, about +12% (sf_cold) to +16%
-(ff_hot). The first ladder used the ring's +8 to +13% and left too little room at ss_cold. `make ladder` then writes `cells/sylrosc_ladder.spice` and the trim
-search's start codes.
+1.20 V) and prints the predicted frequency against rail, the rail for 4.00 MHz, the predicted drift
+and the grid-halving change. The ladder's 64 rails are then set at equal steps of predicted ln f at
+tt and 27 C. The range is one-sided, like the error. The lowest code must give 4.00 MHz / 1.08 at
+the fastest corner when the prediction errs least (+12%), and the highest code 4.00 MHz x 1.08 at
+the slowest corner when it errs most (+16%). The factor 1.08 holds 4 sigma of OTA offset and ring
+mismatch. The error used is the whole macro's, not the ring's: the macro runs slower than its ring
+alone (the LDO's offset, the level shifter's load), and the trim bench's best codes on the first
+ladder lay 1 to 3.4 codes above the prediction, about +12% (sf_cold) to +16% (ff_hot). The first
+ladder used the ring's +8 to +13% and left too little room at ss_cold. `make ladder` then writes
+`cells/sylrosc_ladder.spice` and the trim search's start codes.
 
 | figure (make predict, 2026-12-25) | value |
 |---|---|

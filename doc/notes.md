@@ -222,12 +222,13 @@ headroom 4.87, 4.48, 5.03, 4.97 and 3.58 codes. Sample 5 misses the headroom row
 the ladder's top was set for 6-7 codes at ss_cold from the prediction (error +8 to +13%, mismatch
 factor 1.08), and the macro at ss lands about 1.5 codes higher than that.
 
-Second attempt, **the ladder moved up**: the macro's best codes on that ladder lay above the prediction at every corner (tt 36 against 34,
-ss_cold 58.5 against 57, ff_hot 11.4 against 8, sf_cold 51 against 50, fs_cold 31 against 28), so
-the whole macro runs about +12% (sf_cold) to +16% (ff_hot) slower than predicted, against the
-ring's own +8.5 to +12.2%. `make predict` with that error range (PREDICT_ERROR 0.12 0.16) and
-`make ladder` gave 0.774-1.069 V (was 0.764-1.058 V), largest predicted step 1.92%. Run:
-`signoff sim signoff/sylrosc.toml trim --corner ss_cold,ff_hot --samples 5` (2026-12-25):
+Second attempt, **the ladder moved up**: the macro's best codes on that ladder lay above the
+prediction at every corner (tt 36 against 34, ss_cold 58.5 against 57, ff_hot 11.4 against 8,
+sf_cold 51 against 50, fs_cold 31 against 28), so the whole macro runs about +12% (sf_cold) to +16%
+(ff_hot) slower than predicted, against the ring's own +8.5 to +12.2%. `make predict` with that
+error range (PREDICT_ERROR 0.12 0.16) and `make ladder` gave 0.774-1.069 V (was 0.764-1.058 V),
+largest predicted step 1.92%. Run: `signoff sim signoff/sylrosc.toml trim --corner ss_cold,ff_hot
+--samples 5` (2026-12-25):
 
 | corner | nominal code, f (MHz), headroom (codes) | samples 1-5: f (MHz) | samples: headroom (codes) | step (%) |
 |---|---|---|---|---|
@@ -237,9 +238,9 @@ ring's own +8.5 to +12.2%. `make predict` with that error range (PREDICT_ERROR 0
 Both mismatch rows are met; headroom_mismatch left `signoff/pending`.
 
 **Start-up with mismatch at sf_cold, code 63** (`signoff sim signoff/sylrosc.toml startup --corner
-sf_cold --at code=63 --samples 2`, 2026-12-25, extracted ring and level shifter, first ladder): error after
-20 us 0.066% nominal, 0.060% and 0.042% in the two samples; no CLK edge before ready; rail
-minimum -4.1 to -4.5 mV; first period after rdy 0.99-1.00 of the settled one.
+sf_cold --at code=63 --samples 2`, 2026-12-25, extracted ring and level shifter, first ladder):
+error after 20 us 0.066% nominal, 0.060% and 0.042% in the two samples; no CLK edge before ready;
+rail minimum -4.1 to -4.5 mV; first period after rdy 0.99-1.00 of the settled one.
 
 ## Crossings
 
@@ -313,14 +314,14 @@ Fix: header XC2H, off once ready.
 sized from the old ring. Fix: C_RING 0.34 pF, a new f-law, and a 6 us settle for the reference:
 0.09%.
 
-**The hold bench failed at tt in its first whole run** (CI of 35d2704, code 36, 70 C, 1.98 V: 'Dynamic
-gmin stepping failed'), so drift and line had no figure at tt. Cause: the run check voided any log
-with that line, though ngspice went on to true gmin stepping, which completed; the run's
-frequency, 4.020 MHz, and rail were sound (rerun by hand on the CI's netlist). Fix: the check
-voids a run when the last stepping method that ran failed, or when ngspice fell back to a
-transient operating point; `tests/test_log.py` holds both logs. Rerun on the second ladder
-(`signoff sim signoff/sylrosc.toml hold --corner tt --samples 0`, 2026-12-25): code 34, line
-0.075%, drift 0.49%; the point at 70 C and 1.98 V again needed true gmin stepping. The hold runs at the other four
+**The hold bench failed at tt in its first whole run** (CI of 35d2704, code 36, 70 C, 1.98 V:
+'Dynamic gmin stepping failed'), so drift and line had no figure at tt. Cause: the run check voided
+any log with that line, though ngspice went on to true gmin stepping, which completed; the run's
+frequency, 4.020 MHz, and rail were sound (rerun by hand on the CI's netlist). Fix: the check voids
+a run when the last stepping method that ran failed, or when ngspice fell back to a transient
+operating point; `tests/test_log.py` holds both logs. Rerun on the second ladder (`signoff sim
+signoff/sylrosc.toml hold --corner tt --samples 0`, 2026-12-25): code 34, line 0.075%, drift 0.49%;
+the point at 70 C and 1.98 V again needed true gmin stepping. The hold runs at the other four
 corners finished in that CI run (22-24 core-minutes each).
 
 With EN low the macro draws about 2.6 uA at ff_hot, mostly leakage of minimum-length logic pfets;
