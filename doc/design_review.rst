@@ -161,7 +161,8 @@ margin or hides a fault from every row, *low* costs time or reporting only.
      - Not met. On the extracted core a whole CI run took 600 core-minutes and 85 minutes of wall
        clock (CI of 35d2704): one transient costs several times the schematic one's. The KLU
        solver cut 10-19% with the same figures, and start codes nearer the best code cut the
-       searches: 425 core-minutes and 62 minutes (``.ci/run`` of 4a4a504 on a clean clone). The
+       searches: 425-442 core-minutes and 62-63 minutes (``.ci/run`` of 4a4a504 and 5ceaa54 on
+       clean clones). The
        sample counts are below the first review's.
      - README run-time table; ``.ci/run`` prints each bench's core-minutes
    * - R26

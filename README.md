@@ -47,7 +47,7 @@ From the whole sign-off runs of every configuration in `signoff/`, on a clean cl
 
 ### sylrosc_ring
 
-`signoff run signoff/sylrosc_ring.toml` of commit 4a4a504, finished 2026-12-25 16:05 UTC: verdict PASS.
+`signoff run signoff/sylrosc_ring.toml` of commit 5ceaa54, finished 2026-12-25 17:10 UTC: verdict PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -63,7 +63,7 @@ Each corner's figures, with the netlist each was simulated on:
 
 ### sylrosc_ls
 
-`signoff run signoff/sylrosc_ls.toml` of commit 4a4a504, finished 2026-12-25 16:05 UTC: verdict PASS.
+`signoff run signoff/sylrosc_ls.toml` of commit 5ceaa54, finished 2026-12-25 17:11 UTC: verdict PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -85,7 +85,7 @@ Each corner's figures, with the netlist each was simulated on:
 
 ### sylrosc
 
-`signoff run signoff/sylrosc.toml` of commit 4a4a504, finished 2026-12-25 17:07 UTC: verdict OPEN.
+`signoff run signoff/sylrosc.toml` of commit 5ceaa54, finished 2026-12-25 18:14 UTC: verdict OPEN.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -195,8 +195,8 @@ Core-minutes a run (one single-threaded ngspice at a time), per corner, from the
 
 | bench | ff_hot | ss_cold | tt | total |
 |---|---|---|---|---|
-| ring | 0.2 | 0.2 | 0.2 | 0.7 |
-| all |  |  |  | 0.7 |
+| ring | 0.2 | 0.2 | 0.2 | 0.6 |
+| all |  |  |  | 0.6 |
 
 ### sylrosc_ls
 
@@ -204,8 +204,8 @@ Core-minutes a run (one single-threaded ngspice at a time), per corner, from the
 
 | bench | ff_hot | fs_cold | tt | total |
 |---|---|---|---|---|
-| ls | 0.1 | 1.1 (21 runs) | 0.1 | 1.3 |
-| all |  |  |  | 1.3 |
+| ls | 0.0 | 0.9 (21 runs) | 0.1 | 1.0 |
+| all |  |  |  | 1.0 |
 
 ### sylrosc
 
@@ -213,12 +213,12 @@ Core-minutes a run (one single-threaded ngspice at a time), per corner, from the
 
 | bench | ff_hot | fs_cold | sf_cold | ss_cold | tt | total |
 |---|---|---|---|---|---|---|
-| fault no_miller_cap: loop | 4.5 + 6.8 | 3.2 + 5.1 | 3.1 + 5.5 | 3.3 + 5.4 | 3.7 + 6.1 | 46.8 |
-| hold | 14.5 | 14.7 | 15.1 | 15.0 | 16.2 | 75.4 |
-| loop | 2.6 + 3.9 | 2.3 + 4.0 | 2.1 + 3.4 | 2.1 + 3.0 | 2.4 + 3.7 | 29.6 |
-| startup | 11.6 + 16.8 | 14.6 + 16.1 | 50.2 (4 runs) | 14.0 + 12.5 | 13.8 + 15.0 | 164.6 |
-| trim | 38.1 (6 runs) | 5.8 | 6.2 | 53.1 (6 runs) | 5.8 | 108.9 |
-| all |  |  |  |  |  | 425.3 |
+| fault no_miller_cap: loop | 4.1 + 6.0 | 3.1 + 4.9 | 3.0 + 4.7 | 2.6 + 4.4 | 3.2 + 5.4 | 41.4 |
+| hold | 17.2 | 17.7 | 18.6 | 17.3 | 17.9 | 88.8 |
+| loop | 3.1 + 5.1 | 2.9 + 4.6 | 3.0 + 4.3 | 2.5 + 3.7 | 2.8 + 4.2 | 36.2 |
+| startup | 12.9 + 17.3 | 13.6 + 14.7 | 48.5 (4 runs) | 14.8 + 13.3 | 15.8 + 16.5 | 167.3 |
+| trim | 37.7 (6 runs) | 6.3 | 6.3 | 51.3 (6 runs) | 6.7 | 108.3 |
+| all |  |  |  |  |  | 442.0 |
 <!-- /RUNTIMES -->
 
 ## Files
