@@ -23,17 +23,20 @@ $(VENV)/.installed:
 
 venv: $(VENV)/.installed
 
-.PHONY: venv run extract predict ladder sim layout pictures crossings slow-settling pytest signoff test clean
+.PHONY: venv run extract predict ladder sim layout pictures crossings slow-settling datasheet plots pytest signoff test clean
 
 run: venv
 	$(PYTHON) -m sylrosc.trim --corner $(CORNER)
 
-# Prediction error (f predicted / f macro - 1), one-sided, so the range's margin is too. Against
-# the extracted ring alone (`python3 -m sylrosc.char --corner C --temp T --rail R`, 2026-12-25) it
-# is +8.5 to +12.2%; the whole macro (LDO offset, level shifter's load) runs slower still: its best
-# codes from the trim bench lay 1 to 3.4 codes above the prediction, about +12% (sf_cold) to +16%
-# (ff_hot) (design notes, "The ladder moved up").
-PREDICT_ERROR ?= 0.12 0.16
+# Prediction error (f predicted / f macro - 1), one-sided, so the range's margin is too. The
+# quasi-static ring with the state's capacitance matrix is +1.0 to +3.6% fast of the extracted ring
+# (`python3 -m sylrosc.char --corner C`, 2026-12-25). The whole macro runs slower still (LDO offset,
+# the level shifter's load): the earlier predictor's +12% (sf_cold) and +16% (ff_hot) against the
+# trim bench, scaled by the two predictors' ratio at each corner's 4 MHz rail, give +5.2 and +6.9%.
+# The committed ladder (0.774-1.069 V) was derived with the earlier one-mean-Co predictor and its
+# error of +12 to +16%. These figures give 0.780-1.066 V, inside it, so the committed ladder keeps
+# at least the margin asked for and was not rewritten (design notes, "The prediction within 10%").
+PREDICT_ERROR ?= 0.0515 0.0688
 
 # the extracted stage and ring that the characterisation reads
 extract: layout venv
@@ -90,6 +93,26 @@ slow-settling: layout venv
 	cd build/slow_settling && patch -p1 < tests/faults/slow_settling.patch && \
 	  signoff sim signoff/sylrosc.toml startup --corner sf_cold --at code=63 --samples 0
 
+# Datasheet runs, outside CI (figures recorded in doc/datasheet.md): the sheet bench at every
+# corner (frequency against code, CLK's edges, EN-low current, both start-ups, jitter estimate)
+# and the loop at tt on the typical best code. `make plots` draws doc/plot_*.png from them and
+# from a sign-off run's hold bench (HOLD_RUN).
+SHEET_CORNERS := tt,ss_cold,ff_hot,sf_cold,fs_cold
+HOLD_RUN ?= build/signoff/sylrosc
+
+datasheet: layout venv
+	rm -rf build/datasheet; mkdir -p build/datasheet
+	signoff sim datasheet/sylrosc.toml sheet --corner $(SHEET_CORNERS) --samples 0 -j 5 \
+	  --out build/datasheet/sheet > build/datasheet/sheet.log 2>&1 || { tail -20 build/datasheet/sheet.log >&2; exit 1; }
+	signoff sim datasheet/sylrosc.toml loop --corner tt --at code=34 --samples 0 \
+	  --out build/datasheet/loop > build/datasheet/loop.log 2>&1 || { tail -20 build/datasheet/loop.log >&2; exit 1; }
+	grep -hE "^(sheet|loop) " build/datasheet/sheet.log build/datasheet/loop.log
+
+# matplotlib only for the plots: CI draws none
+plots: venv
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib==3.10.3
+	$(PYTHON) -m sylrosc.plots --sheet build/datasheet/sheet --loop build/datasheet/loop --hold $(HOLD_RUN) --out doc
+
 # pytest's exit 5 (no test collected) is a failure here too: the suite must run
 pytest: venv
 	@$(PYTHON) -m pytest -q tests; rc=$$?; \
@@ -99,7 +122,7 @@ pytest: venv
 CONFIGS := signoff/sylrosc_ring.toml signoff/sylrosc_ls.toml signoff/sylrosc.toml
 JOBS ?= 8
 
-signoff: venv layout
+signoff: venv layout model
 	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; \
 	  signoff run $$c -j $(JOBS) || rc=1; done; exit $$rc
 
@@ -107,3 +130,22 @@ test: pytest signoff
 
 clean:
 	rm -rf build
+
+# the Verilog-A model, compiled for ngspice's OSDI; the model bench and the boot bench load it
+.PHONY: model
+model: build/model/sylrosc.osdi
+
+build/model/sylrosc.osdi: model/sylrosc.va
+	@command -v openvaf >/dev/null 2>&1 || { echo "make model: openvaf is not on PATH" >&2; exit 1; }
+	@mkdir -p build/model
+	openvaf model/sylrosc.va -o $@
+
+# Trim logic: the RTL bench and its reset test in Icarus, and the logic through the stock
+# OpenROAD flow (sky130hd, two cores) in build/flow, with its slack and violations when routed
+.PHONY: rtl flow
+
+rtl: venv
+	$(PYTHON) -m sylrosc.rtl --out build/rtl
+
+flow: venv
+	$(PYTHON) -m sylrosc.flow --out build/flow

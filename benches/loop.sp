@@ -131,5 +131,10 @@ let ugf_khz = ugf/1e3
 echo pm_deg = $&pm_deg
 echo ugf_khz = $&ugf_khz
 echo gain_db = $&gain_db
+
+* loop gain and phase for the datasheet's plot
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.txt tdb tph
 .endc
 .end

@@ -36,7 +36,8 @@ margin or hides a fault from every row, *low* costs time or reporting only.
      - Boot ends one step below 4.00 MHz, outside 1.5%.
      - high
      - A seventh step keeps the nearer of k and k+1.
-     - Not built. The logic rows ``logic_bench`` and ``boot_trim`` are pending.
+     - ``rtl`` (``logic_bench``): cases where k+1 is nearer at codes 5, 31, 32 and 57; ``boot``
+       (``boot_trim``) at every corner; fault ``tests/faults/trim_no_nearer_step.patch``
    * - R4
      - The ring starts with 3 or 5 edges and keeps them.
      - high
@@ -64,7 +65,8 @@ margin or hides a fault from every row, *low* costs time or reporting only.
      - A torn count across clock domains gives a wrong code.
      - high
      - Window synchronised into the CLK domain, toggle handshake, saturating counter.
-     - Not built. ``logic_bench`` is pending.
+     - ``rtl`` (``logic_bench``): random CLK and REFCLK phase, a synchroniser model that adds a
+       cycle at random
    * - R9
      - Drift +12 to +17% with a PMOS-dominated stage.
      - high
@@ -121,13 +123,16 @@ margin or hides a fault from every row, *low* costs time or reporting only.
    * - R18
      - The quasi-static prediction is 16-21% fast, above the model row's 15%.
      - high
-     - Capacitances as functions of the state. Planned with the model.
-     - Not built. Pending (prediction row, ``model_agreement``).
+     - Capacitances as functions of the state: one stage carved from the extracted ring with its
+       wiring, its capacitance matrix on a 17 x 17 grid, 13 nodes integrated. +1.0 to +3.6% of
+       the ring at every corner; the model takes its f(rail) from it.
+     - ``prediction`` (``char`` bench, within 10%) and ``model_agreement``, every corner
    * - R19
      - The paper's formula, as written, gives a negative frequency on this stage.
      - medium
      - The quasi-static model predicts, and f is stated with the effective Ro it implies.
-     - ``make predict`` prints each estimate; the datasheet's changes section (pending)
+     - ``make predict`` prints each estimate; the datasheet's section on changes from the
+       published design
    * - R20
      - The loop bench's load leaves out the level shifter's rail current.
      - low
@@ -141,8 +146,11 @@ margin or hides a fault from every row, *low* costs time or reporting only.
    * - R22
      - A ladder-length fault is never caught, because the model follows it.
      - low
-     - Faults aimed at rows they really fail.
-     - Not built with the model. Pending.
+     - Faults aimed at rows they really fail. The circuit fault types the stage's NMOS stack at
+       L 1.2 for 2.2 um in schematic and drawing: the model's f(rail) moves with it, and even
+       code 0 runs above 4.06 MHz at tt. The logic fault drops the seventh step.
+     - Faults ``tests/faults/stage_short_nmos.patch`` (``frequency_tt``) and
+       ``tests/faults/trim_no_nearer_step.patch`` (``logic_bench``)
    * - R23
      - Mismatch samples at tt can never fail.
      - medium
@@ -181,7 +189,8 @@ margin or hides a fault from every row, *low* costs time or reporting only.
      - EN low during a count hangs the logic or keeps a wrong code.
      - high
      - EN into the logic aborts at once; the search restarts after 20 us of EN high.
-     - Not built. Pending (``logic_en_abort``).
+     - ``rtl`` (``logic_bench``): EN low at the start and inside windows 1, 4 and 7, RST_N low
+       inside a window, EN low after DONE
    * - Case 3
      - The clamp lets go before the ring can hold one edge.
      - high

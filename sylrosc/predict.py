@@ -14,6 +14,7 @@ from sylrosc import char, spice
 
 METHOD = "qs"
 TEMPS = (0, 27, 70)
+PAPER_RAIL = 0.90       # the paper's estimate and the ring check, at 27 C
 RAILS = tuple(round(0.60 + 0.05 * k, 3) for k in range(13))
 F_TARGET = 4.00e6
 # the top leaves > 0.45 V across the pass device at VDD 1.62 V
@@ -25,18 +26,22 @@ MARGIN_MISMATCH = 1.08   # 4 sigma of OTA offset and ring mismatch (~2 % a sigma
 N_CODES = 64
 
 
-def predict_corner(name: str, out: Path, cells: str = "", dut: str = "sylrosc_stage") -> dict:
-    """f(temp, rail) at one corner: one ngspice process (plus one if the grid needs halving)."""
+def predict_corner(name: str, out: Path, cells: str, parts: char.RingParts, ring_cell: str) -> dict:
+    """f(temp, rail) at one corner from one grid run (two if it needs refining), then the paper's
+    estimate and the ring's transient at PAPER_RAIL to check both."""
     pre = spice.preamble(name, 27) + cells
-    ests = char.characterise(pre, dut, TEMPS, RAILS, out / name, "char", methods=("phase",))
-    f, gain = {}, {}
-    halving = 0.0
-    for e in ests:
-        if e.method == METHOD:
-            f[(e.temp, e.rail)] = e.f
-            gain[(e.temp, e.rail)] = e.extra
-            halving = max(halving, e.halving_pct)
-    return {"name": name, "f": f, "gain": gain, "halving_pct": halving}
+    folder = out / name
+    print(f"# {name}: grid and quasi-static ring at {len(TEMPS) * len(RAILS)} points", flush=True)
+    ests = char.qs_estimates(pre, parts, TEMPS, RAILS, folder, "char")
+    f = {(e.temp, e.rail): e.f for e in ests}
+    gain = {(e.temp, e.rail): e.extra for e in ests}
+    at = next(e for e in ests if e.temp == 27 and e.rail == PAPER_RAIL)
+    print(f"# {name}: the paper's estimate and the ring's transient at {PAPER_RAIL} V", flush=True)
+    paper = char.paper_estimate(pre, parts, 27.0, PAPER_RAIL, folder, "paper", wire=at.extra["wire"])
+    ring = char.ring_frequency(pre, None, [27.0], [PAPER_RAIL], folder, "ring", f_min=0.5 * at.f,
+                               f_max=1.5 * at.f, ring_cell=ring_cell)[(27.0, PAPER_RAIL)]
+    return {"name": name, "f": f, "gain": gain, "halving_pct": max(e.halving_pct for e in ests),
+            "npts": max(e.extra["npts"] for e in ests), "check": at, "paper": paper, "ring": ring}
 
 
 def rail_for(f_of_rail: dict[float, float], target: float) -> float:
@@ -104,7 +109,7 @@ def main(argv: list[str] | None = None) -> int:
                     help="the prediction's least and greatest error (f predicted / f ring - 1) "
                          "for the range's margin (default -0.15 0.15 until measured)")
     ap.add_argument("--schematic", action="store_true",
-                    help="characterise the schematic stage, not the extracted one with the ring's wire")
+                    help="characterise the schematic stage and ring, not the stage carved from the extracted ring")
     a = ap.parse_args(argv)
     try:
         table = spice.corners()
@@ -116,15 +121,11 @@ def main(argv: list[str] | None = None) -> int:
             raise spice.InputError(f"--jobs {a.jobs}: at least 1")
         if not -1 < a.error[0] <= a.error[1] < 1:
             raise spice.InputError(f"--error {a.error[0]} {a.error[1]}: fractions, LO <= HI, within -1..1")
-        cells, dut, source = "", "sylrosc_stage", "the schematic stage"
-        if not a.schematic:
-            from sylrosc import drawn
-            cells, dut, wire = drawn.stage_cells()
-            source = f"the extracted stage with {wire * 1e15:.2f} fF of the ring's extra wire a node"
+        cells, parts, ring_cell, source = char.cells_for(drawn_cells=not a.schematic)
         print(f"# characterising {source} at {', '.join(names)}", flush=True)
         out = Path(a.out)
         with cf.ThreadPoolExecutor(max_workers=a.jobs) as pool:
-            results = list(pool.map(lambda n: predict_corner(n, out, cells, dut), names))
+            results = list(pool.map(lambda n: predict_corner(n, out, cells, parts, ring_cell), names))
     except spice.InputError as e:
         print(f"predict: {e}", file=sys.stderr)
         return 2
@@ -146,7 +147,13 @@ def main(argv: list[str] | None = None) -> int:
             for t in (0, 70):
                 ft = {r: v for (tt, r), v in f.items() if tt == t}
                 lines.append(f"  drift_{t}c_pct = {100 * (f_at(ft, r4) / F_TARGET - 1):+.2f}")
-        lines.append(f"  halving_pct = {res['halving_pct']:.2f}")
+        lines.append(f"  halving_pct = {res['halving_pct']:.2f}  (grid {res['npts']} x {res['npts']})")
+        chk, paper, ring = res["check"], res["paper"], res["ring"]
+        lines.append(f"  at 27 C, {PAPER_RAIL} V: ring transient {ring / 1e6:.4f} MHz; qs {chk.f / 1e6:.4f} MHz "
+                     f"(ratio {chk.f / ring:.4f}); paper {paper.f / 1e6:.4g} MHz (ratio {paper.f / ring:.4g}, "
+                     f"Co {paper.co * 1e15:.2f} fF, Ro {paper.extra['ro']:.3g} ohm, "
+                     f"G < 0 at {paper.extra['g_negative']} of {paper.n_all} supply points)")
+        lines.append(f"  start-up at 27 C, {PAPER_RAIL} V: {char.startup_line(chk)}")
         need = char.gain_needed()
         worst = min(res["gain"].items(), key=lambda kv: kv[1]["gm_dc"] / kv[1]["g_dc"] if kv[1]["g_dc"] > 0
                     else math.inf)
@@ -187,7 +194,7 @@ def main(argv: list[str] | None = None) -> int:
     head = (f"# sylrosc ladder rails (V), code 0 first; python3 -m sylrosc.predict, "
             f"{datetime.datetime.now().isoformat(timespec='seconds')}\n"
             f"# corners {' '.join(r['name'] for r in results)}; method {METHOD} "
-            f"(quasi-static ring model on the static current table, Co from the AC sweep) on {source}; "
+            f"(quasi-static ring with the state's capacitance matrix from the AC grid) on {source}; "
             f"equal ln f steps at {ref} 27 C; prediction error {100 * a.error[0]:+.0f} to "
             f"{100 * a.error[1]:+.0f} %, mismatch x{MARGIN_MISMATCH}; largest predicted step {step:.2f} %\n")
     (out / "rails.txt").write_text(head + "".join(f"{x:.5f}\n" for x in rails))

@@ -1,0 +1,118 @@
+"""RTL bench: the trim logic's self-checking testbench and its reset test, in Icarus Verilog."""
+from __future__ import annotations
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from . import spice
+
+BENCH = ["rtl/sylrosc_trim.sv", "tb/sylrosc_sync_model.sv", "tb/sylrosc_macro_model.sv", "tb/sylrosc_trim_tb.sv"]
+RESET = ["rtl/sylrosc_sync.sv", "rtl/sylrosc_trim.sv", "rtl/sylrosc_trim_cosim.sv", "tb/sylrosc_trim_reset_tb.sv"]
+
+# fewer checks than this means the bench stopped short of its cases
+MIN_CHECKS = 500
+MIN_SAMPLES = 100
+
+_COUNT = re.compile(r"^([a-z_]+) = (\d+)\s*$", re.MULTILINE)
+
+
+def tools() -> tuple[str, str]:
+    iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
+    if not iverilog or not vvp:
+        raise spice.InputError("iverilog and vvp are not on PATH: the RTL bench needs Icarus Verilog "
+                               "(12 or later, for -g2012)")
+    return iverilog, vvp
+
+
+def sources(files: list[str]) -> list[str]:
+    paths = [spice.ROOT / f for f in files]
+    missing = [str(p) for p in paths if not p.is_file()]
+    if missing:
+        raise spice.InputError(f"missing source: {', '.join(missing)}")
+    return [str(p) for p in paths]
+
+
+def simulate(name: str, files: list[str], folder: Path, plusargs: list[str]) -> str:
+    """Compile and run one Icarus bench in `folder`; return its log. Any failure raises SimError."""
+    iverilog, vvp = tools()
+    paths = sources(files)
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    image = folder / f"{name}.vvp"
+
+    # compile
+    proc = subprocess.run([iverilog, "-g2012", "-o", str(image), *paths], cwd=folder,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (folder / f"{name}.compile.log").write_text(proc.stdout)
+    if proc.returncode != 0 or not image.is_file():
+        raise spice.SimError(f"iverilog could not compile {name}: {proc.stdout.strip()[-800:]}")
+
+    # run
+    proc = subprocess.run([vvp, "-n", str(image), *plusargs], cwd=folder,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (folder / f"{name}.log").write_text(proc.stdout)
+    if proc.returncode != 0:
+        raise spice.SimError(f"vvp exited {proc.returncode} on {name}: see {folder / (name + '.log')}")
+    return proc.stdout
+
+
+def counts(log: str, names: list[str], end: str) -> dict[str, int]:
+    """The `name = N` lines of a bench's log; the bench must have reached its last line."""
+    if end not in log:
+        raise spice.SimError(f"the bench stopped before '{end}'")
+    found = {m.group(1): int(m.group(2)) for m in _COUNT.finditer(log)}
+    for key in names:
+        if key not in found:
+            raise spice.SimError(f"the bench printed no '{key}'")
+    return {k: found[k] for k in names}
+
+
+def run(folder: Path, seed: int) -> dict[str, int]:
+    print(f"# trim bench: seed {seed}, in {folder}", flush=True)
+    log = simulate("trim_tb", BENCH, folder, [f"+seed={seed}"])
+    bench = counts(log, ["checks", "failures"], "bench complete")
+    for line in log.splitlines():
+        if line.startswith("FAIL"):
+            print(f"# {line}", flush=True)
+    if bench["checks"] < MIN_CHECKS:
+        raise spice.SimError(f"the bench made {bench['checks']} checks, fewer than {MIN_CHECKS}")
+    print(f"# {bench['checks']} checks, {bench['failures']} failed", flush=True)
+
+    print("# reset test", flush=True)
+    log = simulate("reset_tb", RESET, folder, [])
+    reset = counts(log, ["samples", "unknown_outputs"], "test complete")
+    for line in log.splitlines():
+        if line.startswith("UNKNOWN"):
+            print(f"# {line}", flush=True)
+    if reset["samples"] < MIN_SAMPLES:
+        raise spice.SimError(f"the reset test took {reset['samples']} samples, fewer than {MIN_SAMPLES}")
+
+    return {"failures": bench["failures"], "checks": bench["checks"],
+            "unknown_outputs": reset["unknown_outputs"], "reset_samples": reset["samples"]}
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="python3 -m sylrosc.rtl", description=__doc__.splitlines()[0])
+    ap.add_argument("--seed", default=os.environ.get("SIGNOFF_SEED", "") or "1")
+    ap.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", ""))
+    a = ap.parse_args(argv)
+
+    def work() -> dict[str, int]:
+        try:
+            seed = int(a.seed)
+        except ValueError:
+            raise spice.InputError(f"seed '{a.seed}' is not a whole number")
+        tools()
+        sources(BENCH + RESET)
+        return run(Path(a.out or spice.ROOT / "build" / "rtl").resolve(), seed)
+
+    return spice.cli("rtl", work)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

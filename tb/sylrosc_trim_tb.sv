@@ -1,0 +1,304 @@
+// sylrosc trim logic testbench
+`timescale 1ns / 1ps
+
+module sylrosc_trim_tb;
+
+    localparam int  REF_CYCLES = 8;
+    localparam real REF_NS     = 1.0e9 / 32768.0;
+    localparam real WINDOW_US  = REF_CYCLES * 1.0e6 / 32768.0;
+    localparam real TARGET_MHZ = 4.0;
+    localparam real START_MIN_NS = 20000.0;
+    localparam int  DONE_PERIODS = 400;
+    localparam int  RANDOM_CASES = 35;
+
+    // A count is exact to one CLK period at each end of the window, and each synchroniser may
+    // add a cycle, so a count lies within 2 of f times the window. Two codes whose errors differ
+    // by less than 5 counts (0.5%, two such counts each and the target's rounding to 977) may
+    // therefore go either way, and the bench accepts either of them.
+    localparam real ALLOW_COUNTS = 5.0;
+
+    // RST_N and EN start unknown, so that their fall at 1 ns is an edge the flops see
+    logic refclk = 1'b0, rst_n, en;
+    logic clk, done, busy;
+    logic [5:0] trim;
+
+    sylrosc_trim #(.REF_CYCLES(REF_CYCLES)) dut (
+        .refclk (refclk),
+        .clk    (clk),
+        .rst_n  (rst_n),
+        .en     (en),
+        .trim   (trim),
+        .done   (done),
+        .busy   (busy)
+    );
+
+    sylrosc_macro_model macro (.en(en), .trim(trim), .clk(clk));
+
+    integer seed = 1;
+    integer checks = 0, failures = 0;
+    string  case_name = "reset";
+
+    function automatic real uniform(input real lo, input real hi);
+        uniform = lo + (hi - lo) * ($unsigned($random(seed)) / 4294967296.0);
+    endfunction
+
+    task automatic check(input bit ok, input string what);
+        checks++;
+        if (!ok) begin
+            failures++;
+            $display("FAIL %s at %.3f us: %s", case_name, $realtime / 1000.0, what);
+        end
+    endtask
+
+    // REFCLK from a random phase
+    task automatic run_refclk();
+        #(uniform(1.0, REF_NS));
+        forever #(REF_NS / 2.0) refclk = ~refclk;
+    endtask
+
+    // abort: every output back to its start value at once
+    always @(negedge en or negedge rst_n) begin
+        #1;
+        check(trim == 6'b100000 && done == 1'b0 && busy == 1'b0,
+              $sformatf("abort left trim %0d, done %b, busy %b", trim, done, busy));
+    end
+
+    // each search starts from the MSB, at least 20 us after EN and reset release
+    real    t_start = 0.0;
+    integer windows = 0;
+    logic [5:0] trim_open;
+
+    always @(posedge en or posedge rst_n) begin
+        t_start = $realtime;
+        windows = 0;
+    end
+
+    always @(posedge dut.window) begin
+        windows++;
+        trim_open = trim;
+        if (windows == 1) begin
+            check(trim == 6'b100000, $sformatf("first window at code %0d, not 32", trim));
+            check($realtime - t_start >= START_MIN_NS,
+                  $sformatf("first window %.1f us after EN", ($realtime - t_start) / 1000.0));
+        end
+    end
+
+    always @(negedge dut.window)
+        if (dut.ref_rst_n === 1'b1)
+            check(trim == trim_open, $sformatf("code moved from %0d to %0d inside a window", trim_open, trim));
+
+    // frequency table: ln f steps from step0 (code 0 to 1) to step62 (code 62 to 63), with
+    // 4.00 MHz at position x in codes (x outside 0-63 puts it beyond an end)
+    real ln_f [0:63];
+
+    task automatic make_table(input real step0_pct, input real step62_pct, input real x);
+        real pos, offset;
+        int  k;
+        ln_f[0] = 0.0;
+        for (int c = 1; c < 64; c++)
+            ln_f[c] = ln_f[c - 1] + $ln(1.0 + (step0_pct + (step62_pct - step0_pct) * (c - 1) / 62.0) / 100.0);
+        k = (x < 0.0) ? 0 : (x >= 63.0) ? 62 : int'($floor(x));
+        pos = ln_f[k] + (x - k) * (ln_f[k + 1] - ln_f[k]);
+        offset = $ln(TARGET_MHZ) - pos;
+        for (int c = 0; c < 64; c++)
+            macro.f_mhz[c] = $exp(ln_f[c] + offset);
+    endtask
+
+    // the nearest code, and a runner-up whose error is within the allowance
+    int best, second;
+
+    task automatic expected();
+        real err, err_best, err_second;
+        best = 0;
+        second = -1;
+        err_best = 1.0e9;
+        err_second = 1.0e9;
+        for (int c = 0; c < 64; c++) begin
+            err = (macro.f_mhz[c] > TARGET_MHZ ? macro.f_mhz[c] - TARGET_MHZ : TARGET_MHZ - macro.f_mhz[c]) * WINDOW_US;
+            if (err < err_best) begin
+                second = best;
+                err_second = err_best;
+                best = c;
+                err_best = err;
+            end else if (err < err_second) begin
+                second = c;
+                err_second = err;
+            end
+        end
+        if (err_second - err_best >= ALLOW_COUNTS)
+            second = -1;
+    endtask
+
+    task automatic wait_done(input string when);
+        int n;
+        for (n = 0; n < DONE_PERIODS && !done; n++)
+            @(posedge refclk);
+        check(done === 1'b1, $sformatf("no DONE %0d REFCLK periods %s", DONE_PERIODS, when));
+    endtask
+
+    task automatic check_result();
+        logic [5:0] held;
+        string other;
+        #1;
+        check(busy === 1'b0, "busy still high with DONE");
+        check(trim == best || trim == second,
+              $sformatf("code %0d, nearest %0d (%.4f MHz), code gives %.4f MHz", trim, best,
+                        macro.f_mhz[best], macro.f_mhz[trim]));
+        // Icarus loses a string from a conditional operator, so the runner-up is named by an if
+        other = "";
+        if (second >= 0)
+            other = $sformatf(" or %0d", second);
+        $display("case %-24s code %2d  nearest %2d%-6s  f %.4f MHz", case_name, trim, best, other,
+                 macro.f_mhz[trim]);
+        held = trim;
+        repeat (5) @(posedge refclk);
+        check(trim == held && done === 1'b1, "DONE or the code did not hold");
+    endtask
+
+    // CLK starts 5 to 19 us after EN, or late (after the first window has opened)
+    logic clk_late = 1'b0;
+
+    task automatic enable();
+        macro.start_ns = clk_late ? uniform(65000.0, 600000.0) : uniform(5000.0, 19000.0);
+        en = 1'b1;
+    endtask
+
+    // the n-th window to open from now, sampled on REFCLK, which opens it
+    task automatic window_edge(input int n);
+        int seen;
+        logic last;
+        seen = 0;
+        last = dut.window;
+        for (int p = 0; p < DONE_PERIODS && seen < n; p++) begin
+            @(posedge refclk);
+            #1;
+            if (dut.window && !last)
+                seen++;
+            last = dut.window;
+        end
+        check(seen == n, $sformatf("window %0d never opened", n));
+    endtask
+
+    // events: 0 none, 1 EN low at the start, 2 EN low inside window n, 3 RST_N low inside
+    // window n, 4 EN low after DONE and a second search, 5 CLK late
+    task automatic run_case(input string name, input real step0_pct, input real step62_pct, input real x,
+                            input int event_kind, input int n);
+        case_name = name;
+        make_table(step0_pct, step62_pct, x);
+        expected();
+        en = 1'b0;
+        clk_late = event_kind == 5;
+        #(uniform(3000.0, 40000.0));
+        enable();
+
+        case (event_kind)
+            1: begin
+                #(uniform(500.0, 50000.0));
+                en = 1'b0;
+                #(uniform(1000.0, 30000.0));
+                enable();
+            end
+            2: begin
+                window_edge(n);
+                #(uniform(0.0, WINDOW_US * 1000.0));
+                en = 1'b0;
+                #(uniform(1000.0, 30000.0));
+                enable();
+            end
+            3: begin
+                window_edge(n);
+                #(uniform(0.0, WINDOW_US * 1000.0));
+                rst_n = 1'b0;
+                #(uniform(100.0, 5000.0));
+                rst_n = 1'b1;
+            end
+            default: ;
+        endcase
+
+        wait_done("after EN");
+        check_result();
+
+        if (event_kind == 4) begin
+            en = 1'b0;
+            #(uniform(1000.0, 30000.0));
+            enable();
+            wait_done("after a re-enable");
+            check_result();
+        end
+    endtask
+
+    // +quick runs the even steps' cases alone
+    bit quick;
+
+    initial begin
+        void'($value$plusargs("seed=%d", seed));
+        quick = $test$plusargs("quick");
+        $display("trim logic bench: seed %0d, REF_CYCLES %0d, window %.2f us, allowance %.1f counts",
+                 seed, REF_CYCLES, WINDOW_US, ALLOW_COUNTS);
+        fork
+            run_refclk();
+        join_none
+
+        // reset
+        #1;
+        rst_n = 1'b0;
+        en = 1'b0;
+        #(uniform(100.0, 2000.0));
+        rst_n = 1'b1;
+
+        // corner shapes: steps even (tt), falling and rising over the range; k and k+1 nearer
+        for (int shape = 0; shape < (quick ? 1 : 3); shape++) begin
+            real s0, s62;
+            string shape_name;
+            s0  = (shape == 0) ? 1.45 : (shape == 1) ? 1.9 : 0.75;
+            s62 = (shape == 0) ? 1.45 : (shape == 1) ? 0.75 : 1.9;
+            shape_name = (shape == 0) ? "flat" : (shape == 1) ? "falling" : "rising";
+            for (int j = 0; j < 4; j++) begin
+                int k;
+                k = (j == 0) ? 5 : (j == 1) ? 31 : (j == 2) ? 32 : 57;
+                run_case($sformatf("%s k=%0d", shape_name, k), s0, s62, k + 0.1, 0, 0);
+                run_case($sformatf("%s k+1=%0d", shape_name, k + 1), s0, s62, k + 0.9, 0, 0);
+            end
+        end
+
+        if (!quick)
+            run_other_cases();
+
+        $display("checks = %0d", checks);
+        $display("failures = %0d", failures);
+        $display("bench complete");
+        $finish;
+    end
+
+    task automatic run_other_cases();
+        // ends of the range
+        run_case("above at code 0", 1.45, 1.45, -0.5, 0, 0);
+        run_case("end k=0", 1.45, 1.45, 0.1, 0, 0);
+        run_case("end k+1=1", 1.45, 1.45, 0.9, 0, 0);
+        run_case("end k=62", 1.45, 1.45, 62.1, 0, 0);
+        run_case("end k+1=63", 1.45, 1.45, 62.9, 0, 0);
+        run_case("below at code 63", 1.45, 1.45, 63.5, 0, 0);
+
+        // EN and RST_N events
+        run_case("EN low at start", 1.45, 1.45, 20.9, 1, 0);
+        run_case("EN low in window 1", 1.45, 1.45, 20.9, 2, 1);
+        run_case("EN low in window 4", 1.9, 0.75, 40.9, 2, 4);
+        run_case("EN low in window 7", 0.75, 1.9, 12.9, 2, 7);
+        run_case("RST_N low in window 3", 1.45, 1.45, 20.9, 3, 3);
+        run_case("EN low after DONE", 1.45, 1.45, 44.9, 4, 0);
+        run_case("CLK late", 1.45, 1.45, 27.9, 5, 0);
+        run_case("CLK late, falling", 1.9, 0.75, 3.9, 5, 0);
+
+        // random shapes, positions and events
+        for (int i = 0; i < RANDOM_CASES; i++) begin
+            real s0, s62, x;
+            int ev;
+            s0  = uniform(0.75, 1.9);
+            s62 = uniform(0.75, 1.9);
+            x   = uniform(4.0, 59.0);
+            ev  = i % 6;
+            run_case($sformatf("random %0d", i), s0, s62, x, ev, 1 + i % 7);
+        end
+    endtask
+
+endmodule

@@ -1,0 +1,94 @@
+"""Trim logic: a few known codes in Icarus, the bench's summary, and bad input to the rtl and flow benches."""
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from sylrosc import rtl, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+
+needs_icarus = pytest.mark.skipif(not shutil.which("iverilog"), reason="Icarus Verilog is not installed")
+
+
+@needs_icarus
+def test_known_codes(tmp_path):
+    print("even 1.45% steps: 4.00 MHz a tenth of a step above code k, or nine tenths")
+    log = rtl.simulate("quick", rtl.BENCH, tmp_path, ["+seed=3", "+quick"])
+    codes = {m.group(1).strip(): int(m.group(2))
+             for m in re.finditer(r"^case (.+?)\s+code\s+(\d+)", log, re.MULTILINE)}
+    print(codes)
+    assert codes == {"flat k=5": 5, "flat k+1=6": 6, "flat k=31": 31, "flat k+1=32": 32,
+                     "flat k=32": 32, "flat k+1=33": 33, "flat k=57": 57, "flat k+1=58": 58}
+    assert rtl.counts(log, ["failures"], "bench complete") == {"failures": 0}
+
+
+def test_counts_read_the_summary():
+    print("a finished log gives its counts")
+    log = "case a code 3\nchecks = 812\nfailures = 2\nbench complete\n"
+    assert rtl.counts(log, ["checks", "failures"], "bench complete") == {"checks": 812, "failures": 2}
+
+
+@pytest.mark.parametrize("log", [
+    "checks = 812\nfailures = 0\n",                    # stopped before its last line
+    "checks = 812\nbench complete\n",                  # no failure count
+    "checks = 812\nfailures = x\nbench complete\n",    # not a number
+    "",
+])
+def test_garbled_summary_is_an_error(log):
+    print("garbled log:", repr(log))
+    with pytest.raises(spice.SimError):
+        rtl.counts(log, ["checks", "failures"], "bench complete")
+
+
+def bench(args, tmp_path, path=None):
+    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    if path is not None:
+        env["PATH"] = path
+    out = tmp_path / "out"
+    proc = subprocess.run([sys.executable, "-m", "sylrosc.rtl", *args, "--out", str(out)],
+                          cwd=ROOT, env=env, capture_output=True, text=True)
+    return proc, out
+
+
+def test_missing_icarus(tmp_path):
+    print("no iverilog on PATH: exit 2, nothing written")
+    proc, out = bench([], tmp_path, path=str(tmp_path / "empty"))
+    assert proc.returncode == 2
+    assert "iverilog and vvp are not on PATH" in proc.stderr
+    assert not out.exists()
+
+
+def test_bad_seed(tmp_path):
+    print("a seed that is not a whole number: exit 2, nothing written")
+    proc, out = bench(["--seed", "1.5"], tmp_path)
+    assert proc.returncode == 2
+    assert "not a whole number" in proc.stderr
+    assert not out.exists()
+
+
+def flow(tmp_path, drop=(), extra=None):
+    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_") and k not in drop}
+    env.update(extra or {})
+    out = tmp_path / "out"
+    proc = subprocess.run([sys.executable, "-m", "sylrosc.flow", "--out", str(out)],
+                          cwd=ROOT, env=env, capture_output=True, text=True)
+    return proc, out
+
+
+@pytest.mark.parametrize("drop,extra,message", [
+    (("FLOW_HOME",), None, "holds no OpenROAD flow"),
+    ((), {"FLOW_HOME": "/nonexistent"}, "holds no OpenROAD flow"),
+    (("PDK_ROOT",), None, "PDK_ROOT is not set"),
+    ((), {"PDK_ROOT": "/nonexistent/nokit"}, "holds no sky130A kit"),
+])
+def test_flow_without_flow_or_kit(tmp_path, drop, extra, message):
+    print("flow bench without its flow or kit:", drop, extra)
+    proc, out = flow(tmp_path, drop, extra)
+    assert proc.returncode == 2
+    assert message in proc.stderr
+    assert not out.exists()

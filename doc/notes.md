@@ -326,3 +326,120 @@ corners finished in that CI run (22-24 core-minutes each).
 
 With EN low the macro draws about 2.6 uA at ff_hot, mostly leakage of minimum-length logic pfets;
 no row bounds it.
+
+## Model
+
+Figures from `signoff sim signoff/sylrosc.toml model --corner C --samples 0` (2026-12-25; extracted
+ring and level shifter, the other blocks schematic).
+
+**The first model ran 12-15% fast against the transistors** (the stage with the extracted ring's
+mean loop-node wire alone: tt 13.26%, ss_cold 12.12%, ff_hot 14.31%, sf_cold 11.60%, fs_cold
+14.90%, within the 15% of model_agreement by 0.1% at fs_cold). Cause: the stage that drives y also
+drives the level shifter, which the characterisation left out. Fix: that stage is characterised a
+second time with the listed level shifter on its output, and the ring's frequency is taken as
+13 / (12/f + 1/f_driver). The level shifter alone lowers the estimate by about 3.3%.
+
+**With the level shifter on y the characterisation failed at tt and fs_cold.** Cause: with ready
+high the level shifter's latch has two DC states, and some phase points needed gmin stepping, so
+the characterisation rejected them. Fix: ready is held low, so the clamp keeps the latch's input
+low and it has one DC state. With it: tt 9.56%, ss_cold 8.48%, ff_hot 10.64%, sf_cold 7.96%,
+fs_cold 11.13%. A looser grid refinement on that stage (5% in place of 1%) moved the results by
+0.005% or less and cut the bench from about 4 to 2.5 core-minutes a corner.
+
+**OpenVAF has no array parameters.** The 64 ladder ratios are 64 parameters, blended by smooth
+windows in the code whose sum is exactly 1. Without a small leak term on the oscillator's states
+ngspice warned of a singular matrix at zero amplitude.
+
+## Trim logic and boot
+
+**The RTL bench's flops were unknown at its start.** With RST_N held low from time 0 there was no
+edge, so Icarus left the asynchronously reset flops at x. Fix: the benches drive RST_N and EN from
+x to 0 at 1 ns. The RTL is unchanged, since the reset of a real flop is level-sensitive.
+
+**A count of 55 was accepted when CLK started inside a window** (reset test), and bit 5 was kept
+in error. Fix: a window opens only after CLK's own reset release has been brought back into the
+REFCLK domain. A timeout that recounts when the handshake does not return was tried and removed:
+it still missed a CLK that stops inside a window and restarts before the window ends (seeds 1, 4,
+11, 12 and 13). In this macro CLK stops only with EN low, which resets the logic. A CLK that stops
+while EN is high leaves the search waiting, with busy high and done low, until EN falls.
+
+**The fault run of the RTL bench hung**, waiting for a seventh window that the faulty logic never
+opens. Fix: the bench counts its waits in REFCLK periods and fails after 400.
+
+**openroad crashed (exit 139) in `sta::max_fanout_violation_count`** on the routed database. The
+count is left out of the flow's violations, and the constraints set no fanout limit.
+
+**The boot run counted every REFCLK and CLK edge twice.** Cause: the adc_bridge gives an unknown
+between in_low and in_high, and Verilog takes both 0 to x and x to 1 as rising edges. Each search
+step took 6 REFCLK periods where the logic spends 12; the code came out right only because both
+clocks were doubled. Fix: one threshold at VDD/2 (in_low = in_high).
+
+**d_cosim maps a vector's bits to its node list most significant bit first.** A first boot deck
+listed them least first: the logic's reset and clocks went to the wrong pins, and it never left
+reset. A two-bit test could not tell the two orders apart, since both fitted it.
+
+**`>` in a `.control` expression is an output redirect** ("ambiguous output redirect"). The boot
+deck compares with `gt`.
+
+**Planted circuit fault, checked before it was listed.** The stage's NMOS stack at L 1.2 for
+2.2 um (`tests/faults/stage_short_nmos.patch`, schematic and drawing alike) on a patched copy:
+`signoff sim signoff/sylrosc.toml trim --corner tt` gave 4.526 MHz at code 0 (frequency_tt
+missed), with 7.04 MHz at code 32. The drawing stayed clean in DRC and LVS.
+
+**From a VDD ramp with EN tied high, CLK runs up to 1.86 times fast for a few microseconds**
+(`make datasheet`, VDD 0 to 1.8 V in 10 us, best code, 27 C: 7.0-7.5 MHz at its fastest at every
+corner, the rail up to 1.31 V at ss_cold; every period within 2% by 12.8-14.7 us). The likely
+cause, not traced node by node in these runs: while VDD is low the OTA cannot regulate, the rail
+follows VDD through the pass device, and the loop-closed detector, which only asks that fb has
+reached VREF, lets ready through while the rail is still high. Not mended: the datasheet tells the integrator to start the macro from EN once VDD has settled, which
+gives at most 1.14 times the trimmed frequency on the first periods after ready.
+
+## The prediction within 10%
+
+Figures from `python3 -m sylrosc.char --corner C` (27 C, rails 0.80, 0.90, 1.00 and 1.05 V, the
+extracted ring's transient as the reference) and from
+`signoff sim signoff/sylrosc.toml char --corner C --samples 0`, 2026-12-25.
+
+**The one-mean-Co predictor was 8.5 to 12.2% fast** of the extracted ring (design review R18), close
+to the 10% that the prediction row allows. Cause: it averaged the stage's capacitance, which
+changes about two-fold with its state, and missed the ring's own wiring between stages.
+
+- Attempt 1: one stage (x7) carved out of the flat extracted ring with its own wiring, the rest of
+  the ring kept as a separate subcircuit; Co, Cin and both cross-capacitances on a 17 x 17
+  (vin, vout) grid from pinned AC benches, and the 13 nodes integrated with the state's
+  capacitance matrix; the current table held at its edge value outside 0..rail. Ratios to the ring:
+  tt 1.001-1.015, ss_cold 1.005-1.022, fs_cold 0.998-1.005. Nodes kicked past a rail had no
+  current pulling them back and sat at -100 mV, where the ring reaches -72 mV (tt, 0.9 V).
+- Attempt 2, kept: the current table extended along its edge slope past the rails. Ratios
+  1.010-1.036 at every corner and rail; the prediction row (`char.err_pct`, one mid rail of
+  0.9 V) +1.50% (fs_cold) to +3.11% (ss_cold). Halving the grid moves f by 0.41% at most.
+
+**One pinned copy per grid point took 15-25 s an analysis**, most of it in Sparse's reordering; KLU
+alone still took 28 s for four cases on a 13 x 13 grid. Fix: one grid row per analysis, the row's
+outputs on one shared source whose value changes between rows: about 2 s a case. Writing whole
+plots made 196 MB of raw files a corner; only the pin currents are written now. BDF with block
+sparsity was slower than RK45 with shorter chunks and one lookup for all five tables (40 problems
+in 8.4 s against 31.6 s, within 0.03% of a tighter tolerance).
+
+**The paper's own estimate** (supply swept at the switching point, its eqs. 9-12) lies between
+-0.05 and +0.07 of the ring and changes sign from rail to rail: the mean Ro is -1.9 Gohm at tt,
+0.9 V, because G < 0 at 17 of 25 supply points (design review R19).
+
+**The ladder was not rewritten.** With the new predictor the whole macro's error, scaled from the
+earlier +12% and +16% by the two predictors' ratio at each corner's 4 MHz rail (0.939 at sf_cold,
+0.921 at ff_hot), is +5.2 to +6.9%. `python3 -m sylrosc.predict --jobs 2 --error 0.0515 0.0688`
+(11 minutes) then gives a ladder of 0.7796-1.0657 V with a largest predicted step of 1.81%, inside
+the committed 0.7740-1.0689 V (1.92%). The committed ladder keeps at least the margin that the new
+prediction asks for, and its measured steps (trim_step, at most 1.78%) and headroom
+(trim_headroom, 6 codes at ss_cold) stand, so no row or crossing was rerun for it. The same run
+with the earlier error left at +12 to +16% would have moved both ends up by 24-32 mV.
+
+**The model's f(rail) now comes from the new predictor.** Its ring frequency is the quasi-static
+ring of the listed ring, slowed by the level shifter's share of the period (0.967-0.968 at tt)
+from the one-mean-Co estimate of the stage with and without the level shifter on its output. The
+model's error at code 32 fell from 8.0-11.1% to 1.5-2.9% (tt 2.39%, ss_cold 2.88%, ff_hot 1.70%,
+sf_cold 2.62%, fs_cold 1.55%; `signoff sim signoff/sylrosc.toml model --corner C --samples 0`).
+On the patched copy of the circuit fault (stage NMOS stack at L 1.2), with the earlier
+one-mean-Co model, the model bench at tt gave 7.55 MHz at code 32 against 4.29 MHz on the
+product: the fault moves the model's f(rail) by +76%, and the model follows it (7.4% from the
+transistors), which is why the fault is aimed at frequency_tt.

@@ -1,0 +1,322 @@
+# sylrosc datasheet
+
+sylrosc is a trimmed 4.00 MHz clock macro for the always-on domain of a microcontroller on
+SKY130. It draws 2.76 uA at the typical corner. A 13-stage Schmitt-trigger ring oscillator runs
+from its own capless low-dropout regulator (LDO), and a 6-bit code picks the LDO's feedback tap,
+which sets the ring's rail and so its frequency. A level shifter gives CLK at VDD. The trim logic
+finds the code at boot by counting CLK cycles over a window of a 32.768 kHz reference clock.
+
+Every figure below names the run that made it. "extracted" marks a simulation of the drawn ring and
+level shifter as Magic extracts them (capacitance only), with the LDO and the ladder as schematics
+carrying estimated wire loads. "model" marks the Verilog-A model, and "RTL" and "flow" the trim
+logic's own benches. The noise figures are estimates from `.noise` because ngspice has no periodic
+noise analysis and its devices are silent in a transient.
+
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.62-1.98 V | the only supply |
+| VREF | input | 0.60 V | reference voltage, drives gates only |
+| IBIAS | input | 100 nA | bias current, sunk into the macro and counted in its supply current |
+| EN | input | VDD logic | high runs the macro. Low turns the LDO off, discharges the rail, clamps the ring and holds CLK low |
+| TRIM5..TRIM0 | input | VDD logic | trim code, 0 the lowest rail (slowest), 63 the highest (fastest) |
+| CLK | output | VDD logic | the clock, low until the ring runs, specified into 20 fF |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| VDD | 1.62 | 1.80 | 1.98 | V |
+| temperature | 0 | 27 | 70 | C |
+| VREF | | 0.60 | | V |
+| IBIAS | | 100 | | nA |
+| CLK load | | 20 | | fF |
+| REFCLK (trim logic) | | 32.768 | | kHz |
+
+The macro is verified at five corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and
+capacitors high), ff_hot (ff, 1.98 V, 70 C, low), sf_cold (sf, 1.62 V, 0 C, high) and fs_cold
+(fs, 1.98 V, 0 C). The frequency and its code are taken at 27 C and 1.8 V at each process corner.
+Line and drift hold that code over 1.62-1.98 V and 0-70 C.
+
+## Results
+
+Each row of the specification and the project's own rows, with the worst figure over the corners,
+its margin to the limit and the netlist it comes from. Transistor rows come from the whole
+sign-off run of commit 5ceaa54 on a clean clone (2026-12-25), whose circuits and layout are the
+ones described here. The prediction, model, boot, logic and flow rows come
+from `signoff sim signoff/sylrosc.toml BENCH --corner C --samples 0` of 2026-12-25 on the same
+circuits.
+The README gives every corner's figure from the latest CI run.
+
+| row | limit | worst | where | margin | from |
+|---|---|---|---|---|---|
+| frequency at the best code, 27 C, 1.8 V | 3.94-4.06 MHz | 3.972 MHz | sf_cold | 0.032 MHz | extracted |
+| frequency at the best code, typical corner | 3.94-4.06 MHz | 4.023 MHz | tt | 0.037 MHz | extracted |
+| line, 1.62-1.98 V at the held code | at most 1.0% | 0.155% | ss_cold | 0.85% | extracted |
+| drift, 0-70 C at the held code | within 10% (stretch 5%) | 3.81% | sf_cold | 6.2% (1.2% to the stretch) | extracted |
+| supply current, tt, 1.8 V, best code | at most 5 uA (stretch 3 uA) | 2.76 uA | tt | 2.24 uA (0.24 uA to the stretch) | extracted |
+| LDO phase margin, codes 0 and 63 | at least 45 deg | 63.3 deg | ss_cold, code 0 | 18.3 deg | extracted |
+| start-up, worst of 8 periods after 20 us | at most 2% | 0.083% | ss_cold, code 63 | 1.92% | extracted |
+| model against the transistors, code 32 | at most 15% | 2.9% | ss_cold | 12.1% | model and extracted |
+| boot code against the model's best code | at most 1 code | 0 codes | every corner | 1 code | model and RTL (d_cosim) |
+| RTL bench failures | 0 | 0 of 1238 checks | | | RTL |
+| unknown outputs after reset | 0 | 0 in 170 samples | | | RTL |
+| setup slack, slow Liberty, 5% derate | at least 0 ns | 144.9 ns | ss_100C_1v60 | 144.9 ns | flow |
+| hold slack, fast Liberty, 5% derate | at least 0 ns | 0.098 ns | ff_n40C_1v95 | 0.098 ns | flow |
+| routing and rule violations | 0 | 0 | | | flow |
+| best code inside the range | at least 4 codes | 6 codes | ss_cold | 2 codes | extracted |
+| trim step at the best code | at most 2.0% | 1.78% | sf_cold | 0.22% | extracted |
+| first CLK period after rdy against the settled one | at least 0.6 | 0.852 | fs_cold, code 0 | 0.25 | extracted |
+| LDO systematic offset at fb | within 2 mV | -0.82 mV | ff_hot, code 63 | 1.18 mV | extracted |
+| lowest rail after EN | at least -30 mV | -5.6 mV | ff_hot, code 0 | 24.4 mV | extracted |
+| CLK edges before ready | 0 | 0 | every corner | | extracted |
+| frequency with mismatch, 5 samples | 3.94-4.06 MHz | 3.975 MHz | ss_cold | 0.035 MHz | extracted |
+| best code inside the range with mismatch | at least 4 codes | 5.35 codes | ss_cold | 1.35 codes | extracted |
+| start-up with mismatch, 2 samples | at most 2% | 0.065% | sf_cold, code 63 | 1.93% | extracted |
+| prediction against the ring, 0.9 V rail | within 10% | +3.11% | ss_cold | 6.9% | extracted ring |
+| ring's switched capacitance | at most 0.79 pF | 0.505 pF | ff_hot | 0.285 pF | extracted ring alone |
+| level shifter's duty cycle, with 20 mismatch samples | 40-60% | 47.3% | fs_cold | 7.3% | extracted level shifter alone |
+| level shifter's pull-down over load, with 20 samples | at least 3 | 4.85 | fs_cold | 1.85 | extracted level shifter alone |
+| drawn area, ring and level shifter | 2500 and 400 um2 | 532 and 214 um2 | | | layout |
+
+## Frequency and trim
+
+![CLK frequency against code at every corner](plot_code.png)
+
+The ladder's 64 taps lie at equal steps of predicted ln f between rails of 0.774 V and 1.069 V.
+One step is 1.3-1.8% of the frequency, so the nearest code leaves CLK within about 0.9% of
+4.00 MHz before the logic's counting error. The best code lies 6 codes (ss_cold) to 29 codes (tt)
+inside the range.
+
+| corner | best code | CLK at it (MHz) | code 0 (MHz) | code 63 (MHz) | supply current at the best code (uA) |
+|---|---|---|---|---|---|
+| tt | 34 | 4.023 | 2.534 | 5.972 | 2.76 |
+| ss_cold | 57 | 4.023 | 1.599 | 4.412 | 2.92 |
+| ff_hot | 9 | 4.021 | 3.625 | 7.671 | 3.40 |
+| sf_cold | 49 | 3.972 | 1.669 | 5.003 | 2.80 |
+| fs_cold | 29 | 4.009 | 2.687 | 6.278 | 5.51 |
+
+The codes and frequencies come from `make datasheet` (the sheet bench at every corner, 27 C and
+1.8 V, 2026-12-25), which agrees with the trim bench of the sign-off run. The supply current is
+held to 5 uA at the typical corner only. At fs_cold (fast PMOS, slow NMOS, 1.98 V) the macro
+draws 5.51 uA at its best code, twice its current at tt at every code, and at ff_hot the top code
+draws 6.8 uA. Which block draws the extra current at fs_cold was not traced in these runs.
+
+## Temperature and supply
+
+![Frequency against temperature and supply at the held code](plot_hold.png)
+
+At the held code the LDO keeps the rail within a few millivolts over supply, so the line figure is
+at most 0.16%. The ring's NMOS-dominated stage holds the drift to 3.8% at sf_cold and 1.7% or
+less at the other corners.
+
+## Start-up
+
+![Start-up from EN](plot_startup_en.png)
+
+After EN rises, the LDO's pass gate falls, the rail rises, and the ready detector releases the
+ring once the loop has closed. CLK stays low until then, so no short or early edge leaves the
+macro. The rail never falls below -5.6 mV.
+
+![Start-up from a VDD ramp with EN tied high](plot_startup_vdd.png)
+
+| corner | first CLK edge after EN (us) | within 2% after EN (us) | within 2% after the VDD ramp starts (us) |
+|---|---|---|---|
+| tt | 5.04 | 6.23 | 13.71 |
+| ss_cold | 6.41 | 7.13 | 14.71 |
+| ff_hot | 3.96 | 5.12 | 12.84 |
+| sf_cold | 5.55 | 5.55 | 14.63 |
+| fs_cold | 5.29 | 6.92 | 13.66 |
+
+Both start-ups are from `make datasheet` at the best code, 27 C, from a seeded random ring state
+(EN) or from a discharged macro (VDD from 0 to 1.8 V in 10 us with EN tied high). A period counts
+as started when it and every later one lie within 2% of the settled period.
+
+With EN tied high, CLK starts 5.0-6.0 us into the ramp, before VDD has reached 1.8 V, and runs
+fast until the loop takes hold: the rail rises to 1.03-1.31 V by the end of the ramp, and the
+shortest CLK period is that of 7.0-7.5 MHz (1.74 to 1.86 times the trimmed frequency) at every
+corner. If the logic that CLK drives cannot take that, hold EN low until VDD has settled and
+start the macro from EN. From EN the shortest period is that of 1.01 to 1.14 times the trimmed
+frequency (the first periods after ready, fs_cold the fastest), and every period after 20 us lies
+within 2% (the start-up row).
+
+## LDO loop
+
+![LDO loop gain and phase](plot_loop.png)
+
+The loop is a five-transistor OTA driving a PMOS pass device, with Miller compensation and a
+nulling resistor across it and a 4 pF MIM capacitor on the rail. It is measured by Middlebrook's
+double injection at the feedback node, loaded by the ring's and level shifter's mean current and
+capacitance.
+
+## CLK output
+
+| corner | duty cycle (%) | rise 10-90% (ns) | fall 90-10% (ns) | VDD current with EN low (nA) |
+|---|---|---|---|---|
+| tt | 50.4 | 1.50 | 1.11 | 22 |
+| ss_cold | 50.6 | 1.82 | 1.44 | 2.5 |
+| ff_hot | 50.2 | 1.27 | 0.91 | 375 |
+| sf_cold | 50.3 | 1.78 | 1.01 | 39 |
+| fs_cold | 50.2 | 1.39 | 1.54 | 1470 |
+
+CLK into 20 fF at the best code, 27 C and 1.8 V, averaged over the last 10 cycles of the EN run of
+`make datasheet`. The current with EN low is the mean VDD current over 5 us after 10 us of EN low,
+at 27 C. It leaves out the 100 nA of IBIAS, which the bias source keeps driving. At fs_cold it is
+1.47 uA, which an integrator must budget for if the macro sits disabled.
+
+## Noise
+
+This is an estimate, not a simulation of noise in the running ring. One stage, loaded by the
+next, is held with its output at half the rail and its input at either end, and `.noise` gives the
+output's short-circuit noise current S_i (the mean over 1-30 MHz, where it is white). Over one
+stage delay t_d = 1/(2 N f) that current spreads the edge by sigma = sqrt(S_i t_d / 2) / I, with I
+the stage's current at that point. A period holds 13 edges of each kind, taken as independent.
+
+| corner | rising edge (ps) | falling edge (ps) | period jitter, rms (ps) | period jitter (ppm) |
+|---|---|---|---|---|
+| tt | 9.2 | 14.8 | 63 | 253 |
+| ss_cold | 8.8 | 11.9 | 54 | 215 |
+| ff_hot | 9.3 | 18.4 | 74 | 299 |
+| sf_cold | 11.7 | 10.7 | 57 | 227 |
+| fs_cold | 7.4 | 18.4 | 72 | 287 |
+
+From `make datasheet`, at each corner's best code and rail. The estimate leaves out flicker noise
+and the noise of the rail (the LDO, VREF and IBIAS), which move the frequency slowly and add to
+long-term jitter, not to the period jitter.
+
+## Trim procedure
+
+`rtl/sylrosc_trim.sv` (module sylrosc_trim) finds the code at boot. It counts CLK over a window of
+REF_CYCLES periods of a 32.768 kHz reference (977 counts at 4.00 MHz with the default of 8) and
+runs a successive-approximation search from the MSB. A trial bit is kept when the count is at most
+977, that is when CLK is at or below 4.00 MHz. After the six trials a seventh window counts code
+k+1 and keeps whichever of k and k+1 lies nearer 977 (k on a tie), so the search ends on the
+nearest code rather than on the highest code below 4.00 MHz. DONE then rises and holds the code.
+
+| port | direction | width | function |
+|---|---|---|---|
+| refclk | input | 1 | 32.768 kHz reference clock |
+| clk | input | 1 | the macro's CLK |
+| rst_n | input | 1 | asynchronous reset, active low, released through a synchroniser in each domain |
+| en | input | 1 | low aborts the search at once, as rst_n does; the search starts again when it rises |
+| trim | output | 6 | the code for TRIM5..TRIM0; 32 while the search starts |
+| done | output | 1 | high once the code is final |
+| busy | output | 1 | high while the search runs |
+
+| register | domain | bits | function |
+|---|---|---|---|
+| count | CLK | 12 | saturating count of CLK edges inside the synchronised window |
+| ack | CLK | 1 | toggles on the edge that sees the window shut, once the count is static |
+| window | REFCLK | 1 | open for REF_CYCLES periods |
+| state | REFCLK | 2 | settle, open, shut (waits for ack), finish |
+| step | REFCLK | 3 | trials 0 to 5, then 6 (count code 0) and 7 (count k+1) |
+| code, trim | REFCLK | 6 | kept bits, and the code under trial |
+| count_k | REFCLK | 12 | count of code k, for the seventh step |
+
+Connect EN to the macro and to the logic together, and drive TRIM5..TRIM0 from trim. The window
+is brought into the CLK domain through two flops, and the count is read in the REFCLK domain only
+after the ack toggle has come back through two flops, so a count that changes while it is read
+can never be taken (a torn count). Each step spends one REFCLK period for the rail to settle after
+the code changes, eight counting and about three for the handshake. The first window opens at
+least 61 us after EN rises, past the macro's start-up. The boot run (`signoff sim
+signoff/sylrosc.toml boot`, every corner) took 2.66 ms from reset to DONE and ended on the model's
+best code at every corner (tt 32, ss_cold 55, ff_hot 7, sf_cold 48, fs_cold 28). A search that
+ends on code 0 spends one window more, on code 0 itself (3.03 ms in an earlier run at ff_hot).
+
+The count has a resolution of one CLK period in 977 and the window edge adds up to one more, so
+where 4.00 MHz lies almost halfway between two codes (their errors differ by less than about
+0.25% of f) the search can keep the farther one. An earlier boot run at ss_cold, with the
+one-mean-Co model, kept code 52 (+0.89%) where code 51 (-0.66%) was nearer. REF_CYCLES = 16
+halves this and doubles the boot time.
+
+The search waits for CLK before it opens a window. If CLK stops while EN is high, the search waits
+with busy high and done low until EN falls. In this macro CLK stops only with EN low.
+
+| logic figure | value | from |
+|---|---|---|
+| cells (sky130hd) | 677 instances, 4852 um2 | `signoff sim signoff/sylrosc.toml flow`, 2026-12-25 |
+| clocks as constrained | CLK 150 ns (6.7 MHz covers the top codes), REFCLK 30.5 us, asynchronous | flow/constraint.sdc |
+| worst setup slack, ss_100C_1v60 Liberty, 5% derate | 144.9 ns | same run |
+| worst hold slack, ff_n40C_1v95 Liberty, 5% derate | 0.098 ns | same run |
+
+The kit's fastest standard-cell Liberty is at 1.95 V, 30 mV below the top of the supply range.
+The 5% derate is taken to cover it.
+
+## Behavioural model
+
+`model/sylrosc.va` (module sylrosc_model) is a continuous-time Verilog-A model for OpenVAF with the
+macro's own pins in the macro's order, so it can stand in for the macro in a deck. `make model`
+compiles it into build/model/sylrosc.osdi, which a deck loads with `pre_osdi` in its `.control`
+block.
+
+| parameter | meaning | set from |
+|---|---|---|
+| code | -1 reads TRIM5..TRIM0 (thresholds at VDD/2); 0-63 overrides the pins; any other value stops the simulator | the user |
+| beta0 .. beta63 | the ladder's ratio V(fb)/V(rail) at each code, so rail = VREF/beta | operating points of the ladder cell at the corner |
+| tau | the rail's first-order time constant (0.78-0.83 us) | a code step 32 to 33 of the LDO and ladder, loaded as the ring loads them |
+| lnf0 .. lnf3, rail_mid, rail_lo, rail_hi | ln f as a cubic in the rail, held inside the fitted range | the quasi-static ring of the listed ring at five rails, slowed by the level shifter's share of the period |
+
+The oscillator is a quadrature pair with amplitude control, and CLK = VDD (1 + tanh(x/0.05))/2
+through 1 kohm. EN low takes the rail and the oscillation to zero. The `model` bench sets every
+parameter from its own runs at the corner and compares the model with the transistors at code
+32. The model is 1.5-2.9% fast. Its rail agrees with the transistors' within 0.6 mV, so the error is
+the characterisation's: the quasi-static prediction of f(rail) runs 1-3.6% fast of the ring.
+
+| corner | model (MHz) | transistors (MHz) | error |
+|---|---|---|---|
+| tt | 4.005 | 3.912 | 2.4% |
+| ss_cold | 2.774 | 2.696 | 2.9% |
+| ff_hot | 5.369 | 5.279 | 1.7% |
+| sf_cold | 3.046 | 2.968 | 2.6% |
+| fs_cold | 4.232 | 4.168 | 1.5% |
+
+From `signoff sim signoff/sylrosc.toml model --corner C --samples 0`, 2026-12-25, at code 32,
+27 C and 1.8 V.
+
+## Layout
+
+![Ring stage](layout_stage.png)
+
+![Ring](layout_ring.png)
+
+![Level shifter](layout_ls.png)
+
+The ring (13 stages in a row with a dummy stage at each end, the clamp and the run inverter) and
+the level shifter are drawn by `layout/draw_core.py` and `layout/draw_ls.py`. Both are clean in
+Magic's DRC and match in netgen's LVS. The ring covers 532 um2 and the level shifter 214 um2.
+The LDO and the ladder are not drawn yet.
+
+## Changes from the published design
+
+The ring and its characterisation come from the reference paper (Fast Simulation-Based Method for
+Characterization of CMOS Ring Oscillators in a 180 nm Process). That design ran a 13-stage ring
+from a harvester rail of 100 to 200 mV in a 180 nm process, with widths of 0.4-1 um, lengths of
+0.2-0.5 um and PMOS devices 6.66 times wider than NMOS. The table lists what changed here and why.
+
+| item | published | sylrosc | why |
+|---|---|---|---|
+| supply of the ring | harvester, 0.1-0.2 V | own LDO, trimmed rail 0.77-1.07 V | a microcontroller needs a known frequency from 1.62-1.98 V; the rail keeps pfet_01v8_lvt above threshold when slow and cold |
+| devices | standard 180 nm MOS | nfet_01v8_lvt and pfet_01v8_lvt, L at least 0.35 um | low threshold for a rail under 1.1 V |
+| stage count | 13 | 13 | kept; 4 MHz needs a slow stage, not more stages |
+| sizing | PMOS 6.66 times NMOS, L 0.2-0.5 um | every W 0.42 um (the model's smallest bin); NMOS stack L 2.2 um, PMOS stack L 0.46 um, both feedback devices L 3 um | the long NMOS stack sets a slow falling edge at little current; an NMOS-dominated stage cancels the two edges' temperature drifts; long feedback devices cut the current that they draw against the stacks |
+| frequency | set by the supply | set by the trim code through the rail | one code a die, found at boot |
+| characterisation's estimate | averages of Ro and Co over the supply sweep, f = tan(pi/N)/(2 pi Ro Co) | quasi-static ring model on the stage's current table and state-dependent capacitances, stated with the same formula | on this Schmitt stage the mean of G along the supply sweep changes sign (G < 0 at its trip point), so the published average gives a frequency between -0.05 and +0.07 of the ring's; the quasi-static ring is within +1.0 to +3.6% at every corner |
+| start-up check | gain gm Ro against 1/cos(pi/N) | the same, at the ring's equilibrium, where G < 0 already shows that the ring has no stable DC point | the Schmitt stage is regenerative at its trip point |
+
+## What is not met
+
+Every row of the specification, both stretch rows included, is met in the runs named above, and
+`signoff/pending` holds no row. These points are not covered by a row, and you should know them:
+
+- The LDO and the ladder are schematics with estimated wire loads. Only the ring and the level
+  shifter are drawn, so the macro has no layout of its own yet.
+- The supply current is held to 5 uA at the typical corner only. At fs_cold the macro draws
+  5.51 uA at its best code, and the cause was not traced.
+- With EN low the macro still draws up to 1.47 uA (fs_cold, 27 C) from VDD.
+- Started by a VDD ramp with EN tied high, CLK runs up to 1.86 times fast for a few microseconds.
+  Start the macro from EN once VDD has settled.
+- The trim logic has no START input: EN rising, or RST_N released, starts the search. The
+  logic's count can keep the farther of two codes that lie almost equally far from 4.00 MHz
+  (within about 0.25% of f), which still leaves CLK within 1.5%.
+- The noise figures are estimates from `.noise` on one stage and leave out the rail's noise.
