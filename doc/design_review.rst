@@ -170,8 +170,9 @@ margin or hides a fault from every row, *low* costs time or reporting only.
        clock (CI of 35d2704): one transient costs several times the schematic one's. The KLU
        solver cut 10-19% with the same figures, and start codes nearer the best code cut the
        searches: 425-442 core-minutes and 62-63 minutes (``.ci/run`` of 4a4a504 and 5ceaa54 on
-       clean clones). The
-       sample counts are below the first review's.
+       clean clones). The model, boot, prediction, logic and flow benches and two more faults add
+       about 85 core-minutes. The run of b758064 took 123 minutes while a release run of the
+       same commit shared the machine. The sample counts are below the first review's.
      - README run-time table; ``.ci/run`` prints each bench's core-minutes
    * - R26
      - A 3-sigma offset in the loop-closed detector keeps rdy low for good.

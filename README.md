@@ -49,7 +49,7 @@ From the whole sign-off runs of every configuration in `signoff/`, on a clean cl
 
 ### sylrosc_ring
 
-`signoff run signoff/sylrosc_ring.toml` of commit 5ceaa54, finished 2026-12-25 17:10 UTC: verdict PASS.
+`signoff run signoff/sylrosc_ring.toml` of commit b758064, finished 2026-12-25 21:26 UTC: verdict PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -65,7 +65,7 @@ Each corner's figures, with the netlist each was simulated on:
 
 ### sylrosc_ls
 
-`signoff run signoff/sylrosc_ls.toml` of commit 5ceaa54, finished 2026-12-25 17:11 UTC: verdict PASS.
+`signoff run signoff/sylrosc_ls.toml` of commit b758064, finished 2026-12-25 21:26 UTC: verdict PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -87,7 +87,7 @@ Each corner's figures, with the netlist each was simulated on:
 
 ### sylrosc
 
-`signoff run signoff/sylrosc.toml` of commit 5ceaa54, finished 2026-12-25 18:14 UTC: verdict OPEN.
+`signoff run signoff/sylrosc.toml` of commit b758064, finished 2026-12-25 23:29 UTC: verdict PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -99,14 +99,14 @@ Each corner's figures, with the netlist each was simulated on:
 | stretch: supply current at most 3 uA | at most 3 | 2.758 | uA | tt temp=27 vdd=1.8 | 2.758 | 2.758 | met on the schematic (stretch) |
 | LDO loop phase margin, loaded by the ring's mean current and capacitance, at both ends of the trim range | at least 45 | 63.269 | deg | ss_cold code=0 | 63.269 | 80.785 | met on the schematic |
 | worst of the first 8 periods starting at or after 20 us from EN rising, against the settled single-edge frequency, at both ends of the trim range | at most 2 | 0.08288 | % | ss_cold code=63 | 0.0078376 | 0.08288 | met on the schematic |
-| Verilog-A model against the transistors at the mid code (32) | at most 15 |  | % |  |  |  | not measured |
-| trim logic through d_cosim with the model: final code against the model's best code | at most 1 |  | codes |  |  |  | not measured |
+| Verilog-A model against the transistors at the mid code (32) | at most 15 | 2.8798 | % | ss_cold | 1.5451 | 2.8798 | met on the schematic |
+| trim logic through d_cosim with the model: final code against the model's best code | at most 1 | 0 | codes | tt | 0 | 0 | met on the schematic |
 | 4.00 MHz within 1.5% at the best trim code, typical corner | at least 3.94, at most 4.06 | 4.0227 | MHz | tt temp=27 vdd=1.8 | 4.0227 | 4.0227 | met on the schematic |
-| self-checking bench of the trim logic around the model: failed checks | at most 0 |  | failures |  |  |  | not measured |
-| reset test in Icarus: outputs unknown (x or z) after reset | at most 0 |  | outputs |  |  |  | not measured |
-| worst setup slack of the routed trim logic at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack of the routed trim logic at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| routing and design-rule violations of the routed trim logic | at most 0 |  | violations |  |  |  | not measured |
+| self-checking bench of the trim logic around the model: failed checks | at most 0 | 0 | failures | tt | 0 | 0 | met |
+| reset test in Icarus: outputs unknown (x or z) after reset | at most 0 | 0 | outputs | tt | 0 | 0 | met |
+| worst setup slack of the routed trim logic at the slow corner, 5% derate | at least 0 | 144.9 | ns | tt | 144.9 | 144.9 | met |
+| worst hold slack of the routed trim logic at the fast corner, 5% derate | at least 0 | 0.0979 | ns | tt | 0.0979 | 0.0979 | met |
+| routing and design-rule violations of the routed trim logic | at most 0 | 0 | violations | tt | 0 | 0 | met |
 | the best code lies at least 4 codes inside 0 and 63 (mismatch margin, design review R7) | at least 4 | 6 | codes | ss_cold temp=27 vdd=1.8 | 6 | 29 | met on the schematic |
 | the larger frequency step to either neighbour of the best code (design review R10) | at most 2 | 1.7776 | % | sf_cold temp=27 vdd=1.8 | 1.2663 | 1.7776 | met on the schematic |
 | first CLK period after each rdy rise against the settled period: one edge gives ~1, three edges ~0.33 | at least 0.6 | 0.85218 | x | fs_cold code=0 | 0.85218 | 1.0466 | met on the schematic |
@@ -116,6 +116,7 @@ Each corner's figures, with the netlist each was simulated on:
 | 4.00 MHz within 1.5% at the best code with mismatch, fixed seeds | at least 3.94, at most 4.06 | 3.9754 | MHz | ss_cold temp=27 vdd=1.8 sample 1 | 3.9754 | 4.0204 | met on the schematic |
 | 4.00 MHz lies at least 4 codes inside 0 and 63 with mismatch, fixed seeds | at least 4 | 5.3549 | codes | ss_cold temp=27 vdd=1.8 sample 5 | 5.3549 | 9.3786 | met on the schematic |
 | worst of the first 8 periods after 20 us with mismatch, fixed seeds | at most 2 | 0.065282 | % | sf_cold code=63 sample 1 | 0.024722 | 0.065282 | met on the schematic |
+| predicted ring frequency against the ring's transient, 27 C, 0.9 V rail (design review R18) | at least -10, at most 10 | 3.1106 | % | ss_cold | 1.47 | 3.1106 | met on the schematic |
 
 The tool's status reads "on the schematic" when any block is a schematic: here sylrosc_ls and sylrosc_ring ran as extracted and the other blocks as schematics.
 
@@ -131,7 +132,14 @@ Each corner's figures, with the netlist each was simulated on:
 | supply_current_3ua | extracted sylrosc_ls and sylrosc_ring, the rest schematic | uA | 2.758 | - | - | - | - |
 | ldo_phase_margin | extracted sylrosc_ls and sylrosc_ring, the rest schematic | deg | 66.93 (code=0); 76.21 (code=63) | 63.27 (code=0); 78.04 (code=63) | 69.25 (code=0); 74.38 (code=63) | 65.29 (code=0); 80.79 (code=63) | 66.53 (code=0); 75.27 (code=63) |
 | startup | extracted sylrosc_ls and sylrosc_ring, the rest schematic | % | 0.01824 (code=0); 0.0376 (code=63) | 0.02028 (code=0); 0.08288 (code=63) | 0.04627 (code=0); 0.04643 (code=63) | 0.02645 (code=0); 0.06245 (code=63) | 0.007838 (code=0); 0.05105 (code=63) |
+| model_agreement | extracted sylrosc_ls and sylrosc_ring, the rest schematic | % | 2.386 | 2.88 | 1.701 | 2.623 | 1.545 |
+| boot_trim | extracted sylrosc_ls and sylrosc_ring, the rest schematic | codes | 0 | 0 | 0 | 0 | 0 |
 | frequency_tt | extracted sylrosc_ls and sylrosc_ring, the rest schematic | MHz | 4.023 | - | - | - | - |
+| logic_bench | configured | failures | 0 | - | - | - | - |
+| logic_reset | configured | outputs | 0 | - | - | - | - |
+| flow_setup_slack | configured | ns | 144.9 | - | - | - | - |
+| flow_hold_slack | configured | ns | 0.0979 | - | - | - | - |
+| flow_violations | configured | violations | 0 | - | - | - | - |
 | trim_headroom | extracted sylrosc_ls and sylrosc_ring, the rest schematic | codes | 29 | 6 | 9 | 14 | 29 |
 | trim_step | extracted sylrosc_ls and sylrosc_ring, the rest schematic | % | 1.449 | 1.7 | 1.266 | 1.778 | 1.319 |
 | startup_one_edge | extracted sylrosc_ls and sylrosc_ring, the rest schematic | x | 0.9216 (code=0); 0.9306 (code=63) | 0.9914 (code=0); 0.9691 (code=63) | 0.8964 (code=0); 0.9151 (code=63) | 1.047 (code=0); 0.9979 (code=63) | 0.8522 (code=0); 0.9007 (code=63) |
@@ -141,6 +149,7 @@ Each corner's figures, with the netlist each was simulated on:
 | frequency_mismatch | extracted sylrosc_ls and sylrosc_ring, the rest schematic | MHz | - | 3.975 to 4.02 (5 samples) | 3.981 to 4.019 (5 samples) | - | - |
 | headroom_mismatch | extracted sylrosc_ls and sylrosc_ring, the rest schematic | codes | - | 5.355 to 6.805 (5 samples) | 7.568 to 9.379 (5 samples) | - | - |
 | startup_mismatch | extracted sylrosc_ls and sylrosc_ring, the rest schematic | % | - | - | - | 0.06528 (code=63); 0.02472 (code=63) | - |
+| prediction | extracted sylrosc_ls and sylrosc_ring, the rest schematic | % | 2.473 | 3.111 | 1.592 | 2.849 | 1.47 |
 <!-- /RESULTS -->
 
 ## Set up and run
@@ -174,7 +183,7 @@ make test           # what CI runs: pytest, then the sign-off run of every confi
 | `make model` | compiles `model/sylrosc.va` with OpenVAF into `build/model/sylrosc.osdi` |
 | `make rtl` | the trim logic's testbench and reset test in Icarus |
 | `make flow` | the trim logic through the stock OpenROAD flow (sky130hd) in `build/flow/` |
-| `make datasheet` | the datasheet's runs at every corner (outside CI, about 40 minutes on 5 cores) |
+| `make datasheet` | the datasheet's runs at every corner (outside CI, about 30 minutes on 5 cores) |
 | `make plots HOLD_RUN=build/signoff/sylrosc` | the datasheet's plots in `doc/`, from those runs and a sign-off run's hold bench |
 
 Bad input stops with a message and a non-zero exit, writing nothing: `make run CORNER=nokit` (an
@@ -208,8 +217,8 @@ Core-minutes a run (one single-threaded ngspice at a time), per corner, from the
 
 | bench | ff_hot | ss_cold | tt | total |
 |---|---|---|---|---|
-| ring | 0.2 | 0.2 | 0.2 | 0.6 |
-| all |  |  |  | 0.6 |
+| ring | 0.2 | 0.2 | 0.2 | 0.7 |
+| all |  |  |  | 0.7 |
 
 ### sylrosc_ls
 
@@ -217,8 +226,8 @@ Core-minutes a run (one single-threaded ngspice at a time), per corner, from the
 
 | bench | ff_hot | fs_cold | tt | total |
 |---|---|---|---|---|
-| ls | 0.0 | 0.9 (21 runs) | 0.1 | 1.0 |
-| all |  |  |  | 1.0 |
+| ls | 0.1 | 1.5 (21 runs) | 0.1 | 1.7 |
+| all |  |  |  | 1.7 |
 
 ### sylrosc
 
@@ -226,13 +235,24 @@ Core-minutes a run (one single-threaded ngspice at a time), per corner, from the
 
 | bench | ff_hot | fs_cold | sf_cold | ss_cold | tt | total |
 |---|---|---|---|---|---|---|
-| fault no_miller_cap: loop | 4.1 + 6.0 | 3.1 + 4.9 | 3.0 + 4.7 | 2.6 + 4.4 | 3.2 + 5.4 | 41.4 |
-| hold | 17.2 | 17.7 | 18.6 | 17.3 | 17.9 | 88.8 |
-| loop | 3.1 + 5.1 | 2.9 + 4.6 | 3.0 + 4.3 | 2.5 + 3.7 | 2.8 + 4.2 | 36.2 |
-| startup | 12.9 + 17.3 | 13.6 + 14.7 | 48.5 (4 runs) | 14.8 + 13.3 | 15.8 + 16.5 | 167.3 |
-| trim | 37.7 (6 runs) | 6.3 | 6.3 | 51.3 (6 runs) | 6.7 | 108.3 |
-| all |  |  |  |  |  | 442.0 |
+| boot | 5.1 | 4.9 | 5.3 | 5.1 | 5.0 | 25.3 |
+| char | 1.0 | 1.2 | 1.1 | 1.0 | 1.0 | 5.4 |
+| fault no_miller_cap: loop | 4.7 + 6.1 | 2.8 + 5.0 | 2.9 + 4.0 | 3.3 + 5.9 | 4.3 + 7.2 | 46.3 |
+| fault stage_short_nmos: trim | - | - | - | - | 8.9 | 8.9 |
+| fault trim_no_nearer_step: rtl | - | - | - | - | 0.2 | 0.2 |
+| flow | - | - | - | - | 9.3 | 9.3 |
+| hold | 21.7 | 20.3 | 22.3 | 21.8 | 22.8 | 108.8 |
+| loop | 3.7 + 6.1 | 3.6 + 5.3 | 3.2 + 5.0 | 3.1 + 4.0 | 3.5 + 5.6 | 43.1 |
+| model | 7.7 | 6.1 | 6.8 | 7.6 | 7.8 | 36.0 |
+| rtl | - | - | - | - | 0.2 | 0.2 |
+| startup | 18.1 + 29.2 | 26.9 + 29.5 | 88.0 (4 runs) | 23.0 + 19.8 | 21.7 + 24.5 | 280.7 |
+| trim | 70.1 (6 runs) | 9.2 | 9.0 | 97.9 (6 runs) | 9.1 | 195.2 |
+| all |  |  |  |  |  | 759.3 |
 <!-- /RUNTIMES -->
+
+The CI run of b758064 took 123 minutes of wall clock (`make test`) because a `signoff run
+--release` of the same commit, at 8 jobs, shared the 8 cores with it for most of that time, so its
+core-minutes above are inflated too. The CI's aim of 30 minutes is not met (design review R25).
 
 ## Files
 

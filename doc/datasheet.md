@@ -34,7 +34,7 @@ noise analysis and its devices are silent in a transient.
 | CLK load | | 20 | | fF |
 | REFCLK (trim logic) | | 32.768 | | kHz |
 
-The macro is verified at five corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and
+The macro is simulated at five corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and
 capacitors high), ff_hot (ff, 1.98 V, 70 C, low), sf_cold (sf, 1.62 V, 0 C, high) and fs_cold
 (fs, 1.98 V, 0 C). The frequency and its code are taken at 27 C and 1.8 V at each process corner.
 Line and drift hold that code over 1.62-1.98 V and 0-70 C.
@@ -42,12 +42,9 @@ Line and drift hold that code over 1.62-1.98 V and 0-70 C.
 ## Results
 
 Each row of the specification and the project's own rows, with the worst figure over the corners,
-its margin to the limit and the netlist it comes from. Transistor rows come from the whole
-sign-off run of commit 5ceaa54 on a clean clone (2026-12-25), whose circuits and layout are the
-ones described here. The prediction, model, boot, logic and flow rows come
-from `signoff sim signoff/sylrosc.toml BENCH --corner C --samples 0` of 2026-12-25 on the same
-circuits.
-The README gives every corner's figure from the latest CI run.
+its margin to the limit and the netlist it comes from. Every figure comes from the whole sign-off
+run of every configuration of commit b758064 on a clean clone (`.ci/run`, finished 2026-12-25
+23:29 UTC), which ended SIGNOFF PASS on all three. The README gives every corner's figure.
 
 | row | limit | worst | where | margin | from |
 |---|---|---|---|---|---|
@@ -63,7 +60,7 @@ The README gives every corner's figure from the latest CI run.
 | RTL bench failures | 0 | 0 of 1238 checks | | | RTL |
 | unknown outputs after reset | 0 | 0 in 170 samples | | | RTL |
 | setup slack, slow Liberty, 5% derate | at least 0 ns | 144.9 ns | ss_100C_1v60 | 144.9 ns | flow |
-| hold slack, fast Liberty, 5% derate | at least 0 ns | 0.098 ns | ff_n40C_1v95 | 0.098 ns | flow |
+| hold slack, fast Liberty, 5% derate | at least 0 ns | 0.0979 ns | ff_n40C_1v95 | 0.0979 ns | flow |
 | routing and rule violations | 0 | 0 | | | flow |
 | best code inside the range | at least 4 codes | 6 codes | ss_cold | 2 codes | extracted |
 | trim step at the best code | at most 2.0% | 1.78% | sf_cold | 0.22% | extracted |
@@ -108,7 +105,7 @@ draws 6.8 uA. Which block draws the extra current at fs_cold was not traced in t
 ![Frequency against temperature and supply at the held code](plot_hold.png)
 
 At the held code the LDO keeps the rail within a few millivolts over supply, so the line figure is
-at most 0.16%. The ring's NMOS-dominated stage holds the drift to 3.8% at sf_cold and 1.7% or
+at most 0.16%. The ring's NMOS-dominated stage holds the drift to 3.8% at sf_cold and 1.8% or
 less at the other corners.
 
 ## Start-up
@@ -163,7 +160,8 @@ capacitance.
 CLK into 20 fF at the best code, 27 C and 1.8 V, averaged over the last 10 cycles of the EN run of
 `make datasheet`. The current with EN low is the mean VDD current over 5 us after 10 us of EN low,
 at 27 C. It leaves out the 100 nA of IBIAS, which the bias source keeps driving. At fs_cold it is
-1.47 uA, which an integrator must budget for if the macro sits disabled.
+1.47 uA, which you must budget for if the macro sits disabled. Leakage rises with temperature, and
+the current with EN low was not measured at 70 C in these runs.
 
 ## Noise
 
@@ -182,8 +180,9 @@ the stage's current at that point. A period holds 13 edges of each kind, taken a
 | fs_cold | 7.4 | 18.4 | 72 | 287 |
 
 From `make datasheet`, at each corner's best code and rail. The estimate leaves out flicker noise
-and the noise of the rail (the LDO, VREF and IBIAS), which move the frequency slowly and add to
-long-term jitter, not to the period jitter.
+and the noise of the rail (the LDO, VREF and IBIAS). The LDO's loop crosses unity near 200 kHz, so
+most of the rail's noise is slow against a 250 ns period and adds to the accumulated jitter over
+many periods more than to a single period.
 
 ## Trim procedure
 
@@ -299,9 +298,9 @@ from a harvester rail of 100 to 200 mV in a 180 nm process, with widths of 0.4-1
 | supply of the ring | harvester, 0.1-0.2 V | own LDO, trimmed rail 0.77-1.07 V | a microcontroller needs a known frequency from 1.62-1.98 V; the rail keeps pfet_01v8_lvt above threshold when slow and cold |
 | devices | standard 180 nm MOS | nfet_01v8_lvt and pfet_01v8_lvt, L at least 0.35 um | low threshold for a rail under 1.1 V |
 | stage count | 13 | 13 | kept; 4 MHz needs a slow stage, not more stages |
-| sizing | PMOS 6.66 times NMOS, L 0.2-0.5 um | every W 0.42 um (the model's smallest bin); NMOS stack L 2.2 um, PMOS stack L 0.46 um, both feedback devices L 3 um | the long NMOS stack sets a slow falling edge at little current; an NMOS-dominated stage cancels the two edges' temperature drifts; long feedback devices cut the current that they draw against the stacks |
+| sizing | PMOS 6.66 times NMOS, L 0.2-0.5 um | every W 0.42 um (the device model's smallest bin); NMOS stack L 2.2 um, PMOS stack L 0.46 um, both feedback devices L 3 um | the long NMOS stack sets a slow falling edge at little current; an NMOS-dominated stage cancels the two edges' temperature drifts; long feedback devices cut the current that they draw against the stacks |
 | frequency | set by the supply | set by the trim code through the rail | one code a die, found at boot |
-| characterisation's estimate | averages of Ro and Co over the supply sweep, f = tan(pi/N)/(2 pi Ro Co) | quasi-static ring model on the stage's current table and state-dependent capacitances, stated with the same formula | on this Schmitt stage the mean of G along the supply sweep changes sign (G < 0 at its trip point), so the published average gives a frequency between -0.05 and +0.07 of the ring's; the quasi-static ring is within +1.0 to +3.6% at every corner |
+| characterisation's estimate | averages of Ro and Co over the supply sweep, f = tan(pi/N)/(2 pi Ro Co) | quasi-static ring model on the stage's current table and state-dependent capacitances, stated with the same formula | on this Schmitt stage the mean of G along the supply sweep changes sign (G < 0 at its trip point), so the published average gives -0.05 to +0.07 times the ring's frequency; the quasi-static ring is within +1.0 to +3.6% at every corner |
 | start-up check | gain gm Ro against 1/cos(pi/N) | the same, at the ring's equilibrium, where G < 0 already shows that the ring has no stable DC point | the Schmitt stage is regenerative at its trip point |
 
 ## What is not met
@@ -313,7 +312,8 @@ Every row of the specification, both stretch rows included, is met in the runs n
   shifter are drawn, so the macro has no layout of its own yet.
 - The supply current is held to 5 uA at the typical corner only. At fs_cold the macro draws
   5.51 uA at its best code, and the cause was not traced.
-- With EN low the macro still draws up to 1.47 uA (fs_cold, 27 C) from VDD.
+- With EN low the macro still draws up to 1.47 uA (fs_cold, 27 C) from VDD. It was not measured
+  at 70 C.
 - Started by a VDD ramp with EN tied high, CLK runs up to 1.86 times fast for a few microseconds.
   Start the macro from EN once VDD has settled.
 - The trim logic has no START input: EN rising, or RST_N released, starts the search. The
