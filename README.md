@@ -254,6 +254,20 @@ The CI run of b758064 took 123 minutes of wall clock (`make test`) because a `si
 --release` of the same commit, at 8 jobs, shared the 8 cores with it for most of that time, so its
 core-minutes above are inflated too. The CI's aim of 30 minutes is not met (design review R25).
 
+## Release check
+
+`signoff run --release` was run on every configuration of commit b758064 in a clean clone
+(2026-12-25): sylrosc_ring PASS, sylrosc_ls PASS and sylrosc PASS (spec 24 of 24, faults 3 of 3,
+finished 23:48 UTC). A release run allows nothing open, and `signoff/pending` is empty. In that
+clone, as in CI, no locked copy lay beside the project, so the lock check was not applicable
+there; `signoff lock` in the project's own checkout passed (3 of 3 locked files equal).
+
+Nothing in the tool's release bars stands between this commit and a release. What a user of the
+macro should still weigh is listed in the datasheet's last section: the LDO and the ladder are not
+drawn, the supply current exceeds 5 uA at fs_cold (5.51 uA, the row holds tt only), the current
+with EN low reaches 1.47 uA at fs_cold, a VDD ramp with EN tied high gives a few fast CLK periods,
+and the CI's 30-minute aim is not met.
+
 ## Files
 
 | path | what |
