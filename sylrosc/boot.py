@@ -4,7 +4,6 @@ from __future__ import annotations
 import argparse
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -39,16 +38,7 @@ def best_code(freqs: list[float], target: float = TARGET_HZ) -> int:
 
 def compile_logic(folder: Path) -> Path:
     """The trim logic and its d_cosim wrapper as an Icarus image in `folder`."""
-    iverilog, _ = rtl.tools()
-    paths = rtl.sources(LOGIC)
-    folder.mkdir(parents=True, exist_ok=True)
-    image = folder / IMAGE
-    proc = subprocess.run([iverilog, "-g2012", "-s", TOP, "-o", str(image), *paths], cwd=folder,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (folder / f"{IMAGE}.compile.log").write_text(proc.stdout)
-    if proc.returncode != 0 or not image.is_file():
-        raise spice.SimError(f"iverilog could not compile the trim logic: {proc.stdout.strip()[-800:]}")
-    return image
+    return rtl.compile_image(Path(folder) / IMAGE, LOGIC, TOP)
 
 
 def deck(card: str, library: Path, f_max: float) -> str:

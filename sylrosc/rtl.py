@@ -37,20 +37,25 @@ def sources(files: list[str]) -> list[str]:
     return [str(p) for p in paths]
 
 
+def compile_image(image: Path, files: list[str], top: str | None = None) -> Path:
+    """Compile sources into an Icarus image at `image`, its log beside it. Failure raises SimError."""
+    iverilog, _ = tools()
+    paths = sources(files)
+    image = Path(image).resolve()
+    image.parent.mkdir(parents=True, exist_ok=True)
+    cmd = [iverilog, "-g2012"] + (["-s", top] if top else []) + ["-o", str(image), *paths]
+    proc = subprocess.run(cmd, cwd=image.parent, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (image.parent / f"{image.stem}.compile.log").write_text(proc.stdout)
+    if proc.returncode != 0 or not image.is_file():
+        raise spice.SimError(f"iverilog could not compile {image.stem}: {proc.stdout.strip()[-800:]}")
+    return image
+
+
 def simulate(name: str, files: list[str], folder: Path, plusargs: list[str]) -> str:
     """Compile and run one Icarus bench in `folder`; return its log. Any failure raises SimError."""
-    iverilog, vvp = tools()
-    paths = sources(files)
+    _, vvp = tools()
     folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    image = folder / f"{name}.vvp"
-
-    # compile
-    proc = subprocess.run([iverilog, "-g2012", "-o", str(image), *paths], cwd=folder,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (folder / f"{name}.compile.log").write_text(proc.stdout)
-    if proc.returncode != 0 or not image.is_file():
-        raise spice.SimError(f"iverilog could not compile {name}: {proc.stdout.strip()[-800:]}")
+    image = compile_image(folder / f"{name}.vvp", files)
 
     # run
     proc = subprocess.run([vvp, "-n", str(image), *plusargs], cwd=folder,
