@@ -1,6 +1,6 @@
 * sylrosc_ldo: capless LDO for the ring's rail, with start-up hold and ready flag
 * ad = as = W*0.29, pd = ps = 2*(W+0.29). rail = VREF/beta, beta from sylrosc_ladder on fb.
-.subckt sylrosc_ldo vdd vss en vref fb ibias rail rdy ready
+.subckt sylrosc_ldo vdd vss en pok gate vref fb ibias rail rdy ready
 
 * Wire loads, since the block stays a schematic: one capacitor to vss on each internal net of
 * 0.5 fF plus 0.1 fF per um of route, lengths from a floorplan of about 150 x 100 um.

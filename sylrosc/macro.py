@@ -95,7 +95,7 @@ def sources(code: int, vdd: float, en_wave: str | None = None) -> str:
              f"Ibias 0 ibias {IBIAS}", f"Ven en_src 0 {en_wave or vdd}", "Xen en_src en vdrv 0 pin_driver"]
     for i, b in enumerate(bits):
         lines += [f"Vt{5 - i} t{5 - i}_src 0 {b * vdd}", f"Xt{5 - i} t{5 - i}_src t{5 - i} vdrv 0 pin_driver"]
-    lines.append("xdut vdd 0 vref ibias en t5 t4 t3 t2 t1 t0 clk sylrosc")
+    lines.append("xdut vdd 0 vref ibias en t5 t4 t3 t2 t1 t0 clk ready sylrosc")
     lines.append(f"Cload clk 0 {CLOAD}")
     return "\n".join(lines) + "\n"
 

@@ -62,7 +62,7 @@ def ramp_deck(code: int, vdd: float, corner: str | None) -> str:
     for i, b in enumerate(bits):
         src = "vdd" if b else "0"
         lines.append(f"Xt{5 - i} {src} t{5 - i} vdd 0 pin_driver")
-    lines += ["xdut vdd 0 vref ibias en t5 t4 t3 t2 t1 t0 clk sylrosc", f"Cload clk 0 {macro.CLOAD}"]
+    lines += ["xdut vdd 0 vref ibias en t5 t4 t3 t2 t1 t0 clk ready sylrosc", f"Cload clk 0 {macro.CLOAD}"]
     sources = "\n".join(lines)
     return f"""sylrosc datasheet: VDD ramp with EN tied high, code {code}, 27 C, VDD 0 to {vdd} V in {RAMP * 1e6:g} us
 * This bench sets 27 C ('option temp') and ramps VDD itself; EN and TRIM follow VDD through their drivers.
