@@ -3,7 +3,8 @@
 export DESIGN_NAME = sylrosc_trim
 export PLATFORM    = sky130hd
 
-export VERILOG_FILES = $(SYLROSC_ROOT)/rtl/sylrosc_trim.sv $(SYLROSC_ROOT)/rtl/sylrosc_sync.sv
+export VERILOG_FILES = $(SYLROSC_ROOT)/rtl/sylrosc_trim.sv $(SYLROSC_ROOT)/rtl/sylrosc_sync.sv \
+                      $(SYLROSC_ROOT)/rtl/sylrosc_clock_gate.sv
 export SDC_FILE      = $(SYLROSC_ROOT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 

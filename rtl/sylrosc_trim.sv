@@ -8,6 +8,7 @@ module sylrosc_trim #(
     input  logic       clk,
     input  logic       rst_n,
     input  logic       en,
+    input  logic       ready,
     output logic [5:0] trim,
     output logic       done,
     output logic       busy
@@ -33,19 +34,24 @@ module sylrosc_trim #(
     localparam logic [1:0] SHUT   = 2'd2;
     localparam logic [1:0] FINISH = 2'd3;
 
-    // reset by RST_N or EN low at once, released in each clock's own domain
+    // reset by RST_N, EN or READY low at once, released in each clock's own domain
     logic arst_n, ref_rst_n, clk_rst_n;
-    assign arst_n = rst_n & en;
+    assign arst_n = rst_n & en & ready;
+
+    // CLK stops inside the logic two edges after DONE, and runs again from any reset.
+    logic gclk, done_clk;
+    sylrosc_clock_gate clk_gate (.clk(clk), .enable(!done_clk), .gclk(gclk));
+    sylrosc_sync done_sync (.clk(gclk), .rst_n(clk_rst_n), .d(done), .q(done_clk));
 
     sylrosc_sync ref_reset (.clk(refclk), .rst_n(arst_n), .d(1'b1), .q(ref_rst_n));
-    sylrosc_sync clk_reset (.clk(clk),    .rst_n(arst_n), .d(1'b1), .q(clk_rst_n));
+    sylrosc_sync clk_reset (.clk(gclk),   .rst_n(arst_n), .d(1'b1), .q(clk_rst_n));
 
     // window and handshake across the two domains
     logic window, window_clk, window_last;
     logic ack, ack_ref, ack_seen;
     logic [COUNT_BITS-1:0] count;
 
-    sylrosc_sync window_sync (.clk(clk),    .rst_n(clk_rst_n), .d(window), .q(window_clk));
+    sylrosc_sync window_sync (.clk(gclk),   .rst_n(clk_rst_n), .d(window), .q(window_clk));
     sylrosc_sync ack_sync    (.clk(refclk), .rst_n(ref_rst_n), .d(ack),    .q(ack_ref));
 
     // CLK runs once its own reset has been released
@@ -53,7 +59,7 @@ module sylrosc_trim #(
     sylrosc_sync alive_sync  (.clk(refclk), .rst_n(ref_rst_n), .d(clk_rst_n), .q(clk_alive));
 
     // CLK domain: saturating count while the window is open
-    always_ff @(posedge clk or negedge clk_rst_n)
+    always_ff @(posedge gclk or negedge clk_rst_n)
         if (!clk_rst_n) begin
             window_last <= 1'b0;
             count       <= '0;

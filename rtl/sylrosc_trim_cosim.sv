@@ -5,7 +5,7 @@
 module sylrosc_trim_cosim #(
     parameter int REF_CYCLES = 8
 ) (
-    input  logic [3:0] din,     // {en, rst_n, clk, refclk}
+    input  logic [4:0] din,     // {ready, en, rst_n, clk, refclk}
     output logic [7:0] dout     // {busy, done, trim[5:0]}
 );
 
@@ -14,6 +14,7 @@ module sylrosc_trim_cosim #(
         .clk    (din[1]),
         .rst_n  (din[2]),
         .en     (din[3]),
+        .ready  (din[4]),
         .trim   (dout[5:0]),
         .done   (dout[6]),
         .busy   (dout[7])

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from . import macro, model, rtl, spice
 
-LOGIC = ["rtl/sylrosc_sync.sv", "rtl/sylrosc_trim.sv", "rtl/sylrosc_trim_cosim.sv"]
+LOGIC = ["rtl/sylrosc_sync.sv", "rtl/sylrosc_clock_gate.sv", "rtl/sylrosc_trim.sv", "rtl/sylrosc_trim_cosim.sv"]
 TOP = "sylrosc_trim_cosim"
 IMAGE = "trim_cosim"
 TARGET_HZ = 4.00e6
@@ -21,10 +21,19 @@ REF_CYCLES = 8
 # 120, so a search that has not ended by then fails on DONE's measure, not on time.
 STOP_PERIODS = 120
 T_EN, T_RST = 1e-6, 2e-6
+# The model has no READY pin, so the deck raises READY once the model's CLK swings in full, as the
+# macro's ready waits for its settled rail: MODEL_SETTLE after EN (the amplitude settles in 1 us).
+T_READY = T_EN + model.MODEL_SETTLE
 EDGE = 10e-9          # REFCLK, EN and RST_N edges from the bench
 R_SOURCE = "1k"       # the logic's output and the bench sources' impedance
 C_PIN = "5f"          # a TRIM pin's wire
 STEPS_A_PERIOD = 40
+
+# The logic's own search: counts of CLK in REF_CYCLES periods of REFCLK against TARGET_COUNT. In
+# Icarus the synchronisers add the same two CLK cycles at both ends of a window, so a count lies
+# within one of f times the window; the model's f is measured to better than 0.1 count.
+TARGET_COUNT = (REF_CYCLES * 4_000_000 + 16_384) // 32_768
+COUNT_RESOLUTION = 1.1
 
 
 def best_code(freqs: list[float], target: float = TARGET_HZ) -> int:
@@ -34,6 +43,57 @@ def best_code(freqs: list[float], target: float = TARGET_HZ) -> int:
     if not all(isinstance(f, float) and math.isfinite(f) and f > 0 for f in freqs):
         raise spice.SimError("a code's frequency is not a positive number")
     return min(range(len(freqs)), key=lambda k: (abs(math.log(freqs[k] / target)), k))
+
+
+def window_counts(freqs: list[float]) -> list[float]:
+    """CLK periods in one counting window at each code's frequency."""
+    return [f * REF_CYCLES / REFCLK_HZ for f in freqs]
+
+
+def kept_codes(counts: list[float], resolution: float = COUNT_RESOLUTION,
+               target: int = TARGET_COUNT) -> set[int]:
+    """Every code that the logic's search can end on when each count lies within `resolution` of
+    its nominal value: six trials from the MSB (a bit kept when the count is at most the target),
+    then the nearer of k and k+1 (k on a tie), as rtl/sylrosc_trim.sv does."""
+    if len(counts) != model.N_CODES:
+        raise spice.SimError(f"{len(counts)} counts, not one for each of {model.N_CODES} codes")
+    if not all(isinstance(c, float) and math.isfinite(c) and c > 0 for c in counts):
+        raise spice.SimError("a code's count is not a positive number")
+    if not resolution >= 0:
+        raise spice.InputError(f"count resolution {resolution} must not be negative")
+
+    def values(code: int) -> list[int]:
+        lo, hi = math.ceil(counts[code] - resolution), math.floor(counts[code] + resolution)
+        return list(range(lo, hi + 1)) or [round(counts[code])]
+
+    ends: set[int] = set()
+
+    def finish(k: int, at_k: list[int]) -> None:
+        if k == model.N_CODES - 1:
+            ends.add(k)
+            return
+        for near in {abs(b - target) < abs(a - target) for a in at_k for b in values(k + 1)}:
+            ends.add(k + 1 if near else k)
+
+    # at_k: the counts that code k can have given, from its own trial, or code 0's own window
+    def trial(step: int, k: int, at_k: list[int] | None) -> None:
+        code = k | (32 >> step)
+        for keep in {c <= target for c in values(code)}:
+            nxt, at = (code, [c for c in values(code) if c <= target]) if keep else (k, at_k)
+            if step == 5:
+                finish(nxt, at if at is not None else values(0))
+            else:
+                trial(step + 1, nxt, at)
+
+    trial(0, 0, None)
+    return ends
+
+
+def search_error(code: int, kept: set[int]) -> int:
+    """Codes between the logic's code and the nearest it may keep (0 when it is one of them)."""
+    if not kept:
+        raise spice.SimError("the search can keep no code")
+    return min(abs(code - k) for k in kept)
 
 
 def compile_logic(folder: Path) -> Path:
@@ -65,14 +125,16 @@ Ven en_src 0 PWL(0 0 {T_EN:.3e} 0 {T_EN + EDGE:.3e} {VDD})
 Ren en_src en {R_SOURCE}
 Vrst rst_src 0 PWL(0 0 {T_RST:.3e} 0 {T_RST + EDGE:.3e} {VDD})
 Rrst rst_src rst {R_SOURCE}
+Vready ready_src 0 PWL(0 0 {T_READY:.3e} 0 {T_READY + EDGE:.3e} {VDD})
+Rready ready_src ready {R_SOURCE}
 
-* The logic: one input vector {{en, rst_n, clk, refclk}} and one output vector {{busy, done, trim}}.
-* d_cosim maps a vector's bits to its node list most significant bit first.
-abridge_in [en rst clk refclk] [d_en d_rst d_clk d_refclk] to_logic
+* The logic: one input vector {{ready, en, rst_n, clk, refclk}} and one output vector {{busy, done,
+* trim}}. d_cosim maps a vector's bits to its node list most significant bit first.
+abridge_in [ready en rst clk refclk] [d_ready d_en d_rst d_clk d_refclk] to_logic
 * One threshold, at VDD/2: between in_low and in_high the bridge gives an unknown, and Verilog
 * takes both 0 to x and x to 1 as rising edges, so two thresholds count every edge twice.
 .model to_logic adc_bridge in_low={VDD / 2} in_high={VDD / 2} rise_delay=10p fall_delay=10p
-alogic [d_en d_rst d_clk d_refclk] [q_busy q_done q5 q4 q3 q2 q1 q0] trim_logic
+alogic [d_ready d_en d_rst d_clk d_refclk] [q_busy q_done q5 q4 q3 q2 q1 q0] trim_logic
 .model trim_logic d_cosim simulation="ivlng" sim_args=["{IMAGE}"]
 abridge_out [q_busy q_done q5 q4 q3 q2 q1 q0] [busy done a5 a4 a3 a2 a1 a0] to_pins
 .model to_pins dac_bridge out_low=0 out_high={VDD} t_rise=1n t_fall=1n
@@ -110,6 +172,11 @@ def run(corner: str, folder: Path) -> dict[str, float]:
     best = best_code(freqs)
     print(f"# model alone: best code {best}, {freqs[best] / 1e6:.4f} MHz "
           f"(codes 0 and 63: {freqs[0] / 1e6:.4f} and {freqs[-1] / 1e6:.4f} MHz)", flush=True)
+    counts = window_counts(freqs)
+    kept = kept_codes(counts)
+    print("# the logic must keep code " + " or ".join(str(k) for k in sorted(kept)) + ": counts "
+          + ", ".join(f"{k} {counts[k]:.2f}" for k in range(max(min(kept) - 1, 0), min(max(kept) + 2, 64)))
+          + f" against {TARGET_COUNT}, within {COUNT_RESOLUTION}", flush=True)
 
     # the logic against the model
     compile_logic(folder)
@@ -122,7 +189,8 @@ def run(corner: str, folder: Path) -> dict[str, float]:
         raise spice.SimError(f"the TRIM pins read {code} at DONE, not a code")
     code = int(code)
     print(f"# logic: DONE at {fig['t_done'] * 1e3:.3f} ms, code {code}, {freqs[code] / 1e6:.4f} MHz", flush=True)
-    return {"code_error": abs(code - best), "code": code, "best_code": best,
+    return {"code_error": abs(code - best), "search_error": search_error(code, kept), "code": code,
+            "best_code": best,
             "f_code_mhz": freqs[code] / 1e6, "f_best_mhz": freqs[best] / 1e6,
             "t_done_ms": fig["t_done"] * 1e3}
 

@@ -231,7 +231,7 @@ def rail_table(pre: str, folder: Path, rails: list[float]) -> dict[float, float]
     text = (f".subckt {plain} a y rail vss\nX1 a y rail vss sylrosc_stage\n"
             f"Cwire y vss {wire:.5e}\n.ends {plain}\n"
             f".subckt {shifted} a y rail vss\nX1 a y rail vss {plain}\n"
-            f"Vsupply vdd vss {V_MODEL}\nXls y rail vdd vss vdd vss clk sylrosc_ls\n"
+            f"Vsupply vdd vss {V_MODEL}\nXls y rail vdd vss vdd vdd vss clk gate sylrosc_ls\n"
             f"Cload clk vss {macro.CLOAD}\n.ends {shifted}\n")
     # The stage that drives y holds about a thirteenth of the period, so its grid is refined
     # only until halving moves it by < 5% (< 0.6% on the ring).
@@ -248,8 +248,9 @@ def rail_table(pre: str, folder: Path, rails: list[float]) -> dict[float, float]
     return {r: ring[r] * share[r] for r in rails}
 
 
-def rail_step(pre: str, folder: Path) -> float:
-    """The loop's time constant (s): 63% of the rail's step from code 32 to 33."""
+def rail_step(pre: str, folder: Path, load_ohm: float) -> float:
+    """The loop's time constant (s): 63% of the rail's step from code 32 to 33, the ring's mean
+    current drawn by a resistor of load_ohm."""
     a, b = STEP_CODES
     bits_a, bits_b = spice.code_bits(a), spice.code_bits(b)
     src = []
@@ -258,8 +259,6 @@ def rail_step(pre: str, folder: Path) -> float:
         wave = (f"PWL(0 {x * V_MODEL} {T_STEP:.4e} {x * V_MODEL} {T_STEP + 1e-9:.4e} {y * V_MODEL})"
                 if x != y else f"{x * V_MODEL}")
         src += [f"Vt{k} t{k}_src 0 {wave}", f"Xt{k} t{k}_src t{k} vdrv 0 pin_driver"]
-    rail = macro.rail_guess(a)
-    load = rail / macro.sink_guess(a)
     deck = f"""sylrosc LDO rail step, code {a} to {b}, {T_MODEL} C, VDD {V_MODEL} V
 {pre}{macro.OPTIONS}
 {macro.DRIVER}
@@ -273,7 +272,7 @@ Xen en_src en vdrv 0 pin_driver
 Xldo vdd 0 en vdd 0 vref fb ibias rail rdy ready sylrosc_ldo
 Xladder rail 0 vdd t5 t4 t3 t2 t1 t0 fb sylrosc_ladder
 * the ring's expected load: its current as a resistor, its switched capacitance
-Rload rail 0 {load:.5g}
+Rload rail 0 {load_ohm:.5g}
 Cload rail 0 {macro.C_RING:.4g}
 .control
 set num_threads=1
@@ -295,6 +294,13 @@ wrdata rail_step.txt v(rail)
     except ValueError:
         raise spice.SimError(f"waveform {path} holds a value that is not a number")
     return step_time_constant(data[:, 0], data[:, 1], T_STEP, T_AFTER)
+
+
+def step_load(rail: float, f_hz: float) -> float:
+    """The ring's mean current at a rail and frequency as a resistor (ohm): rail / (C.rail.f)."""
+    if not (math.isfinite(rail) and math.isfinite(f_hz) and rail > 0 and f_hz > 0):
+        raise spice.SimError(f"the ring's load needs a positive rail and frequency, not {rail:g} V, {f_hz:g} Hz")
+    return rail / (macro.C_RING * rail * f_hz)
 
 
 def step_time_constant(t, v, t_step: float, t_after: float) -> float:
@@ -331,9 +337,15 @@ def fit(corner: str | None, folder: Path) -> Params:
     f = rail_table(pre, folder, rails)
     print("# f(rail): " + ", ".join(f"{r:.3f} V {f[r] / 1e6:.4f} MHz" for r in rails), flush=True)
     lnf, mid, err = fit_lnf(rails, [f[r] for r in rails])
-    tau = rail_step(pre, folder)
-    print(f"# loop: tau {tau * 1e6:.3f} us", flush=True)
-    p = Params(beta, tau, lnf, mid, rails[0], rails[-1], err)
+
+    # load the step with this corner's ring: I = C.rail.f at code 32's rail, f from the fit
+    p = Params(beta, 1.0, lnf, mid, rails[0], rails[-1], err)
+    rail = p.rail(STEP_CODES[0])
+    load = step_load(rail, p.f(rail))
+    print(f"# loop load: {rail:.4f} V, {p.f(rail) / 1e6:.4f} MHz, {rail / load * 1e6:.3f} uA "
+          f"({load / 1e3:.1f} kohm)", flush=True)
+    p.tau = rail_step(pre, folder, load)
+    print(f"# loop: tau {p.tau * 1e6:.3f} us", flush=True)
     p.check()
     return p
 

@@ -11,21 +11,60 @@ from pathlib import Path
 
 from . import spice
 
-BENCH = ["rtl/sylrosc_trim.sv", "tb/sylrosc_sync_model.sv", "tb/sylrosc_macro_model.sv", "tb/sylrosc_trim_tb.sv"]
-RESET = ["rtl/sylrosc_sync.sv", "rtl/sylrosc_trim.sv", "rtl/sylrosc_trim_cosim.sv", "tb/sylrosc_trim_reset_tb.sv"]
+BENCH = ["rtl/sylrosc_trim.sv", "rtl/sylrosc_clock_gate.sv", "tb/sylrosc_sync_model.sv", "tb/sylrosc_macro_model.sv", "tb/sylrosc_trim_tb.sv"]
+RESET = ["rtl/sylrosc_sync.sv", "rtl/sylrosc_trim.sv", "rtl/sylrosc_clock_gate.sv", "rtl/sylrosc_trim_cosim.sv", "tb/sylrosc_trim_reset_tb.sv"]
 
 # fewer checks than this means the bench stopped short of its cases
 MIN_CHECKS = 500
 MIN_SAMPLES = 100
 
 _COUNT = re.compile(r"^([a-z_]+) = (\d+)\s*$", re.MULTILINE)
+_VERSION = re.compile(r"version (\d+)\.(\d+)")
+_RUNTIME = re.compile(rb"(\d+)\.(\d+) \((?:stable|devel)\)")
+
+
+def cosim_runtime() -> tuple[Path, str]:
+    """The Icarus runtime that ngspice's d_cosim loads (libvvp beside ivlng), and its version."""
+    ngspice = shutil.which("ngspice")
+    if not ngspice:
+        raise spice.InputError("ngspice is not on PATH: the Icarus version that its d_cosim runs "
+                               "cannot be found")
+    lib = Path(ngspice).resolve().parent.parent / "lib" / "ngspice" / "libvvp.so"
+    if not lib.is_file():
+        raise spice.InputError(f"no {lib}: this ngspice has no d_cosim runtime for Icarus")
+    m = _RUNTIME.search(lib.read_bytes())
+    if not m:
+        raise spice.InputError(f"{lib} names no Icarus version")
+    return lib, f"{int(m.group(1))}.{int(m.group(2))}"
+
+
+def tool_version(exe: str, flag: str) -> str:
+    """The major.minor version that an Icarus tool prints, or an InputError naming it."""
+    try:
+        proc = subprocess.run([exe, flag], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                              timeout=30)
+    except (OSError, subprocess.TimeoutExpired) as e:
+        raise spice.InputError(f"{exe} {flag} did not run: {e}")
+    m = _VERSION.search(proc.stdout)
+    if not m:
+        raise spice.InputError(f"{exe} {flag} printed no version: {proc.stdout.strip()[:200]!r}")
+    return f"{int(m.group(1))}.{int(m.group(2))}"
 
 
 def tools() -> tuple[str, str]:
+    """iverilog and vvp from PATH, of the version that ngspice's d_cosim runs."""
     iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
     if not iverilog or not vvp:
         raise spice.InputError("iverilog and vvp are not on PATH: the RTL bench needs Icarus Verilog "
-                               "(12 or later, for -g2012)")
+                               "(the version that ngspice's d_cosim runs)")
+
+    # d_cosim refuses an image of another version, and says so only in ngspice's log.
+    lib, want = cosim_runtime()
+    for exe, flag in ((iverilog, "-V"), (vvp, "-V")):
+        have = tool_version(exe, flag)
+        if have != want:
+            raise spice.InputError(f"{exe} is Icarus {have}, but ngspice's d_cosim ({lib}) runs "
+                                   f"Icarus {want} images: put Icarus {want}'s folder first on PATH")
     return iverilog, vvp
 
 
@@ -105,7 +144,15 @@ def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python3 -m sylrosc.rtl", description=__doc__.splitlines()[0])
     ap.add_argument("--seed", default=os.environ.get("SIGNOFF_SEED", "") or "1")
     ap.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", ""))
+    ap.add_argument("--icarus", action="store_true", help="check the Icarus on PATH against d_cosim's and stop")
     a = ap.parse_args(argv)
+
+    if a.icarus:
+        def check() -> list[str]:
+            iverilog, vvp = tools()
+            lib, version = cosim_runtime()
+            return [f"# Icarus {version}: {iverilog}, {vvp} (d_cosim runs {lib})"]
+        return spice.cli("rtl", check)
 
     def work() -> dict[str, int]:
         try:

@@ -12,7 +12,7 @@ module sylrosc_macro_model (
     real settle_ns = 10000.0;
 
     logic [5:0] code = 6'd32;
-    logic ring = 1'b0, running = 1'b0;
+    logic ring = 1'b0, running = 1'b0, stalled = 1'b0;
     integer epoch = 0, woken = -1;
 
     initial
@@ -42,6 +42,7 @@ module sylrosc_macro_model (
         ring = ~ring;
     end
 
-    assign clk = ring & running;
+    // the bench stops CLK with stalled, as a failing macro would
+    assign clk = ring & running & !stalled;
 
 endmodule

@@ -6,8 +6,8 @@ module sylrosc_trim_reset_tb;
     localparam real REF_NS = 1.0e9 / 32768.0;
     localparam real CLK_NS = 250.0;
 
-    // {en, rst_n, clk, refclk} and {busy, done, trim}: the d_cosim wrapper's own vectors
-    logic [3:0] din = 4'bxxxx;
+    // {ready, en, rst_n, clk, refclk} and {busy, done, trim}: the d_cosim wrapper's own vectors
+    logic [4:0] din = 5'bxxxxx;
     logic [7:0] dout;
 
     sylrosc_trim_cosim dut (.din(din), .dout(dout));
@@ -44,8 +44,8 @@ module sylrosc_trim_reset_tb;
         #1 din[2] = 1'b0;
         #5 sample("in reset, EN and clocks unknown");
 
-        // EN high in reset, clocks still low
-        din[3] = 1'b1;
+        // EN and READY high in reset, clocks still low
+        din[4:3] = 2'b11;
         #5 sample("in reset, clocks stopped");
 
         // released with no clock at all
@@ -75,6 +75,13 @@ module sylrosc_trim_reset_tb;
         repeat (5) begin
             #(REF_NS);
             sample("EN high again");
+        end
+        din[4] = 1'b0;
+        #5 sample("READY low");
+        din[4] = 1'b1;
+        repeat (5) begin
+            #(REF_NS);
+            sample("READY high again");
         end
         din[2] = 1'b0;
         #5 sample("RST_N low");

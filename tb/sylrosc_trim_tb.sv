@@ -17,8 +17,8 @@ module sylrosc_trim_tb;
     // therefore go either way, and the bench accepts either of them.
     localparam real ALLOW_COUNTS = 5.0;
 
-    // RST_N and EN start unknown, so that their fall at 1 ns is an edge the flops see
-    logic refclk = 1'b0, rst_n, en;
+    // RST_N, EN and READY start unknown, so that their first level at 1 ns is an edge the flops see
+    logic refclk = 1'b0, rst_n, en, ready;
     logic clk, done, busy;
     logic [5:0] trim;
 
@@ -27,12 +27,13 @@ module sylrosc_trim_tb;
         .clk    (clk),
         .rst_n  (rst_n),
         .en     (en),
+        .ready  (ready),
         .trim   (trim),
         .done   (done),
         .busy   (busy)
     );
 
-    sylrosc_macro_model macro (.en(en), .trim(trim), .clk(clk));
+    sylrosc_macro_model macro (.en(en & ready), .trim(trim), .clk(clk));
 
     integer seed = 1;
     integer checks = 0, failures = 0;
@@ -57,7 +58,7 @@ module sylrosc_trim_tb;
     endtask
 
     // abort: every output back to its start value at once
-    always @(negedge en or negedge rst_n) begin
+    always @(negedge en or negedge rst_n or negedge ready) begin
         #1;
         check(trim == 6'b100000 && done == 1'b0 && busy == 1'b0,
               $sformatf("abort left trim %0d, done %b, busy %b", trim, done, busy));
@@ -68,7 +69,7 @@ module sylrosc_trim_tb;
     integer windows = 0;
     logic [5:0] trim_open;
 
-    always @(posedge en or posedge rst_n) begin
+    always @(posedge en or posedge rst_n or posedge ready) begin
         t_start = $realtime;
         windows = 0;
     end
@@ -82,6 +83,15 @@ module sylrosc_trim_tb;
                   $sformatf("first window %.1f us after EN", ($realtime - t_start) / 1000.0));
         end
     end
+
+    // edges of CLK at the pin and inside the logic, past its clock gate
+    integer clk_edges = 0, gclk_edges = 0;
+
+    always @(posedge clk)
+        clk_edges++;
+
+    always @(posedge dut.gclk)
+        gclk_edges++;
 
     always @(negedge dut.window)
         if (dut.ref_rst_n === 1'b1)
@@ -139,6 +149,7 @@ module sylrosc_trim_tb;
     task automatic check_result();
         logic [5:0] held;
         string other;
+        integer pin_edges, logic_edges;
         #1;
         check(busy === 1'b0, "busy still high with DONE");
         check(trim == best || trim == second,
@@ -153,6 +164,14 @@ module sylrosc_trim_tb;
         held = trim;
         repeat (5) @(posedge refclk);
         check(trim == held && done === 1'b1, "DONE or the code did not hold");
+
+        // the clock gate has closed: CLK runs at the pin, and no edge passes into the logic
+        pin_edges = clk_edges;
+        logic_edges = gclk_edges;
+        repeat (4) @(posedge refclk);
+        check(clk_edges - pin_edges > 100 && gclk_edges == logic_edges,
+              $sformatf("after DONE, %0d CLK edges at the pin and %0d inside the logic",
+                        clk_edges - pin_edges, gclk_edges - logic_edges));
     endtask
 
     // CLK starts 5 to 19 us after EN, or late (after the first window has opened)
@@ -180,7 +199,9 @@ module sylrosc_trim_tb;
     endtask
 
     // events: 0 none, 1 EN low at the start, 2 EN low inside window n, 3 RST_N low inside
-    // window n, 4 EN low after DONE and a second search, 5 CLK late
+    // window n, 4 EN low after DONE and a second search, 5 CLK late, 6 READY low inside window n,
+    // 7 CLK stopped inside window n and restarted, then EN low, 8 CLK stopped inside window n
+    // and EN low while it is stopped
     task automatic run_case(input string name, input real step0_pct, input real step62_pct, input real x,
                             input int event_kind, input int n);
         case_name = name;
@@ -212,6 +233,24 @@ module sylrosc_trim_tb;
                 #(uniform(100.0, 5000.0));
                 rst_n = 1'b1;
             end
+            6: begin
+                window_edge(n);
+                #(uniform(0.0, WINDOW_US * 1000.0));
+                ready = 1'b0;
+                #(uniform(1000.0, 30000.0));
+                ready = 1'b1;
+            end
+            7, 8: begin
+                window_edge(n);
+                #(uniform(0.0, WINDOW_US * 1000.0));
+                stall_clk(uniform(1.5, 3.0) * WINDOW_US * 1000.0, event_kind == 8);
+                if (event_kind == 7) begin
+                    wait_done("after CLK restarted");
+                    en = 1'b0;
+                end
+                #(uniform(1000.0, 30000.0));
+                enable();
+            end
             default: ;
         endcase
 
@@ -225,6 +264,23 @@ module sylrosc_trim_tb;
             wait_done("after a re-enable");
             check_result();
         end
+    endtask
+
+    // The logic must wait for the count's handshake while CLK is stopped: the code and DONE hold.
+    task automatic stall_clk(input real stop_ns, input bit drop_en);
+        logic [5:0] held;
+        real t_end;
+        held = trim;
+        macro.stalled = 1'b1;
+        t_end = $realtime + stop_ns;
+        while ($realtime < t_end) begin
+            @(posedge refclk);
+            check(trim == held && done === 1'b0,
+                  $sformatf("CLK stopped: code moved from %0d to %0d, done %b", held, trim, done));
+        end
+        if (drop_en)
+            en = 1'b0;
+        macro.stalled = 1'b0;
     endtask
 
     // +quick runs the even steps' cases alone
@@ -243,6 +299,7 @@ module sylrosc_trim_tb;
         #1;
         rst_n = 1'b0;
         en = 1'b0;
+        ready = 1'b1;
         #(uniform(100.0, 2000.0));
         rst_n = 1'b1;
 
@@ -288,6 +345,10 @@ module sylrosc_trim_tb;
         run_case("EN low after DONE", 1.45, 1.45, 44.9, 4, 0);
         run_case("CLK late", 1.45, 1.45, 27.9, 5, 0);
         run_case("CLK late, falling", 1.9, 0.75, 3.9, 5, 0);
+        run_case("READY low in window 2", 1.45, 1.45, 33.9, 6, 2);
+        run_case("READY low in window 7", 1.9, 0.75, 50.1, 6, 7);
+        run_case("CLK stopped in window 3", 1.45, 1.45, 20.9, 7, 3);
+        run_case("CLK stopped, EN low", 0.75, 1.9, 40.1, 8, 5);
 
         // random shapes, positions and events
         for (int i = 0; i < RANDOM_CASES; i++) begin
@@ -296,7 +357,7 @@ module sylrosc_trim_tb;
             s0  = uniform(0.75, 1.9);
             s62 = uniform(0.75, 1.9);
             x   = uniform(4.0, 59.0);
-            ev  = i % 6;
+            ev  = i % 9;
             run_case($sformatf("random %0d", i), s0, s62, x, ev, 1 + i % 7);
         end
     endtask

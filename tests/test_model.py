@@ -167,3 +167,16 @@ def test_mixed_ring():
     assert model.mixed_ring(2e6, 4e6) == pytest.approx(4e6 * 13 / 25)
     with pytest.raises(spice.SimError):
         model.mixed_ring(4e6, math.nan)
+
+
+def test_step_load_known_answer():
+    print("4.00 MHz on 0.9 V through 0.34 pF: 1.224 uA, so 735 kohm")
+    r = model.step_load(0.9, 4.0e6)
+    assert 0.9 / r == pytest.approx(0.34e-12 * 0.9 * 4.0e6)
+    assert r == pytest.approx(735294, rel=1e-4)
+
+
+@pytest.mark.parametrize("rail, f", [(0.0, 4e6), (0.9, 0.0), (math.nan, 4e6), (0.9, math.inf)])
+def test_step_load_rejects_bad_input(rail, f):
+    with pytest.raises(spice.SimError):
+        model.step_load(rail, f)

@@ -92,3 +92,36 @@ def test_flow_without_flow_or_kit(tmp_path, drop, extra, message):
     assert proc.returncode == 2
     assert message in proc.stderr
     assert not out.exists()
+
+
+def fake_icarus(folder: Path, version: str) -> Path:
+    """iverilog and vvp that print only a version line."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, text in (("iverilog", f"Icarus Verilog version {version} (stable) ()"),
+                       ("vvp", f"Icarus Verilog runtime version {version} (stable) ()")):
+        exe = folder / name
+        exe.write_text(f"#!/bin/sh\necho '{text}'\n")
+        exe.chmod(0o755)
+    return folder
+
+
+@pytest.mark.skipif(not shutil.which("ngspice"), reason="ngspice is not installed")
+def test_wrong_icarus_version(tmp_path):
+    print("Icarus 12 first on PATH, against d_cosim's runtime: exit 2, naming the tool, nothing written")
+    fake = fake_icarus(tmp_path / "bin", "12.0")
+    proc, out = bench([], tmp_path, path=f"{fake}{os.pathsep}{os.environ['PATH']}")
+    print(proc.stderr)
+    assert proc.returncode == 2
+    assert f"{fake / 'iverilog'} is Icarus 12.0" in proc.stderr
+    assert "d_cosim" in proc.stderr
+    assert not out.exists()
+
+
+@pytest.mark.skipif(not shutil.which("ngspice"), reason="ngspice is not installed")
+def test_icarus_check_names_the_tools(tmp_path):
+    print("the --icarus check names the Icarus it found and d_cosim's runtime")
+    proc, _ = bench(["--icarus"], tmp_path)
+    print(proc.stdout, proc.stderr)
+    assert proc.returncode == 0
+    lib, version = rtl.cosim_runtime()
+    assert f"Icarus {version}" in proc.stdout and str(lib) in proc.stdout
