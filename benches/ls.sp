@@ -1,6 +1,6 @@
 * ls: sylrosc_ls driven by ring stages on {vrail}, CLK into 20 fF
 
-.param tper=250n tready=1u
+.param tper=250n tready=1u tstop=1.99u
 
 * A tight truncation limit with 1 ns steps gives edge times within 1% of a fixed 0.1 ns step,
 * in a sixth of the run time.
@@ -31,20 +31,43 @@ XBE enp en    vddb 0 bench_buf
 XBR rdp ready vddb 0 bench_buf
 
 * device under test
-XDUT a rail vdd 0 en ready clk sylrosc_ls
+XDUT a rail vdd 0 en vdd ready clk gate sylrosc_ls
 CCLK clk 0 20f
+
+* Eight copies drop EN at eighths of a period from tstop. Each copy's input follows the source
+* until its gate has closed, then stops high, as the ring does when the LDO turns off: the hardest
+* state to leave CLK in. Two ring stages drive a, as in the ring, so its edges are real.
+.subckt bench_stop in vrail vdd vddb ready clk gate tdrop=0
+VENS enp 0 pwl(0 0 50n 0 52n {vdd} {tdrop} {vdd} {tdrop+2n} 0)
+XBES enp en vddb 0 bench_buf
+BIN ai 0 V = v(in) + ({vrail} - v(in))*(1 - min(max(v(en), v(gate))/{vdd}, 1))
+XS1 ai ab vrail 0 sylrosc_stage
+XS2 ab a  vrail 0 sylrosc_stage
+XS3 a  al vrail 0 sylrosc_stage
+XLS a vrail vdd 0 en vdd ready clk gate sylrosc_ls
+CCLK clk 0 20f
+.ends bench_stop
+XST0 in raild vddb vddb ready clk0 gate0 bench_stop tdrop={tstop}
+XST1 in raild vddb vddb ready clk1 gate1 bench_stop tdrop={tstop+tper/8}
+XST2 in raild vddb vddb ready clk2 gate2 bench_stop tdrop={tstop+2*tper/8}
+XST3 in raild vddb vddb ready clk3 gate3 bench_stop tdrop={tstop+3*tper/8}
+XST4 in raild vddb vddb ready clk4 gate4 bench_stop tdrop={tstop+4*tper/8}
+XST5 in raild vddb vddb ready clk5 gate5 bench_stop tdrop={tstop+5*tper/8}
+XST6 in raild vddb vddb ready clk6 gate6 bench_stop tdrop={tstop+6*tper/8}
+XST7 in raild vddb vddb ready clk7 gate7 bench_stop tdrop={tstop+7*tper/8}
 
 * static copy for the pull-down against load ratio: x at VDD/2, x2 held low (XMP1 fully on)
 VDDS vdds  0 {vdd}
 VRS  rails 0 {vrail}
 VAS  as    0 {vrail}
-XDC as rails vdds 0 vdds vdds clks sylrosc_ls
+XDC as rails vdds 0 vdds vdds vdds clks gates sylrosc_ls
 VFX  xdc.x  0 {vdd/2}
 VFX2 xdc.x2 0 0
 
 .control
 set num_threads=1
 save v(a) v(clk) v(ready) v(vdd) v(rail) i(vddls) i(vrls) i(vfx)
+save v(clk0) v(clk1) v(clk2) v(clk3) v(clk4) v(clk5) v(clk6) v(clk7)
 
 * ratio: pull-down minus load with a high, load alone with a low
 op
@@ -140,5 +163,40 @@ echo fall_ns = $&fall_ns
 echo i_vdd_ua = $&i_vdd_ua
 echo i_rail_ua = $&i_rail_ua
 echo i_ua = $&i_ua
+
+* Find each copy's shortest CLK phase from a period before its EN drop (tstop as in .param). The
+* edge measure fails once CLK stays low, which ends the search.
+let tstop = 1.99u
+let ratio_min = 10
+let end_max = 0
+foreach k 0 1 2 3 4 5 6 7
+  let last = tstop + $k*tper/8 - tper
+  let prev = 0
+  let n = 0
+  while n < 8
+    let edge = 0
+    meas tran edge when v(clk$k)=$&vh cross=1 td=$&last
+    if edge le last
+      break
+    end
+    if prev gt 0
+      let r = (edge - prev)/(tper/2)
+      if r lt ratio_min
+        let ratio_min = r
+      end
+    end
+    let prev = edge
+    let last = edge + 10p
+    let n = n + 1
+  end
+  let vend = v(clk$k)[length(time) - 1]
+  if vend gt end_max
+    let end_max = vend
+  end
+end
+let min_phase_ratio = ratio_min
+let clk_end_v = end_max
+echo min_phase_ratio = $&min_phase_ratio
+echo clk_end_v = $&clk_end_v
 .endc
 .end

@@ -1,6 +1,9 @@
-* sylrosc_ls: level shifter from the ring's rail to VDD, gated by EN and ready
+* sylrosc_ls: level shifter and CLK gate
 * ad = as = W*0.29, pd = ps = 2*(W+0.29); no wire loads, since the block is drawn.
-.subckt sylrosc_ls a rail vdd vss en ready clk
+* Every VDD-domain PMOS that is off with VDD across it in some state is at least 1 um long: at
+* 0.35 um one such device leaks up to 0.5 uA at fs, 70 C. XMBP and XMGP, off with EN low, are
+* 2 um long (1.0 nA against 4.3 nA at 1 um, fs, 70 C, 1.98 V).
+.subckt sylrosc_ls a rail vdd vss en pok ready clk gate
 * rail-domain inverter for ab, minimum: it drives one gate
 XMIP ab a rail rail sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMIN ab a vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -10,28 +13,52 @@ XMIN ab a vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 
 XMN1 x a vss vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN2 x2 ab vss vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Headers limit the cross-coupled load to 4.4 uA at VDD/2 at fs_cold (the pull-down is 5.3x
-* stronger). Their gates sit on vss, so the long L costs no switched gate charge.
+* Headers limit the cross-coupled load to 4.1 uA at VDD/2 at fs_cold (the pull-down is 5.7x
+* stronger).
+* Their gates sit on vss, so the long L costs no switched gate charge.
 XMH1 h1 vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMH2 h2 vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* cross-coupled pair, minimum for a small load on x and x2
-XMP1 x x2 h1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP2 x2 x h2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* cross-coupled pair
+XMP1 x x2 h1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP2 x2 x h2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* clamp: x2 low while enb is high, the state that the parked ring (a low) gives too
-XMCL x2 enb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Hold x high while ready is low. The parked ring gives the same state, and with no rail
+* (a and ab both low) x would otherwise float.
+XMCL x ready vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* enb = NAND(en, ready): no CLK edge before the ring runs
-XMEP enb en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMRP enb ready vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMEN enb en ens vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMRN ens ready vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* xb = NOT x: x falls fast when a rises, so xb closes the latch's PMOS side in step with its
+* NMOS side
+XMBP xb x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMBN xb x vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Output clk = NOR(x, enb) into 20 fF. Its PMOS are minimum because x rises slowly through
-* the header, and a wider pull-up only adds crowbar current (1.5 ns edges at tt).
-XMO1 o1 x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMO2 clk enb o1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* gate latch, transparent while x is high (a low): qb = NAND(en, ready, pok). XMLC and XMKC are
+* short, since each is in series with a device that is off whenever they have VDD across them.
+XMLE lp en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMLR lp ready vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMLP lp pok vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMLC qb xb lp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNC qb x ln1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNE ln1 en ln2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNR ln2 ready ln3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNP ln3 pok vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* keeper, on while a is high; pok low opens its pull-down so that XMRS closes the gate at once
+XMKP kp gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMKC qb x kp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMKR qb pok kn2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMKB kn2 x2 kn1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMKN kn1 gate vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRS qb pok vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* gate = NOT qb, high while the gate is open
+XMGP gate qb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMGN gate qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Output clk = NOR(x, qb) into 20 fF. Its PMOS are narrow because x rises slowly through the
+* header, and a wider pull-up only adds crowbar current.
+XMO1 o1 x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMO2 clk qb o1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMO3 clk x vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMO4 clk enb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMO4 clk qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends sylrosc_ls

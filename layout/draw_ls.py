@@ -6,21 +6,55 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from draw_core import CUT, END, MIDDLE, box, label, implant, well, lvt, licons, mos, \
-    poly_contact, mcon, via1, tap_row, picture  # noqa: E402
+from draw_core import CUT, ENDCAP, box, label, implant, well, lvt, licons, poly_contact, mcon, \
+    tap_row, picture  # noqa: E402
 
-# Rows: ptap and vss, NMOS, five met1 tracks, PMOS, ntaps (rail well, then vdd well)
+# Rows: ptap and vss, NMOS, met1 tracks (one a net, a at the bottom), PMOS, ntaps (rail, vdd)
+# Nets that switch in opposite senses (x and x2, x and xb, h1 and h2) are not neighbours.
+TRACKS = ["a", "x2", "en", "ab", "x", "ready", "xb", "pok", "h1", "qb", "h2", "gate", "clk", "lp"]
 Y_NMOS = 0.76
-Y_PMOS = 5.55
-Y_NTAP = 6.74
-TRACK = {"a": 3.15, "ab": 3.65, "x": 4.15, "x2": 4.65, "enb": 5.15}
-Y_CLK, Y_EN, Y_READY = 2.0, 1.9, 2.5
-WIDE = 0.5            # enb drains wide enough that their li clears the gate contacts
-SHIFT = -0.1          # gate contacts moved toward the source, so the drain li clears them
-RAIL_WELL = 1.8
-VDD_WELL = 3.1        # 1.3 um of nwell spacing from the rail well
-Y_H1 = Y_PMOS + 0.21  # h1 on met2 along the PMOS row, h2 above it
-Y_H2 = 6.3
+Y_TRACK = 3.15
+PITCH = 0.5
+Y_PMOS = Y_TRACK + PITCH * (len(TRACKS) - 1) + 0.4
+Y_NTAP = Y_PMOS + 1.19
+SD = 0.29             # source or drain column, one licon
+GATE = 0.45           # least gate column: a gate contact's li clears the next column's li by 0.17
+GAP = 0.27            # diffusion spacing between blocks
+POLY = 0.35           # poly from a gate to its contact, narrow for a small load on the net
+WELL_GAP = 1.63       # rail pdiff to vdd pdiff: nwell enclosure, 1.27 nwell spacing, enclosure
+MARGIN = 0.2
+
+# Blocks of aligned NMOS and PMOS strips, left to right: columns alternate source or drain and
+# gate, None where a row has no device. A net that is on no track stays inside its strip.
+BLOCKS = [
+    # rail inverter XMIN, XMIP, in the rail well
+    dict(n=["vss", "a", "ab"], p=["rail", "a", "ab"], wn=0.42, wp=0.84, ln=0.35, lp=0.35),
+    # pull-down XMN1 under XMP1, and the clamp XMCL
+    dict(n=["vss", "a", "x", None, None], p=["h1", "x2", "x", "ready", "vdd"], wn=2.0, wp=0.42,
+         ln=0.35, lp=1.0),
+    # pull-down XMN2 under XMP2, in the same orientation
+    dict(n=["vss", "ab", "x2"], p=["h2", "x", "x2"], wn=2.0, wp=0.42, ln=0.35, lp=1.0),
+    # inverters xb (XMBN, XMBP) and gate (XMGN, XMGP)
+    dict(n=["xb", "x", "vss", "qb", "gate"], p=["xb", "x", "vdd", "qb", "gate"], wn=0.42, wp=0.42,
+         ln=0.35, lp=2.0),
+    # clk = NOR(x, qb): XMO3, XMO4 under XMO1, XMO2
+    dict(n=["vss", "x", "clk", "qb", "vss"], p=["vdd", "x", "o1", "qb", "clk"], wn=0.42, wp=0.42,
+         ln=0.35, lp=1.0),
+    # gate latch: XMNC-XMNP under XMLC-XMLP, keeper XMKN-XMKR under XMKP, XMKC and XMRS
+    dict(n=["qb", "x", "ln1", "en", "ln2", "ready", "ln3", "pok", "vss", "gate", "kn1", "x2", "kn2",
+            "pok", "qb"],
+         p=["qb", "xb", "lp", "en", "vdd", "ready", "lp", "pok", "vdd", "gate", "kp", "x", "qb",
+            "pok", "vdd"], wn=0.42, wp=0.42, ln=0.35, lp=[0.35, 1, 1, 1, 1, 0.35, 1]),
+]
+
+# Headers XMH1, XMH2: 8 um long, drawn upright after the pull-down pairs with one poly gate on vss
+HEADERS_AFTER = 2
+L_HEADER = 8.0
+W_HEADER = 0.42
+
+
+def track(net):
+    return Y_TRACK + PITCH * TRACKS.index(net)
 
 
 def low(y, w):
@@ -35,165 +69,158 @@ def stub(cell, x, y1, y2):
     box(cell, "li", x - CUT / 2, min(y1, y2), x + CUT / 2, max(y1, y2))
 
 
-def nmos(cell, x, w, lengths, regions):
-    return mos(cell, "n", x, Y_NMOS, w, lengths, regions, implants=False)
+def tap(cell, x, y, pins):
+    """An li pad and mcon on a track, where the net's met1 line picks it up."""
+    stub(cell, x, y - 0.165, y + 0.165)
+    mcon(cell, x, y)
+    pins.setdefault(TRACKS[round((y - Y_TRACK) / PITCH)], []).append(x)
 
 
-def pmos(cell, x, w, lengths, regions):
-    return mos(cell, "p", x, Y_PMOS, w, lengths, regions, implants=False)
+def strip(cell, columns, x0, widths, y, w, lengths):
+    """Diffusion, licons and gates of one row of a block; returns each column's centre."""
+    centres, at = [], x0
+    for width in widths:
+        centres.append(at + width / 2)
+        at += width
+    present = [k for k, net in enumerate(columns) if net is not None]
+    if not present:
+        return centres
+    first, last = present[0], present[-1]
+    left = centres[first] - widths[first] / 2
+    right = centres[last] + widths[last] / 2
+    box(cell, "diff", left, y, right, y + w)
+    for k in present:
+        if k % 2 == 0:
+            for dy in licons(w):
+                box(cell, "licon", centres[k] - CUT / 2, y + dy - CUT / 2,
+                    centres[k] + CUT / 2, y + dy + CUT / 2)
+            stub(cell, centres[k], low(y, w), high(y, w))
+        else:
+            half = lengths[k // 2] / 2
+            box(cell, "poly", centres[k] - half, y - ENDCAP, centres[k] + half, y + w + ENDCAP)
+    return centres
 
 
-def gate_up(cell, device, k, y, w, shift=0):
-    """Poly from an NMOS gate up to a contact at y, shifted off the gate's centre."""
-    g0, g1 = device.gates[k]
-    box(cell, "poly", g0, Y_NMOS + w, g1, y)
-    poly_contact(cell, (g0 + g1) / 2 + shift, y)
-    return (g0 + g1) / 2 + shift
+def draw_block(cell, block, x0, pins):
+    n, p = block["n"], block["p"]
+    wn, wp = block["wn"], block["wp"]
+    gates = len(p) // 2
+    ln, lp = block["ln"], block["lp"]
+    ln = ln if isinstance(ln, list) else [ln] * gates
+    lp = lp if isinstance(lp, list) else [lp] * gates
+    widths = [SD if k % 2 == 0 else max(GATE, ln[k // 2], lp[k // 2]) for k in range(len(p))]
+    centres = strip(cell, n, x0, widths, Y_NMOS, wn, ln)
+    strip(cell, p, x0, widths, Y_PMOS, wp, lp)
+    n_top, p_bottom = Y_NMOS + wn, Y_PMOS
+
+    for k, x in enumerate(centres):
+        nn, pn = n[k], p[k]
+        if k % 2 == 0:
+            # Join a source or drain to its tap row, its track, or straight across to the PMOS
+            if nn == "vss":
+                stub(cell, x, low(Y_NMOS, wn), 0.29)
+            if pn in ("vdd", "rail"):
+                stub(cell, x, high(Y_PMOS, wp), Y_NTAP + 0.12)
+            if nn == pn and nn in TRACKS:
+                stub(cell, x, low(Y_NMOS, wn), high(Y_PMOS, wp))
+                tap(cell, x, track(nn), pins)
+                continue
+            if nn in TRACKS:
+                stub(cell, x, low(Y_NMOS, wn), track(nn))
+                tap(cell, x, track(nn), pins)
+            if pn in TRACKS:
+                stub(cell, x, high(Y_PMOS, wp), track(pn))
+                tap(cell, x, track(pn), pins)
+            continue
+
+        # Take a gate to its track: one poly across when both rows share the net
+        if nn is not None and nn == pn:
+            box(cell, "poly", x - POLY / 2, n_top, x + POLY / 2, p_bottom)
+            poly_contact(cell, x, track(nn))
+            tap(cell, x, track(nn), pins)
+            continue
+        if nn is not None and pn is not None and track(nn) >= track(pn):
+            raise ValueError(f"gate column {k}: track {nn} must lie below track {pn}")
+        if nn is not None:
+            box(cell, "poly", x - POLY / 2, n_top, x + POLY / 2, track(nn))
+            poly_contact(cell, x, track(nn))
+            tap(cell, x, track(nn), pins)
+        if pn is not None:
+            box(cell, "poly", x - POLY / 2, track(pn), x + POLY / 2, p_bottom)
+            poly_contact(cell, x, track(pn))
+            tap(cell, x, track(pn), pins)
+        if nn is not None and pn is not None and track(pn) - track(nn) < 1.5 * PITCH:
+            # Merge the two contacts' npc, closer than its spacing
+            box(cell, "npc", x - 0.185, track(nn) - 0.185, x + 0.185, track(pn) + 0.185)
+    right = x0 + sum(widths)
+    return right
 
 
-def gate_down(cell, device, k, y, shift=0):
-    """Poly from a PMOS gate down to a contact at y, shifted off the gate's centre."""
-    g0, g1 = device.gates[k]
-    box(cell, "poly", g0, y, g1, Y_PMOS)
-    poly_contact(cell, (g0 + g1) / 2 + shift, y)
-    return (g0 + g1) / 2 + shift
-
-
-def gate_through(cell, n, p, k):
-    """One poly from an NMOS gate to the PMOS gate above it."""
-    g0, g1 = n.gates[k]
-    box(cell, "poly", g0, Y_NMOS + 0.42, g1, Y_PMOS)
-    return (g0 + g1) / 2
-
-
-def to_vss(cell, x, w):
-    stub(cell, x, high(Y_NMOS, w), 0.29)
-
-
-def to_top(cell, x, w):
-    stub(cell, x, low(Y_PMOS, w), Y_NTAP + 0.12)
+def draw_headers(cell, x0, pins):
+    """Two upright headers, h at the bottom, vdd at the top, one poly gate tied to vss."""
+    top = Y_PMOS + W_HEADER
+    bottom = top - (SD + L_HEADER + SD)
+    xs = [x0, x0 + W_HEADER + 0.5]
+    for net, x in zip(("h1", "h2"), xs):
+        box(cell, "diff", x, bottom, x + W_HEADER, top)
+        centre = x + W_HEADER / 2
+        for y in (bottom + SD / 2, top - SD / 2):
+            box(cell, "licon", centre - CUT / 2, y - CUT / 2, centre + CUT / 2, y + CUT / 2)
+        stub(cell, centre, top - SD / 2 - 0.165, Y_NTAP + 0.12)
+        stub(cell, centre, bottom + SD / 2 - 0.165, track(net))
+        tap(cell, centre, track(net), pins)
+    gate_x = xs[1] + W_HEADER + 0.75
+    y_gate = (bottom + top) / 2
+    box(cell, "poly", xs[0] - ENDCAP, bottom + SD, xs[1] + W_HEADER + ENDCAP, top - SD)
+    box(cell, "poly", xs[1] + W_HEADER, y_gate - 0.2, gate_x, y_gate + 0.2)
+    poly_contact(cell, gate_x, y_gate)
+    stub(cell, gate_x, y_gate, 0.29)
+    implant(cell, "p", xs[0] - 0.125, bottom - 0.125, xs[1] + W_HEADER + 0.125, top + 0.125)
+    well(cell, xs[0] - 0.18, bottom - 0.18, xs[1] + W_HEADER + 0.18, Y_PMOS)
+    return gate_x + CUT / 2 + 0.08, bottom
 
 
 def draw(cell):
-    xs = {net: [] for net in TRACK}
-
-    # Draw the rail-domain inverter, XMIN under XMIP in the rail well
-    xmin = nmos(cell, 0.4, 0.42, [0.35], [END, END])
-    xmip = pmos(cell, 0.4, 0.84, [0.35], [END, END])
-    a_x = gate_through(cell, xmin, xmip, 0) + SHIFT
-    poly_contact(cell, a_x, TRACK["a"])
-    xs["a"].append(a_x)
-    stub(cell, xmin.sd[1], low(Y_NMOS, 0.42), high(Y_PMOS, 0.84))
-    xs["ab"].append(xmin.sd[1])
-    to_vss(cell, xmin.sd[0], 0.42)
-    to_top(cell, xmip.sd[0], 0.84)
-
-    # Place each pull-down under its cross-coupled PMOS on one drain column, both pairs in one
-    # orientation
-    x0 = VDD_WELL + 0.25
-    pairs = []
-    for n_gate, p_gate, drain in (("a", "x2", "x"), ("ab", "x", "x2")):
-        pull = nmos(cell, x0, 2.0, [0.35], [END, END])
-        cross = pmos(cell, x0, 0.42, [0.35], [END, END])
-        centre = gate_up(cell, pull, 0, TRACK[n_gate], 2.0, SHIFT)
-        gate_down(cell, cross, 0, TRACK[p_gate], SHIFT)
-        xs[n_gate].append(centre)
-        xs[p_gate].append(centre)
-
-        # Merge the two contacts' npc, closer than its spacing
-        box(cell, "npc", centre - 0.185, TRACK[n_gate] - 0.185, centre + 0.185, TRACK[p_gate] + 0.185)
-        stub(cell, pull.sd[1], low(Y_NMOS, 2.0), high(Y_PMOS, 0.42))
-        xs[drain].append(pull.sd[1])
-        to_vss(cell, pull.sd[0], 2.0)
-        pairs.append(cross)
-        x0 = pull.x2 + 0.27
-
-    # Draw the clamp XMCL: x2 | enb | vss
-    xmcl = nmos(cell, x0, 0.42, [0.35], [END, END])
-    xs["enb"].append(gate_up(cell, xmcl, 0, TRACK["enb"], 0.42))
-    stub(cell, xmcl.sd[0], low(Y_NMOS, 0.42), TRACK["x2"])
-    xs["x2"].append(xmcl.sd[0])
-    to_vss(cell, xmcl.sd[1], 0.42)
-
-    # Draw the output NOR: vdd | x | o1 | enb | clk over vss | x | clk | enb | vss
-    x0 = xmcl.x2 + 0.27
-    nor_p = pmos(cell, x0, 0.42, [0.35, 0.35], [END, MIDDLE, END])
-    nor_n = nmos(cell, x0, 0.42, [0.35, 0.35], [END, MIDDLE, END])
-    for k, net, shift in ((0, "x", SHIFT), (1, "enb", -0.05)):
-        centre = gate_through(cell, nor_n, nor_p, k) + shift
-        poly_contact(cell, centre, TRACK[net])
-        xs[net].append(centre)
-    to_top(cell, nor_p.sd[0], 0.42)
-    to_vss(cell, nor_n.sd[0], 0.42)
-    to_vss(cell, nor_n.sd[2], 0.42)
-    stub(cell, nor_n.sd[1], low(Y_NMOS, 0.42), Y_CLK + CUT / 2)
-    box(cell, "li", nor_n.sd[1] - CUT / 2, Y_CLK - CUT / 2, nor_p.sd[2] + CUT / 2, Y_CLK + CUT / 2)
-    stub(cell, nor_p.sd[2], Y_CLK - CUT / 2, high(Y_PMOS, 0.42))
-    clk = (round((nor_n.sd[1] + nor_p.sd[2]) / 2, 2), Y_CLK)
-    mcon(cell, *clk)
-
-    # Draw the NAND for enb: enb | en | vdd | ready | enb over enb | en | ens | ready | vss
-    x0 = nor_p.x2 + 0.27
-    nand_p = pmos(cell, x0, 0.42, [0.35, 0.35], [WIDE, MIDDLE, WIDE])
-    nand_n = nmos(cell, x0, 0.42, [0.35, 0.35], [WIDE, MIDDLE, END])
     pins = {}
-    for k, net, y in ((0, "en", Y_EN), (1, "ready", Y_READY)):
-        centre = gate_through(cell, nand_n, nand_p, k)
-        poly_contact(cell, centre, y)
-        mcon(cell, centre, y)
-        pins[net] = (centre, y)
-    stub(cell, nand_n.sd[0], low(Y_NMOS, 0.42), high(Y_PMOS, 0.42))
-    stub(cell, nand_p.sd[2], high(Y_PMOS, 0.42), TRACK["enb"])
-    xs["enb"] += [nand_n.sd[0], nand_p.sd[2]]
-    to_top(cell, nand_p.sd[1], 0.42)
-    to_vss(cell, nand_n.sd[2], 0.42)
 
-    # Draw the headers in one orientation, vdd | gate | h, each gate tied to vss by a poly finger
-    x0 = nand_p.x2 + 0.27
-    for cross, y in zip(pairs, (Y_H1, Y_H2)):
-        header = pmos(cell, x0, 0.42, [8.0], [END, END])
-        to_top(cell, header.sd[0], 0.42)
-        finger = header.gates[0][0] + 2.0
-        box(cell, "poly", finger, TRACK["a"], finger + 0.35, Y_PMOS)
-        poly_contact(cell, finger + 0.175, TRACK["a"])
-        stub(cell, finger + 0.175, TRACK["a"], 0.29)
+    # Place the blocks, the rail well's first, and the headers with 0.34 um from nwell to ndiff
+    x = MARGIN
+    rights = []
+    for k, block in enumerate(BLOCKS):
+        right = draw_block(cell, block, x, pins)
+        rights.append(right)
+        x = right + (WELL_GAP if k == 0 else GAP)
+        if k == HEADERS_AFTER:
+            header_left = right + 0.34 + 0.18 + 0.1
+            gate_right, _ = draw_headers(cell, header_left, pins)
+            x = gate_right + 0.2
+            n_split = (right + 0.125, x - 0.125)
+    rail_well = rights[0] + 0.18
+    vdd_well = rights[0] + WELL_GAP - 0.18
+    width = rights[-1] + MARGIN
 
-        # Join h to the cross-coupled source on met2
-        for x in (cross.sd[0], header.sd[1]):
-            if y > Y_PMOS + 0.42:
-                stub(cell, x, low(Y_PMOS, 0.42), y + 0.165)
-                box(cell, "li", x - CUT / 2, y - 0.165, x + CUT / 2, y + 0.165)
-            mcon(cell, x, y)
-            via1(cell, x, y)
-        box(cell, "met2", cross.sd[0], y - 0.1, header.sd[1], y + 0.1)
-        x0 = header.x2 + 0.27
-
-    # Route the tracks: one met1 line a net, an mcon at every terminal on it
-    for net, y in TRACK.items():
-        for x in xs[net]:
-            box(cell, "li", x - CUT / 2, y - 0.165, x + CUT / 2, y + 0.165)
-            mcon(cell, x, y)
-        box(cell, "met1", min(xs[net]) - 0.16, y - 0.16, max(xs[net]) + 0.16, y + 0.16)
+    # Route the tracks: one met1 line a net
+    for net, xs in pins.items():
+        y = track(net)
+        box(cell, "met1", min(xs) - 0.16, y - 0.16, max(xs) + 0.16, y + 0.16)
 
     # Add taps, wells and implants
-    width = x0 - 0.27 + 0.25
     tap_row(cell, "p", 0, width, 0)
-    tap_row(cell, "n", 0, RAIL_WELL, Y_NTAP)
-    tap_row(cell, "n", VDD_WELL, width, Y_NTAP)
-    well(cell, 0, Y_PMOS - 0.18, RAIL_WELL, Y_NTAP + 0.59)
-    well(cell, VDD_WELL, Y_PMOS - 0.18, width, Y_NTAP + 0.59)
-    implant(cell, "n", 0, Y_NMOS - 0.175, width, Y_NMOS + 2.0 + 0.125)
+    tap_row(cell, "n", 0, rail_well, Y_NTAP)
+    tap_row(cell, "n", vdd_well, width, Y_NTAP)
+    well(cell, 0, Y_PMOS - 0.18, rail_well, Y_NTAP + 0.59)
+    well(cell, vdd_well, Y_PMOS - 0.18, width, Y_NTAP + 0.59)
+    implant(cell, "n", 0, Y_NMOS - 0.175, n_split[0], Y_NMOS + 2.0 + 0.125)
+    implant(cell, "n", n_split[1], Y_NMOS - 0.175, width, Y_NMOS + 2.0 + 0.125)
     implant(cell, "p", 0, Y_PMOS - 0.125, width, Y_NTAP - 0.175)
     lvt(cell, 0, Y_NMOS - 0.18, width, Y_PMOS + 0.84 + 0.18)
 
     # Label the ports on met1
-    label(cell, "met1", "a", a_x, TRACK["a"])
-    label(cell, "met1", "clk", *clk)
-    for net, at in pins.items():
-        label(cell, "met1", net, *at)
+    for net in ("a", "en", "pok", "ready", "clk", "gate"):
+        label(cell, "met1", net, min(pins[net]), track(net))
     label(cell, "met1", "vss", width / 2, 0.2)
-    label(cell, "met1", "rail", RAIL_WELL / 2, Y_NTAP + 0.2)
-    label(cell, "met1", "vdd", (VDD_WELL + width) / 2, Y_NTAP + 0.2)
+    label(cell, "met1", "rail", rail_well / 2, Y_NTAP + 0.2)
+    label(cell, "met1", "vdd", (vdd_well + width) / 2, Y_NTAP + 0.2)
 
 
 def main():
@@ -213,7 +240,7 @@ def main():
     print(f"wrote {path}: {size.width():.2f} x {size.height():.2f} um, {size.area():.1f} um2")
     if args.png:
         png = Path(args.png) / "layout_ls.png"
-        picture(layout, png, 1200, 340)
+        picture(layout, png, 1200, 560)
         print(f"wrote {png}")
     return 0
 

@@ -5,6 +5,7 @@ no results); it is then held while this bench sets its own temperature (0, 27, 7
 and supply (1.62, 1.80, 1.98 V) over the sign-off header's. Printed figures:
 line_pct  = worst over T of (max f - min f) / f(T, 1.8 V) x 100
 drift_pct = worst over V of max over T of |f(T, V) / f(27 C, V) - 1| x 100
+idd_max_ua = largest VDD current (IBIAS included) over the grid
 and each grid point's f as f_T{t}_V{v}_mhz, the code and the probe resistor at each temperature.
 Exit 2 on bad input, 1 on a failed simulation or measure.
 """
@@ -38,7 +39,8 @@ def figures(code: int, runs: dict[tuple[float, float], macro.Run]) -> dict[str, 
     f = {k: r.f_mhz for k, r in runs.items()}
     line = max((max(f[(t, v)] for v in VDDS) - min(f[(t, v)] for v in VDDS)) / f[(t, 1.80)] * 100 for t in TEMPS)
     drift = max(max(abs(f[(t, v)] / f[(27.0, v)] - 1) for t in TEMPS) * 100 for v in VDDS)
-    out: dict[str, float] = {"line_pct": line, "drift_pct": drift, "code": code}
+    out: dict[str, float] = {"line_pct": line, "drift_pct": drift, "code": code,
+                             "idd_max_ua": max(r.idd_ua for r in runs.values())}
     for (t, v), r in sorted(runs.items()):
         out[f"f_t{t:g}_v{int(round(v * 100))}_mhz"] = r.f_mhz
     for t in TEMPS:

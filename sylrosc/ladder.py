@@ -60,6 +60,29 @@ def read_rails(path):
     return np.array(values, dtype=float)
 
 
+def read_table(path):
+    """The rails and the source lines of a generated ladder's code table."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as exc:
+        raise LadderError(f"cannot read ladder {path}: {exc.strerror}") from exc
+    if not lines or lines[0] != MARKER:
+        raise LadderError(f"{path} is not a ladder written by this generator")
+    source, rails = [], []
+    for k, line in enumerate(lines):
+        if line.startswith("* Input: "):
+            source.append(line[len("* Input: "):])
+            source += [x[len("*   "):] for x in lines[k + 1:k + 4] if x.startswith("*   ")]
+        fields = line[1:].split() if line.startswith("*  ") else []
+        if len(fields) == 5 and fields[0].isdigit():
+            if int(fields[0]) != len(rails):
+                raise LadderError(f"{path}: code table out of order at code {fields[0]}")
+            rails.append(float(fields[1]))
+    if not source:
+        raise LadderError(f"{path} has no '* Input:' line")
+    return np.array(rails, dtype=float), source
+
+
 def check_rails(rails):
     rails = np.asarray(rails, dtype=float)
     if rails.ndim != 1 or rails.size != N_CODES:
@@ -153,9 +176,11 @@ def mux_lines():
 
 def tree_lines():
     mos = "ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
-    lines = ["* select complements: minimum VDD inverters"]
+    lines = ["* select complements: VDD inverters. The PMOS is 2 um long because it is off with VDD",
+             "* across it whenever its bit is set: at fs, 70 C, 1.98 V it leaks 1.0 nA, against 4.3 nA",
+             "* at 1 um and about 0.5 uA at 0.35 um."]
     for j in range(6):
-        lines.append(f"XIP{j} trim{j}b trim{j} vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 {mos}")
+        lines.append(f"XIP{j} trim{j}b trim{j} vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 {mos}")
         lines.append(f"XIN{j} trim{j}b trim{j} vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 {mos}")
     lines.append("* tree: level j is selected by trim<j> (trim0 at the leaves, trim5 at the root)")
     prev = [f"tap{k}" for k in range(N_CODES)]
@@ -228,13 +253,22 @@ def main(argv=None):
     parser.add_argument("--rails", metavar="FILE",
                         help="text file of 64 increasing rail voltages in V (default: equal steps "
                              "of ln(rail) from 0.75 to 1.10 V)")
+    parser.add_argument("--table", metavar="FILE",
+                        help="take the rails from the code table of a ladder this generator wrote")
     parser.add_argument("--out", metavar="FILE", default=str(DEFAULT_OUT),
                         help="output netlist (default: cells/sylrosc_ladder.spice)")
     parser.add_argument("--force", action="store_true",
                         help="overwrite an output that was edited by hand")
     args = parser.parse_args(argv)
     try:
-        if args.rails:
+        if args.table:
+            # Keep the string of an earlier ladder: its table holds the rails to 5 decimals, which
+            # gives the same drawn lengths.
+            rails, lines = read_table(args.table)
+            rails = check_rails(rails)
+            source = "\n*   ".join(lines)
+            command = f"python3 -m sylrosc.ladder --table {args.table}"
+        elif args.rails:
             rails = check_rails(read_rails(args.rails))
             # the list's own comment lines name the run that made it (date, corners, method)
             notes = [ln.lstrip("# ").rstrip() for ln in Path(args.rails).read_text().splitlines()
