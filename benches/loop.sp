@@ -57,12 +57,12 @@ CLOAD rail 0 {cload}
 * about 200 s.
 VENT   enst 0 {vdd}
 XDENT  enst ent vdrv 0 pin_driver
-XLDOT  vdd 0 ent vdd 0 vref fbt ibias2 railt rdyt readyt sylrosc_ldo
+XLDOT  vdd 0 ent vdd gatet vref fbt ibias2 railt rdyt readyt sylrosc_ldo
 IBIAS2 0 ibias2 100n
 XLADT  railt 0 vdd trim5 trim4 trim3 trim2 trim1 trim0 fbt sylrosc_ladder
 VLOAD  railt railr 0
 XRINGT railr 0 rdyt yt sylrosc_ring
-XLST   yt railr vdd 0 ent readyt clkt sylrosc_ls
+XLST   yt railr vdd 0 ent vdd readyt clkt gatet sylrosc_ls
 CCLKT  clkt 0 20f
 
 * Rail settled at the start: a sink of the load's expected current (0.34 pF x rail x f,

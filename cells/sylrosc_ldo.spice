@@ -9,7 +9,7 @@
 * bias: 100 nA diode, 0.2 uA tail
 XMB   ibias ibias vss  vss sky130_fd_pr__nfet_01v8_lvt w=2  l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT   ts    ibias vss  vss sky130_fd_pr__nfet_01v8_lvt w=4  l=2   ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMS   tail  en    ts   vss sky130_fd_pr__nfet_01v8_lvt w=1  l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS   tail  eni   ts   vss sky130_fd_pr__nfet_01v8_lvt w=1  l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * OTA: fb on the mirror-diode side, so fb up -> pg up -> rail down.
 * Offset sigma: pair 1.1 mV (48 um2 each), mirror 1.9 mV times gm3/gm1 = 0.6, so 1.6 mV in all.
@@ -34,11 +34,33 @@ XCC   zc    rail  sky130_fd_pr__cap_mim_m3_1 w=25.35 l=25.35
 * Cout 4 pF: output pole gm_pass/(2 pi (Cout + Cload)); 44.57 x 44.57 -> 4.00 pF
 XCO   rail  vss   sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
 
-* enable
-XMIP  enb   en    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMIN  enb   en    vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* pass gate to vdd while EN is low; L 4 leaks 0.1 nA at ff_hot (81 nA at L 0.35)
-XMEP  pg    en    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Internal enable eni = (EN and pok) or gate: the LDO keeps the ring running after EN falls
+* until the level shifter's gate has closed. enb = AOI21, PMOS at L 1 against leakage.
+XEP3  ea    gate  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XEP1  enb   en    ea   vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XEP2  enb   pok   ea   vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XEN1  enb   en    eb   vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XEN2  eb    pok   vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XEN3  enb   gate  vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* eni rises in about 0.1 us through an always-on L 20 header, so that the switches it turns off
+* below hand their channel charge back to vdd while still conducting (n1x, c1o and their headers
+* rose 100-160 mV above VDD with a 3 ns edge); it falls at once. The L 20 device has its gate on
+* vss: as the switch, its gate charge coupled enb's rise onto eni (0.46 V above VDD at EN's fall).
+XEIH  eih   vss   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XEIP  eni   enb   eih  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XEIN  eni   enb   vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* EN's fast edge couples through XEP1 and XEN1 onto enb and ea, which rose 161 mV and 160 mV
+* above VDD at an enable (fs_cold); 53 fF on each holds the kick at about a tenth of that.
+* ea's goes to vdd, because ea floats while EN, pok and gate are high: to vss it held ea 267 mV
+* above VDD after a fall of VDD from 1.8 V to 1.0 V in 1 us. MIM: 2 fF/um2 x (5.15)^2.
+XCEN  enb   vss   sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCEA  ea    vdd   sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* Pass gate to vdd while eni is low. A switch of L 1 next to pg, behind an always-on L 4 device
+* that sets the pull-up: a 0.42/4 switch put its channel charge on pg at each enable (pg 2.07 V
+* at fs_cold, 1.98 V).
+XMEH  pgh   vss   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMEP  pg    eni   pgh  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Start-up hold. While the pass device is off the rail floats, and Cc couples about a fifth of
 * the pass gate's fall onto it, whatever the slew rate. So after EN rises the rail stays clamped
@@ -47,19 +69,19 @@ XMEP  pg    en    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4    ad=0.1218 a
 * through XSKP and releases the rail; no current flows in this part afterwards.
 XSN   sn    pg    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSK   sk    ibias vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSE   sk2   en    sk   vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSE   sk2   eni   sk   vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSH   sn    snb   sk2  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSR   sn    enb   vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * keeper weak against the reset XSR
 XSKP  sn    snb   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSIP  snb   sn    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSIP  snb   sn    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSIN  snb   sn    vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * rail to vss while EN is low and during the hold; W 1 keeps the rail within -5 mV of vss
 * against the 1.2 uA that Cc draws while zc falls
 XMRD  rail  snb   vss  vss sky130_fd_pr__nfet_01v8_lvt w=1    l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * zc pull-down during the hold, 1 uA
 XZB   zb    ibias vss  vss sky130_fd_pr__nfet_01v8_lvt w=20   l=2    ad=5.8 as=5.8 pd=40.58 ps=40.58
-XZE   zb2   en    zb   vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XZE   zb2   eni   zb   vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XZH   zc    snb   zb2  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Rise boost: 0.3 uA more tail from the release (sn) until the loop has closed (c1b low), so
@@ -70,66 +92,96 @@ XBS1  bb2   sn    bb   vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 a
 XBS2  bb3   c1b   bb2  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XBS3  tail  n1    bb3  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Loop-closed detector, on from EN until ready. The 3:1 pair trips at fb = VREF - 48 mV
+* Loop-closed detector, on from eni until latched. The 3:1 pair trips at fb = VREF - 48 mV
 * (static), against an offset sigma of 2.6 mV (40 mismatch samples at tt, ss_cold, sf_cold and
-* ff_hot): 18 sigma. Its 0.3 uA tail costs nothing once ready, and keeps its delay near 0.2 us
+* ff_hot): 18 sigma. Its 0.3 uA tail costs nothing once latched, and keeps its delay near 0.2 us
 * on a fb ramp of 0.2 V/us. c1o high = open.
 XC1S  c1s   ibias vss  vss sky130_fd_pr__nfet_01v8_lvt w=3    l=1    ad=0.87 as=0.87 pd=6.58 ps=6.58
-XC1E  c1e   en    c1s  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC1E  c1e   eni   c1s  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XC1G  c1t   n1    c1e  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XC1A  c1d   vref  c1t  vss sky130_fd_pr__nfet_01v8_lvt w=3    l=3    ad=0.87 as=0.87 pd=6.58 ps=6.58
 XC1B  c1o   fb    c1t  vss sky130_fd_pr__nfet_01v8_lvt w=9    l=3    ad=2.61 as=2.61 pd=18.58 ps=18.58
 XC1M  c1d   c1d   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=6    ad=0.58 as=0.58 pd=4.58 ps=4.58
 XC1N  c1o   c1d   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=6    ad=0.58 as=0.58 pd=4.58 ps=4.58
-* c1o held high while EN is low or once ready (detector off)
-XC1R  c1o   en    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC1Q  c1o   n1    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* skewed inverter, trips early in c1o's fall
-XC1IP cl    c1o   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XC1IN cl    c1o   vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC2IP c1b   cl    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* c1o held high while eni is low or once latched (detector off); switch and header as for pg.
+* XC1Q at L 2: at L 4 its channel charge lifted c1o 111 mV above VDD as n1 rose at EN's fall,
+* and at L 1 its fast pull-up kicked cl 157 mV above VDD at each latch.
+XC1H  c1h   vss   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC1R  c1o   eni   c1h  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC1Q  c1o   n1    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* skewed inverter, trips early in c1o's fall (PMOS L 1 against leakage, NMOS L 6)
+XC1IP cl    c1o   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC1IN cl    c1o   vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=6    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* c1o's rise at the latch kicks cl above VDD through the inverter's gate charge; 20 fF holds it.
+* MIM: 2 fF/um2 x (3.15)^2.
+XCCL  cl    vss   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XC2IP c1b   cl    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XC2IN c1b   cl    vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* timer: 40 nA into t while closed and not ready, about 1.8 us to VREF; reset while open
+* Timer: 40 nA into t while closed and not latched, about 4.5 us to VREF (five loop time
+* constants), so that the ring starts on a rail within 1% after the boost's overshoot; reset while open
 XTS   tsk   ibias vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.05 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XTC   tsk2  cl    tsk  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XTG   pd    n1    tsk2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPD  pd    pd    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPT  t     pd    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCT   t     vss   sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCT   t     vss   sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XRT1  t     c1b   xr   vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRT2  xr    n1    vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* timer against VREF, on from EN until ready; n1x high while t < VREF
+* timer against VREF, on from eni until latched; n1x high while t < VREF
 XC2S  c2s   ibias vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4.2  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC2E  c2e   en    c2s  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC2E  c2e   eni   c2s  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XC2G  c2t   n1    c2e  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XC2A  c2d   vref  c2t  vss sky130_fd_pr__nfet_01v8_lvt w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
 XC2B  n1x   t     c2t  vss sky130_fd_pr__nfet_01v8_lvt w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
 XC2M  c2d   c2d   c2v  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XC2N  n1x   c2d   c2v  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* Header off once ready: otherwise XC2M feeds 2.6 uA through XC2A and XC2B (t is high) into
+* Header off once latched: otherwise XC2M feeds 2.6 uA through XC2A and XC2B (t is high) into
 * n1x, which XN1K holds low.
-XC2H  c2v   ready vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPE  n1x   en    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC2H  c2v   lat   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* n1x high while eni is low; switch and header as for pg (a 0.42/4 switch lifted n1x to 2.40 V)
+XMPH  n1h   vss   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPE  n1x   eni   n1h  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Ready latch: n1 = NAND(en, n1b), low = ready. XN1K holds n1x low once ready, so the
+* Ready latch: n1 = NAND(eni, n1b), low = latched. XN1K holds n1x low once latched, so the
 * detector, timer and comparator can be switched off and a later dip of fb never clamps the
-* ring again; EN low clears it.
-XN1K  n1x   ready vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* skewed inverter, trips early in n1x's fall
-XN1P  n1b   n1x   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ring again; eni low clears it.
+XN1K  n1x   lat   vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* inverter, skewed to trip early in n1x's fall; PMOS L 1 against leakage, so less skew
+XN1P  n1b   n1x   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XN1N  n1b   n1x   vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN2P  n1    en    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN3P  n1    n1b   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN2N  n1    en    nx   vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN2P  n1    eni   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN3P  n1    n1b   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN2N  n1    eni   nx   vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XN3N  nx    n1b   vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * rdy in the rail domain (a gate above the rail keeps the PMOS off); L 2 for small crossover
 XMRP  rdy   n1    rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMRN  rdy   n1    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* ready in the VDD domain, gates CLK
-XRYP  ready n1    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRYN  ready n1    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* latched state in the VDD domain; a slow rise as for eni, for the header XC2H (c2v rose
+* 197 mV above VDD with a fast one)
+XLAH  lah   vss   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLAP  lat   n1    lah  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLAN  lat   n1    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* READY follows rdy by about 2.7 us (10.5 nA from VDD to VDD/2 on t2): the ring's first periods
+* after its release are up to 15% short (fs_cold, code 0: 326 ns against 382 ns, settled after
+* about 2 us), with the rail already within 0.3%. t2 is recharged at once when lat falls.
+XQR   t2    lat   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XQE   t2    lat   q1   vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XQS   q1    ibias vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* MIM: 2 fF/um2 x (3.65)^2 = 26.6 fF. It goes to vdd, so that t2 follows VDD up from 0: to vss
+* it held t2 low and READY high from VDD 0.5 V to 0.74 V on a 10 us ramp (ss_cold).
+XCQ   t2    vdd   sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+* ready = NOT t2 through three inverters: gates CLK in the level shifter and is the macro's
+* READY pin. With one, the slow fall of t2 on a rising VDD (100 us ramp, tt) gave READY a
+* 10 ns glitch low just after its rise.
+XR1P  r1    t2    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XR1N  r1    t2    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XR2P  r2    r1    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XR2N  r2    r1    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRYP  ready r2    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRYN  ready r2    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wire loads (route in um)
 CWts   ts   vss {wire0 + 5*wireum}
@@ -137,7 +189,13 @@ CWtail tail vss {wire0 + 20*wireum}
 CWd1   d1   vss {wire0 + 20*wireum}
 CWpg   pg   vss {wire0 + 60*wireum}
 CWzc   zc   vss {wire0 + 30*wireum}
-CWenb  enb  vss {wire0 + 30*wireum}
+CWenb  enb  vss {wire0 + 10*wireum}
+CWeni  eni  vss {wire0 + 60*wireum}
+CWea   ea   vss {wire0 + 5*wireum}
+CWeb   eb   vss {wire0 + 5*wireum}
+CWpgh  pgh  vss {wire0 + 5*wireum}
+CWc1h  c1h  vss {wire0 + 5*wireum}
+CWn1h  n1h  vss {wire0 + 5*wireum}
 CWsn   sn   vss {wire0 + 30*wireum}
 CWsnb  snb  vss {wire0 + 40*wireum}
 CWsk   sk   vss {wire0 + 5*wireum}
@@ -168,5 +226,12 @@ CWn1x  n1x  vss {wire0 + 15*wireum}
 CWn1b  n1b  vss {wire0 + 10*wireum}
 CWn1   n1   vss {wire0 + 60*wireum}
 CWnx   nx   vss {wire0 + 5*wireum}
+CWlat  lat  vss {wire0 + 30*wireum}
+CWlah  lah  vss {wire0 + 5*wireum}
+CWeih  eih  vss {wire0 + 5*wireum}
+CWt2   t2   vss {wire0 + 10*wireum}
+CWq1   q1   vss {wire0 + 5*wireum}
+CWr1   r1   vss {wire0 + 5*wireum}
+CWr2   r2   vss {wire0 + 5*wireum}
 
 .ends sylrosc_ldo

@@ -3,6 +3,7 @@ from __future__ import annotations
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -31,8 +32,8 @@ def random_ic(prefix: str, seed: int) -> str:
     return ".ic " + " ".join(parts)
 
 
-def rising_edges(t: np.ndarray, v: np.ndarray, level: float, start: float, stop: float) -> int:
-    """How many times v rises through level at a time in [start, stop)."""
+def edge_times(t: np.ndarray, v: np.ndarray, level: float, start: float, stop: float) -> np.ndarray:
+    """The times at which v rises through level, in [start, stop)."""
     t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
     if t.ndim != 1 or t.shape != v.shape or t.size < 2:
         raise spice.SimError("waveform: time and signal must be two equal columns of two points or more")
@@ -47,7 +48,90 @@ def rising_edges(t: np.ndarray, v: np.ndarray, level: float, start: float, stop:
     i = np.nonzero(up)[0]
     # crossing time by linear interpolation between the two samples
     tc = t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
-    return int(np.count_nonzero((tc >= start) & (tc < stop)))
+    return tc[(tc >= start) & (tc < stop)]
+
+
+def rising_edges(t: np.ndarray, v: np.ndarray, level: float, start: float, stop: float) -> int:
+    """How many times v rises through level at a time in [start, stop)."""
+    return int(edge_times(t, v, level, start, stop).size)
+
+
+def min_period_ratio(edges: np.ndarray, f_ref: float) -> float:
+    """Shortest period between consecutive edges, times f_ref (1 = the settled period)."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 2:
+        raise spice.SimError(f"{edges.size} CLK edges: no whole period to measure")
+    periods = np.diff(edges)
+    if not np.all(periods > 0):
+        raise spice.SimError("CLK edges out of order")
+    if not f_ref > 0:
+        raise spice.SimError(f"reference frequency {f_ref} is not positive")
+    return float(np.min(periods) * f_ref)
+
+
+def stress_nodes(prefix: str = "xdut") -> list[str]:
+    """Internal nets of the macro's schematic VDD-domain blocks (LDO and POR), as ngspice names them.
+
+    The joints between series segments of one long device (same gate, same width) are left out."""
+    nodes = []
+    for cell, inst in (("sylrosc_ldo", "xldo"), ("sylrosc_por", "xpor")):
+        text = (spice.ROOT / "cells" / f"{cell}.spice").read_text()
+        m = re.search(rf"^\.subckt\s+{cell}\s+(.*?)$(.*?)^\.ends", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+        if not m:
+            raise spice.SimError(f"no {cell} subcircuit in cells/{cell}.spice")
+        ports = {p.lower() for p in m.group(1).split() if "=" not in p}
+        found, touch = [], {}
+        for line in m.group(2).splitlines():
+            tok = line.lower().split()
+            if not tok or tok[0][0] not in "xc":
+                continue
+            if tok[0][0] == "c":
+                nets, key = tok[1:3], None
+            else:
+                model = next((i for i, x in enumerate(tok) if "sky130_fd_pr__" in x), None)
+                if model is None:
+                    continue
+                nets = tok[1:model]
+                # a MOS as (model, gate, width), so that series segments of one device match
+                key = (tok[model], nets[1], next((x for x in tok if x.startswith("w=")), "")) \
+                    if "fet" in tok[model] and len(nets) == 4 else None
+            for i, n in enumerate(nets):
+                touch.setdefault(n, []).append((key, i, tok[0][0]))
+                if n not in ports and n not in found and n not in ("0", "vss", "vdd"):
+                    found.append(n)
+
+        # A long device is drawn as one channel but modelled as series segments of L 20 (the
+        # kit's models end there): their joints are not nets, so they are left out.
+        def joint(n: str) -> bool:
+            mos = [(k, i) for k, i, kind in touch[n] if kind == "x"]
+            return (len(mos) == 2 and mos[0][0] is not None and mos[0][0] == mos[1][0]
+                    and sorted(i for _, i in mos) == [0, 2])
+
+        found = [n for n in found if not joint(n)]
+        if not found:
+            raise spice.SimError(f"{cell} has no internal net")
+        nodes += [f"{prefix}.{inst}.{n}" for n in found]
+    return nodes
+
+
+def stress_control(nodes: list[str]) -> tuple[str, str]:
+    """Save names and the measures of each node's highest value over VDD (so_<k> in volts)."""
+    save = " ".join(f"v({n})" for n in nodes)
+    meas = [f"let sd{k} = v({n}) - v(vdd)\nmeas tran so{k} max sd{k}\necho \"so{k} = $&so{k}\""
+            for k, n in enumerate(nodes)]
+    return save, "\n".join(meas)
+
+
+def overshoot_mv(fig: dict[str, float], nodes: list[str]) -> tuple[float, str]:
+    """Highest node over VDD in mV, and that node's name."""
+    vals = []
+    for k, n in enumerate(nodes):
+        key = f"so{k}"
+        if key not in fig:
+            raise spice.SimError(f"the run printed no overshoot for {n}")
+        vals.append(fig[key])
+    worst = int(np.argmax(vals))
+    return float(vals[worst] * 1e3), nodes[worst]
 
 
 def period_error(edges: list[float], f_ref: float) -> float:
@@ -58,7 +142,7 @@ def period_error(edges: list[float], f_ref: float) -> float:
     return float(np.max(np.abs(periods * f_ref - 1.0)) * 100)
 
 
-def deck(code: int, temp: float, vdd: float, f_ref_hz: float, seed: int, corner: str | None) -> tuple[str, float]:
+def deck(code: int, temp: float, vdd: float, f_ref_hz: float, seed: int, corner: str | None) -> tuple[str, float, float]:
     t_fall = T_EN + AFTER + (PERIODS + 1.5) / f_ref_hz
     t_en2 = t_fall + OFF
     stop = t_en2 + AFTER + (PERIODS + 2) / f_ref_hz
@@ -69,6 +153,7 @@ def deck(code: int, temp: float, vdd: float, f_ref_hz: float, seed: int, corner:
     for name, td in (("a", T_EN + AFTER), ("b", t_en2 + AFTER), ("p", T_EN + AIM), ("q", t_en2 + AIM)):
         meas += [f"meas tran {name}{k} when clkn=0.5 rise={k} td={td:.4e}" for k in range(1, PERIODS + 2)]
     echo = "\n".join(f'echo "{n}{k} = $&{n}{k}"' for n in "abpq" for k in range(1, PERIODS + 2))
+    stress_save, stress_meas = stress_control(stress_nodes())
     text = f"""sylrosc start-up: code {code}, {temp} C, VDD {vdd} V, seed {seed}
 * The corner's own temperature and supply; ring nodes at seeded random voltages; EN rises at
 * {T_EN:.3g} s, falls at {t_fall:.4g} s and rises again at {t_en2:.4g} s.
@@ -77,7 +162,7 @@ def deck(code: int, temp: float, vdd: float, f_ref_hz: float, seed: int, corner:
 .control
 set num_threads=1
 option temp={temp}
-save v(clk) v(xdut.rail) v(xdut.rdy)
+save v(clk) v(xdut.rail) v(xdut.rdy) v(vdd) {stress_save}
 tran {macro.MAXSTEP} {stop:.4e}
 set wr_singlescale
 set wr_vecnames
@@ -101,10 +186,11 @@ echo "c1 = $&c1"
 echo "c2 = $&c2"
 echo "c3 = $&c3"
 echo "c4 = $&c4"
+{stress_meas}
 .endc
 .end
 """
-    return text, t_en2
+    return text, t_fall, t_en2
 
 
 def read_wave(path: Path) -> dict[str, np.ndarray]:
@@ -127,7 +213,7 @@ def run(code: int, corner: str | None, temp: float, vdd: float, seed: int, folde
     ref = macro.simulate(code, temp, vdd, macro.rail_guess(code), folder, corner, settle_us=REF_SETTLE_US)
     f_ref = ref.f_mhz * 1e6
     print(f"# reference: code {code}, f_ref = {ref.f_mhz:.4f} MHz", flush=True)
-    text, t_en2 = deck(code, temp, vdd, f_ref, seed, corner)
+    text, t_fall, t_en2 = deck(code, temp, vdd, f_ref, seed, corner)
     names = [f"{p}{k}" for p in "abpq" for k in range(1, PERIODS + 2)]
     names += ["rail_min", "t_rdy", "t_rdy2", "rail_at_rdy", "c1", "c2", "c3", "c4"]
     name = f"startup_code{code:02d}_seed{seed}"
@@ -149,11 +235,20 @@ def run(code: int, corner: str | None, temp: float, vdd: float, seed: int, folde
              for t0, t1 in ((T_EN, fig["t_rdy"]), (t_en2, fig["t_rdy2"]))]
     print(f"# CLK edges before rdy: {early[0]} (enable), {early[1]} (re-enable)", flush=True)
 
+    # every CLK period after each rdy rise, up to EN's fall and to the end
+    after = [edge_times(wave["time"], wave["v(clk)"], vdd / 2, t0, t1)
+             for t0, t1 in ((fig["t_rdy"], t_fall), (fig["t_rdy2"], wave["time"][-1]))]
+    shortest = min(min_period_ratio(e, f_ref) for e in after)
+    nodes = stress_nodes()
+    over, where = overshoot_mv(fig, nodes)
+    print(f"# shortest period after rdy {shortest:.4f} of the settled one; highest node over VDD "
+          f"{over:.1f} mV ({where})", flush=True)
+
     # first whole CLK period after each rdy rise against the settled period: one edge in the ring
     # gives about 1, three edges about 0.33
     first_ratio = min((fig["c2"] - fig["c1"]) * f_ref, (fig["c4"] - fig["c3"]) * f_ref)
     return {"err_pct": worst, "err_10us_pct": aim, "first_ratio": first_ratio,
-            "early_edges": sum(early), "rail_min_mv": fig["rail_min"] * 1e3,
+            "early_edges": sum(early), "min_period_ratio": shortest, "overshoot_mv": over, "rail_min_mv": fig["rail_min"] * 1e3,
             "rail_at_rdy_v": fig["rail_at_rdy"], "t_rdy_us": (fig["t_rdy"] - T_EN) * 1e6,
             "t_rdy2_us": (fig["t_rdy2"] - t_en2) * 1e6, "f_ref_mhz": ref.f_mhz,
             "first_mhz": means["a"], "reen_mhz": means["b"]}

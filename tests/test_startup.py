@@ -81,3 +81,18 @@ def test_wave_file(tmp_path):
     short.write_text(" time v(clk)\n 0 0 7\n 1e-9 1.8 7\n")
     with pytest.raises(spice.SimError):
         startup.read_wave(short)
+
+
+def test_edge_times_and_shortest_period():
+    print("edges of a clock whose second period is 10% short: times and the shortest ratio")
+    t = np.linspace(0, 1e-6, 10001)
+    edges = [100e-9, 350e-9, 575e-9, 825e-9]
+    v = np.zeros_like(t)
+    for a in edges:
+        v[(t >= a) & (t < a + 100e-9)] = 1.8
+    found = startup.edge_times(t, v, 0.9, 0.0, 1e-6)
+    assert found == pytest.approx(edges, abs=0.2e-9)
+    assert startup.min_period_ratio(found, 4e6) == pytest.approx(0.9, abs=0.002)
+    # the short period first instead of second
+    assert startup.min_period_ratio(np.array([0, 225e-9, 475e-9]), 4e6) == pytest.approx(0.9)
+    assert startup.edge_times(t, v, 0.9, 0.4e-6, 0.8e-6).size == 1
