@@ -1,5 +1,5 @@
 # sylrosc: trimmed 4.00 MHz clock macro on SKY130.
-# make run      the trim search at a corner (default tt): code, frequency, supply current
+# make run      the trim search at a corner (default tt) on the extracted core: code, frequency, supply current
 # make predict  the characterisation at every corner: predicted f(rail), drift, ladder taps
 # make ladder   writes cells/sylrosc_ladder.spice from the last prediction's rails
 # make sim      one sign-off bench at one corner: make sim BENCH=trim CORNER=tt
@@ -25,7 +25,8 @@ venv: $(VENV)/.installed
 
 .PHONY: venv run extract predict ladder sim layout pictures crossings slow-settling datasheet plots pytest signoff test clean
 
-run: venv
+# the drawn blocks as extracted, as the sign-off run simulates them
+run: venv extract
 	$(PYTHON) -m sylrosc.trim --corner $(CORNER)
 
 # Prediction error (f predicted / f macro - 1), one-sided, so the range's margin is too. The
@@ -38,9 +39,13 @@ run: venv
 # at least the margin asked for and was not rewritten (design notes, "The prediction within 10%").
 PREDICT_ERROR ?= 0.0515 0.0688
 
-# the extracted stage and ring that the characterisation reads
+# every drawn block extracted into build/extracted: the Python benches and the characterisation read them
+ANALOG := signoff/sylrosc_ring.toml signoff/sylrosc_ls.toml
+
 extract: layout venv
-	signoff extract signoff/sylrosc_ring.toml
+	@for tool in signoff magic netgen; do command -v $$tool >/dev/null 2>&1 || { \
+		echo "make extract: $$tool is not on PATH (the extraction needs the sign-off tool, Magic and netgen)" >&2; exit 1; }; done
+	@for c in $(ANALOG); do signoff extract $$c || exit 1; done
 
 predict: extract
 	$(PYTHON) -m sylrosc.predict --out build/predict --jobs 2 --error $(PREDICT_ERROR)
@@ -84,6 +89,21 @@ crossings: layout venv
 	grep -hE "^(loop|startup|ls) |^row " build/crossings/loop.log build/crossings/startup.log build/crossings/ls.log; \
 	if [ -n "$$failed" ]; then echo "make crossings: failed:$$failed (logs in build/crossings)" >&2; exit 1; fi
 
+# Power-on ramps, outside CI (figures recorded in the design notes): VDD from 0 in 10 us and in
+# 100 us at every corner, and a brown-out (VDD to 1.0 V for 20 us and back) at every corner, EN
+# tied high, code 63; two runs at a time. Each run's figures are in build/poweron/NAME.log.
+POWERON_CORNERS := tt ss_cold ff_hot sf_cold fs_cold
+
+.PHONY: poweron-ramps
+poweron-ramps: venv
+	@rm -rf build/poweron; mkdir -p build/poweron; \
+	for c in $(POWERON_CORNERS); do for r in 10 100; do echo "$$c ramp$${r}us --ramp-us $$r"; done; \
+	  echo "$$c dip --dip 1.0,20"; done | \
+	xargs -P 2 -L 1 sh -c 'python3 -m sylrosc.poweron --corner $$0 --code 63 $$2 $$3 --out build/poweron/$$0_$$1 \
+	  > build/poweron/$$0_$$1.log 2>&1 || echo "make poweron-ramps: $$0 $$1 failed (build/poweron/$$0_$$1.log)" >&2'; \
+	grep -H -E "^(early_edges|min_period_ratio|err_pct|overshoot_mv|t_ready_us) " build/poweron/*.log; \
+	! grep -L "^err_pct " build/poweron/*.log | grep -q .
+
 # The slow-settling case (design review R5), planted in a copy of the project and run at one corner:
 # the startup row must fail on it.
 slow-settling: layout venv
@@ -120,7 +140,7 @@ pytest: venv
 
 # every configuration in signoff/, drawn blocks first; a FAIL or ERROR in any fails the target
 CONFIGS := signoff/sylrosc_ring.toml signoff/sylrosc_ls.toml signoff/sylrosc.toml
-JOBS ?= 8
+JOBS ?= $(shell nproc)
 
 signoff: venv layout model
 	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; \

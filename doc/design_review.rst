@@ -197,3 +197,146 @@ margin or hides a fault from every row, *low* costs time or reporting only.
      - high
      - rdy waits for the loop to close, then a timer.
      - ``startup_one_edge`` at every corner, codes 0 and 63
+
+Review of the built macro
+-------------------------
+
+Held once every row of the specification was met on the drawn ring and level shifter. The
+reviewers ran the whole CI, the README's command, held-out stages, VDD ramps, EN and TRIM edges,
+supply steps and a supply-rejection AC, six mutants of the trim logic, broken flow constraints and
+the planted logic fault in the boot run, and read every cell, script and document. Every row was
+met. The findings are failures in the macro's ordinary life that no row saw (R27 to R40), and
+faults in the plan restated after them (R41 to R46).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 32 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R27
+     - fs, 70 C, 1.98 V: 5.1 uA with EN low and 10.2 uA running. Every VDD-domain PMOS at L 0.35
+       that is off with VDD across it leaks up to 467 nA.
+     - high
+     - Every such PMOS is at least 1 um long (2 um where it is off with EN low), or sits in a
+       stack. The power-on reset's and the LDO's remaining leakage is most of what is left.
+     - ``idle_current`` (EN low, 70 C, 1.98 V, every corner, at most 100 nA) and
+       ``hold_current`` (largest running current over the hold grid, every corner, at most 5 uA)
+   * - R28
+     - VDD ramped with EN tied high: ready is set at VDD 0.54 V and CLK runs 1.8 to 3.3 times
+       fast.
+     - high
+     - A power-on reset (``sylrosc_por``) holds every latch, clamp and gate that EN resets until
+       VDD is valid (rising threshold 1.32-1.53 V over corners and mismatch, with hysteresis).
+     - ``poweron`` bench at tt, ff_hot and fs_cold: ``poweron_early_edges``,
+       ``poweron_min_period``, ``poweron_error``; ``make poweron-ramps`` (10 us and 100 us ramps,
+       brown-out), recorded in ``doc/notes.md``
+   * - R29
+     - EN falling 1.5 ns after a CLK rise leaves a 2.35 ns high phase.
+     - high
+     - A latch transparent while the shifted clock is low gates CLK, as a clock-gating cell
+       does. Its ``gate`` output keeps the LDO on until it has closed.
+     - ``ls_gate_phase`` and ``ls_gate_end`` in ``signoff/sylrosc_ls.toml`` (EN falling at
+       eight phases)
+   * - R30
+     - The rail follows VDD at about 0 dB from 300 kHz to 1 MHz. A 50 mV step moves CLK by 8.5%.
+     - high
+     - Not fixed yet: the supply rejection is the next piece of work, with the LDO drawn.
+     - ``signoff/pending`` (``supply_rejection``)
+   * - R31
+     - fs_cold, 1.98 V: each EN rise lifts n1x to 2.40 V and pg to 2.07 V.
+     - medium
+     - Short switches in series with long always-on devices, slowed enables, and capacitance on
+       the nodes that EN's edge couples onto.
+     - ``startup_overshoot`` (at most 100 mV above VDD, every corner, codes 0 and 63)
+   * - R32
+     - CLK constrained on a port that does not exist passes every flow row.
+     - high
+     - The report counts the clocks on ports, unclocked register pins and unconstrained
+       endpoints. Any count of clocks but two, or a slack of 1e30 or more, fails the bench.
+     - ``flow_violations``; the flow bench's own checks
+   * - R33
+     - The flow's slacks come from the wire-load model. 537 drivers are unannotated.
+     - medium
+     - The SPEF is written and read back. More unannotated drivers than ports fail the bench.
+     - ``flow_setup_slack``, ``flow_hold_slack``
+   * - R34
+     - The planted logic fault ends one code off and still passes the boot row.
+     - medium
+     - ``boot.search_error`` compares the final code with the codes that the logic's own search
+       may keep, from the model's counts.
+     - ``boot_search``; the fault fails it at fs_cold on a copy (``doc/notes.md``)
+   * - R35
+     - CLK constrained at 150 ns, while code 63 at ff_hot runs at 130 ns.
+     - low
+     - 125 ns.
+     - ``flow_setup_slack``
+   * - R36
+     - The model's loop time constant uses the typical corner's load at every corner.
+     - low
+     - The corner's own fitted load.
+     - ``model_agreement``, ``boot_trim``
+   * - R37
+     - A copy of the logic without the acknowledge wait passes every check.
+     - medium
+     - The bench stops CLK inside a window with EN high, then restarts it or drops EN.
+     - ``logic_bench``; planted fault ``tests/faults/trim_no_ack_wait.patch``
+   * - R38
+     - ``make run`` simulates the ring's schematic (code 16 at tt against the sign-off's 34).
+     - medium
+     - The README's commands and every Python bench take the drawn blocks as extracted, and
+       print each block's netlist.
+     - pytest ``tests/test_netlist.py``
+   * - R39
+     - With the older Icarus first on PATH the boot bench fails with only "ngspice exited 1".
+     - low
+     - The benches and CI check the Icarus version against the one that d_cosim runs, and name
+       it in the error.
+     - ``.ci/run``; pytest ``tests/test_rtl.py`` (a fake version 12)
+   * - R40
+     - The prediction's error has no fixed sign across stages (-3.6 to +3.1% on held-out stages).
+     - low
+     - None needed while the ladder's margin holds the measured error on both sides. A new stage
+       is checked against its own ring before its ladder is derived.
+     - ``prediction``
+   * - R41
+     - Even with a perfect power-on reset, the first period after ready is 0.852 of the settled
+       one at fs_cold, code 0.
+     - high
+     - READY follows rdy by about 2.7 us, so CLK starts once the ring, released from its parked
+       state, has settled. The ready timer is longer too.
+     - ``startup_min_period`` (at least 0.95, every corner, codes 0 and 63),
+       ``poweron_min_period``
+   * - R42
+     - The trim logic keeps 18 flops on CLK after DONE, about 1.9 uA in no budget.
+     - high
+     - An integrated clock-gating cell stops CLK inside the logic once DONE.
+     - ``flow_idle_current`` (at most 0.2 uA, from the flow's power report)
+   * - R43
+     - CI on a 2-core machine: 224 core-minutes and more with the new benches pass the
+       120-minute stop.
+     - medium
+     - A table of core-minutes a bench, summing to at most 170. Speed changes are measured
+       before they are taken (``doc/notes.md``).
+     - README run-time table, from the last CI run
+   * - R44
+     - A stage whose current is set by IBIAS runs slower on a higher rail, which reverses the
+       code order.
+     - high
+     - For the bias-compensated stage, when it is built: f must rise with the code at every
+       corner.
+     - ``signoff/pending`` (the compensated stage is not built yet)
+   * - R45
+     - VDD dips below the power-on threshold during the search, and the logic keeps a wrong
+       code.
+     - high
+     - READY is a pin of the macro, and the logic takes READY low as EN low.
+     - ``logic_bench`` (READY falling inside a window)
+   * - R46
+     - -20 dB of supply rejection leaves 2.2% of a 50 mV step at sf_cold, code 0, not 1.5%.
+     - low
+     - The row stays at -20 dB and its consequence is stated. -24 dB would hold 1.5%.
+     - ``signoff/pending`` (``supply_rejection``), with R30

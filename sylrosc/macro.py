@@ -12,7 +12,10 @@ VREF = 0.60
 IBIAS = 100e-9
 CLOAD = "20f"
 SETTLE_US = 3.0     # rail load step and loop settling before the first counted edge
-CYCLES = 10         # whole CLK cycles measured
+# Whole CLK cycles measured. Five in place of ten cut a run by a quarter (28 to 21 s at tt, code
+# 34), and moved f by +0.005% there and +0.16% at sf_cold, code 63, from a first run's rough sink
+# (design notes, "CI within 170 core-minutes").
+CYCLES = 5
 # Time step: trtol=1 with a 1 ns ceiling gave 4.1431 MHz against 4.1375 MHz with a forced 0.1 ns
 # step (+0.13%, 40 s against 176 s); a forced 0.5 ns step gave +0.47% (design notes).
 # KLU solver: the same figures as Sparse 1.3 in 10-19% less time (hold deck at tt, loop deck at

@@ -13,7 +13,9 @@ from typing import Callable
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "sylrosc.limits.toml"
-CELLS = ["sylrosc_stage", "sylrosc_ring", "sylrosc_ldo", "sylrosc_ladder", "sylrosc_ls", "sylrosc"]
+CONFIG = ROOT / "signoff" / "sylrosc.toml"
+EXTRACTED = ROOT / "build" / "extracted"
+CELLS = ["sylrosc_stage", "sylrosc_ring", "sylrosc_por", "sylrosc_ldo", "sylrosc_ladder", "sylrosc_ls", "sylrosc"]
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -99,8 +101,61 @@ def in_signoff() -> bool:
     return bool(os.environ.get("SIGNOFF_HEADER")) and bool(os.environ.get("SIGNOFF_NETLIST"))
 
 
+def drawn_cells() -> list[str]:
+    """The blocks that the models configuration simulates as extracted (its cells with a layout)."""
+    if not CONFIG.is_file():
+        raise InputError(f"no configuration {CONFIG}")
+    with CONFIG.open("rb") as fh:
+        data = tomllib.load(fh)
+    return [c["name"] for c in data.get("cell", []) if c.get("layout")]
+
+
+def netlists() -> list[tuple[str, str, Path]]:
+    """Each block's netlist as the sign-off run takes it, as (block, kind, path).
+
+    Drawn blocks come first and as extracted, so that ngspice keeps them over a schematic of the
+    same name; the others are the schematics in cells/."""
+    drawn = drawn_cells()
+    out = []
+    for cell in drawn:
+        path = EXTRACTED / f"{cell}.spice"
+        if not path.is_file():
+            raise InputError(f"no extracted netlist {path}: run `make extract` first "
+                             "(the layout, then Magic's extraction through the sign-off tool)")
+        out.append((cell, "extracted", path))
+    for cell in CELLS:
+        path = ROOT / "cells" / f"{cell}.spice"
+        if cell not in drawn and path.is_file():
+            out.append((cell, "schematic", path))
+    return out
+
+
+def describe_netlist() -> str:
+    """One line naming where each block's netlist came from."""
+    if in_signoff():
+        path = Path(os.environ["SIGNOFF_NETLIST"])
+        if not path.is_file():
+            raise SimError(f"the sign-off tool named {path}, which does not exist")
+        text = path.read_text()
+        found = re.findall(r"^\*\s+(sylrosc\w*)(, extracted by Magic)?\s*$", text, re.MULTILINE)
+        parts = [f"{cell} {'extracted' if how else 'schematic'}" for cell, how in found]
+        return "# netlist (sign-off tool's): " + (", ".join(parts) or "no block named")
+    def shown(path: Path) -> str:
+        return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+    return "# netlist: " + ", ".join(f"{cell} {kind} ({shown(path)})" for cell, kind, path in netlists())
+
+
+_described = False
+
+
 def preamble(corner_name: str | None = None, temp: float | None = None) -> str:
-    """Header plus cells: the sign-off tool's files when run by it, else our own."""
+    """Header plus cells: the sign-off tool's files when run by it, else our own, with the drawn
+    blocks as extracted as the sign-off run takes them."""
+    global _described
+    if not _described:
+        print(describe_netlist(), flush=True)
+        _described = True
     if in_signoff():
         hdr, net = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         for f in (hdr, net):
@@ -115,10 +170,8 @@ def preamble(corner_name: str | None = None, temp: float | None = None) -> str:
     if corner_name is None:
         raise InputError("no corner given and not run by the sign-off tool")
     text = header(corner_name, temp)
-    for cell in CELLS:
-        path = ROOT / "cells" / f"{cell}.spice"
-        if path.is_file():
-            text += f".include {path}\n"
+    for _, _, path in netlists():
+        text += f".include {path}\n"
     return text
 
 
@@ -202,14 +255,15 @@ def setup(corner_name: str) -> dict:
     env = os.environ
     if in_signoff() and env.get("SIGNOFF_CORNER") == corner_name and env.get("SIGNOFF_PROCESS"):
         try:
-            return {"name": corner_name, "process": env["SIGNOFF_PROCESS"],
-                    "vdd": float(env["SIGNOFF_VDD"]), "temp": float(env["SIGNOFF_TEMP"])}
+            c = {"name": corner_name, "process": env["SIGNOFF_PROCESS"],
+                 "vdd": float(env["SIGNOFF_VDD"]), "temp": float(env["SIGNOFF_TEMP"])}
         except (KeyError, ValueError):
             raise InputError(f"the sign-off tool gave corner {corner_name} without a number for "
                              "SIGNOFF_VDD or SIGNOFF_TEMP")
-    c = corner(corner_name)
-    if not in_signoff():
-        pdk_root()
+    else:
+        c = corner(corner_name)
+        if not in_signoff():
+            pdk_root()
     return c
 
 

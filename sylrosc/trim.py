@@ -114,7 +114,6 @@ def report(s: Search, best: int) -> dict[str, float]:
         "headroom_codes": min(best, 63 - best),
         # continuous, so that mismatch samples move it
         "headroom_exact_codes": min(target_position(f, best), 63 - target_position(f, best)),
-        "f_mid_mhz": s.f(MID_CODE),
         "rail_v": r.rail_v,
         "rprobe_kohm": r.rprobe_kohm,
     }

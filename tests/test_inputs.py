@@ -120,7 +120,7 @@ def test_short_run_is_rerun_longer(monkeypatch, tmp_path):
     monkeypatch.setattr(spice, "execute", fake)
     r = macro.simulate(0, 27.0, 1.8, 0.75, tmp_path, "tt")
     assert len(stops) == 2 and stops[0] != stops[1]
-    assert abs(r.f_mhz - 4.0) < 1e-9
+    assert abs(r.f_mhz - macro.CYCLES / 2.5) < 1e-9      # CYCLES cycles in 2.5 us
 
 
 def test_other_failure_is_not_rerun(monkeypatch, tmp_path):
@@ -135,3 +135,29 @@ def test_other_failure_is_not_rerun(monkeypatch, tmp_path):
     with pytest.raises(spice.SimError):
         macro.simulate(0, 27.0, 1.8, 0.75, tmp_path, "tt")
     assert len(calls) == 1
+
+
+def test_ladder_table_keeps_the_string(tmp_path):
+    out = tmp_path / "ladder.spice"
+    assert ladder.main(["--table", str(ROOT / "cells" / "sylrosc_ladder.spice"), "--out", str(out)]) == 0
+    def body(text):
+        return [ln for ln in text.splitlines() if not ln.startswith(("* Command:", "* body-sha256:"))]
+
+    assert body(out.read_text()) == body((ROOT / "cells" / "sylrosc_ladder.spice").read_text())
+
+
+def test_ladder_table_rejects_bad_files(tmp_path, capsys):
+    out = tmp_path / "ladder.spice"
+    good = (ROOT / "cells" / "sylrosc_ladder.spice").read_text().splitlines()
+    short = [ln for ln in good if not ln.startswith("*    63 ")]
+    swapped = list(good)
+    i = next(k for k, ln in enumerate(good) if ln.startswith("*     5 "))
+    swapped[i], swapped[i + 1] = swapped[i + 1], swapped[i]
+    cases = {"missing.spice": None, "hand.spice": good[2:], "short.spice": short, "swapped.spice": swapped}
+    for name, lines in cases.items():
+        path = tmp_path / name
+        if lines is not None:
+            path.write_text("\n".join(lines) + "\n")
+        assert ladder.main(["--table", str(path), "--out", str(out)]) == 2
+        assert "sylrosc.ladder: error:" in capsys.readouterr().err
+        assert not out.exists()

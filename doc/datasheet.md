@@ -57,11 +57,13 @@ run of every configuration of commit b758064 on a clean clone (`.ci/run`, finish
 | start-up, worst of 8 periods after 20 us | at most 2% | 0.083% | ss_cold, code 63 | 1.92% | extracted |
 | model against the transistors, code 32 | at most 15% | 2.9% | ss_cold | 12.1% | model and extracted |
 | boot code against the model's best code | at most 1 code | 0 codes | every corner | 1 code | model and RTL (d_cosim) |
-| RTL bench failures | 0 | 0 of 1238 checks | | | RTL |
-| unknown outputs after reset | 0 | 0 in 170 samples | | | RTL |
-| setup slack, slow Liberty, 5% derate | at least 0 ns | 144.9 ns | ss_100C_1v60 | 144.9 ns | flow |
-| hold slack, fast Liberty, 5% derate | at least 0 ns | 0.0979 ns | ff_n40C_1v95 | 0.0979 ns | flow |
-| routing and rule violations | 0 | 0 | | | flow |
+| boot code against the codes the search can keep | 0 codes | 0 codes | every corner | 0 codes | model and RTL (d_cosim) |
+| RTL bench failures | 0 | 0 of 1634 checks | | | RTL |
+| unknown outputs after reset | 0 | 0 in 176 samples | | | RTL |
+| setup slack, slow Liberty, 5% derate | at least 0 ns | 118.7 ns | ss_100C_1v60 | 118.7 ns | flow |
+| hold slack, fast Liberty, 5% derate | at least 0 ns | 0.143 ns | ff_n40C_1v95 | 0.143 ns | flow |
+| routing and rule violations, unclocked pins, unconstrained endpoints | 0 | 0 | | | flow |
+| trim logic's current after DONE, CLK at 4.00 MHz | at most 0.2 uA | 0.161 uA | tt_025C_1v80 | 0.039 uA | flow |
 | best code inside the range | at least 4 codes | 6 codes | ss_cold | 2 codes | extracted |
 | trim step at the best code | at most 2.0% | 1.78% | sf_cold | 0.22% | extracted |
 | first CLK period after rdy against the settled one | at least 0.6 | 0.852 | fs_cold, code 0 | 0.25 | extracted |
@@ -199,6 +201,7 @@ nearest code rather than on the highest code below 4.00 MHz. DONE then rises and
 | clk | input | 1 | the macro's CLK |
 | rst_n | input | 1 | asynchronous reset, active low, released through a synchroniser in each domain |
 | en | input | 1 | low aborts the search at once, as rst_n does; the search starts again when it rises |
+| ready | input | 1 | the macro's READY; low acts as en low |
 | trim | output | 6 | the code for TRIM5..TRIM0; 32 while the search starts |
 | done | output | 1 | high once the code is final |
 | busy | output | 1 | high while the search runs |
@@ -212,8 +215,10 @@ nearest code rather than on the highest code below 4.00 MHz. DONE then rises and
 | step | REFCLK | 3 | trials 0 to 5, then 6 (count code 0) and 7 (count k+1) |
 | code, trim | REFCLK | 6 | kept bits, and the code under trial |
 | count_k | REFCLK | 12 | count of code k, for the seventh step |
+| done_sync | CLK, gated | 2 | done brought into the CLK domain; high closes the clock gate |
 
-Connect EN to the macro and to the logic together, and drive TRIM5..TRIM0 from trim. The window
+Connect EN to the macro and to the logic together, the macro's READY to ready, and drive
+TRIM5..TRIM0 from trim. The window
 is brought into the CLK domain through two flops, and the count is read in the REFCLK domain only
 after the ack toggle has come back through two flops, so a count that changes while it is read
 can never be taken (a torn count). Each step spends one REFCLK period for the rail to settle after
@@ -225,19 +230,34 @@ ends on code 0 spends one window more, on code 0 itself (3.03 ms in an earlier r
 
 The count has a resolution of one CLK period in 977 and the window edge adds up to one more, so
 where 4.00 MHz lies almost halfway between two codes (their errors differ by less than about
-0.25% of f) the search can keep the farther one. An earlier boot run at ss_cold, with the
+0.25% of f) the search can keep the farther one. The boot bench checks the code against every
+code that the search can keep from the model's own counts: at fs_cold codes 27 and 28 count
+968.3 and 981.3 against 977, so only 28 may be kept, and a search without the seventh step
+(27) fails. An earlier boot run at ss_cold, with the
 one-mean-Co model, kept code 52 (+0.89%) where code 51 (-0.66%) was nearer. REF_CYCLES = 16
 halves this and doubles the boot time.
 
 The search waits for CLK before it opens a window. If CLK stops while EN is high, the search waits
-with busy high and done low until EN falls. In this macro CLK stops only with EN low.
+with busy high and done low, and the code does not move, until CLK returns or EN falls. A window
+that CLK left early is counted short, so drop EN after such a stop to search again. READY falls
+when VDD dips below the macro's power-on threshold, and the search then restarts from the MSB
+after the same wait as from EN.
+
+Two CLK cycles after DONE rises, an integrated clock-gating cell (sky130_fd_sc_hd__dlclkp_1)
+stops CLK inside the logic, so that only the gate's own clock pin and the REFCLK domain still
+toggle. Any reset (RST_N, EN or READY low) opens the gate again. The gate's enable comes from a
+flop on the gated clock and is timed against CLK at the gate.
 
 | logic figure | value | from |
 |---|---|---|
-| cells (sky130hd) | 677 instances, 4852 um2 | `signoff sim signoff/sylrosc.toml flow`, 2026-12-25 |
-| clocks as constrained | CLK 150 ns (6.7 MHz covers the top codes), REFCLK 30.5 us, asynchronous | flow/constraint.sdc |
-| worst setup slack, ss_100C_1v60 Liberty, 5% derate | 144.9 ns | same run |
-| worst hold slack, ff_n40C_1v95 Liberty, 5% derate | 0.098 ns | same run |
+| cells (sky130hd) | 649 instances, 4850 um2 | `signoff sim signoff/sylrosc.toml flow`, 2026-12-26 |
+| clocks as constrained | CLK 125 ns (8 MHz covers code 63 at ff_hot, 7.67 MHz), REFCLK 30.5 us, asynchronous | flow/constraint.sdc |
+| clocks on ports, unclocked register pins, unconstrained endpoints | 2, 0, 0 | same run |
+| drivers without extracted parasitics | 8 (at most the 13 ports) | same run, SPEF written and read back |
+| worst setup slack, ss_100C_1v60 Liberty, 5% derate | 118.7 ns | same run |
+| worst hold slack, ff_n40C_1v95 Liberty, 5% derate | 0.143 ns | same run |
+| clock gate enable, setup and hold slack | 123.1 ns, 0.556 ns | same run |
+| supply current after DONE, CLK at 4.00 MHz, tt_025C_1v80 Liberty | 0.161 uA (0.290 uW) | same run |
 
 The kit's fastest standard-cell Liberty is at 1.95 V, 30 mV below the top of the supply range.
 The 5% derate is taken to cover it.
@@ -253,7 +273,7 @@ block.
 |---|---|---|
 | code | -1 reads TRIM5..TRIM0 (thresholds at VDD/2); 0-63 overrides the pins; any other value stops the simulator | the user |
 | beta0 .. beta63 | the ladder's ratio V(fb)/V(rail) at each code, so rail = VREF/beta | operating points of the ladder cell at the corner |
-| tau | the rail's first-order time constant (0.78-0.83 us) | a code step 32 to 33 of the LDO and ladder, loaded as the ring loads them |
+| tau | the rail's first-order time constant (0.77 us at ff_hot to 0.89 us at ss_cold) | a code step 32 to 33 of the LDO and ladder, loaded by the corner's own ring current at code 32 (C.rail.f from the fit) |
 | lnf0 .. lnf3, rail_mid, rail_lo, rail_hi | ln f as a cubic in the rail, held inside the fitted range | the quasi-static ring of the listed ring at five rails, slowed by the level shifter's share of the period |
 
 The oscillator is a quadrature pair with amplitude control, and CLK = VDD (1 + tanh(x/0.05))/2

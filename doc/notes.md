@@ -394,6 +394,67 @@ follows VDD through the pass device, and the loop-closed detector, which only as
 reached VREF, lets ready through while the rail is still high. Not mended: the datasheet tells the integrator to start the macro from EN once VDD has settled, which
 gives at most 1.14 times the trimmed frequency on the first periods after ready.
 
+**The flow passed with CLK constrained on a port that does not exist** (design review R32). The
+report printed only the worst slacks, and STA made the missing clock a virtual one (STA-0366 is a
+warning), so setup slack read 29515 ns and nothing failed. Fix: the report counts the clocks that
+sit on a port, lists unclocked register pins and unconstrained endpoints (check_setup), and adds
+both counts to flow.violations. The bench fails on any count of clocks but two and on a slack of
+1e30 or more (STA prints an untimed pin's slack as inf). On the routed database of this flow with
+the clock moved to a missing port (openroad with flow/report.tcl): 1 clock on a port, 20
+unclocked pins, 22 unconstrained endpoints, and the bench stops with "the constraints put 1
+clocks on the design's ports".
+
+**The flow's slacks came from the Liberty wire-load model** (R33): the report extracted the
+routed wires but never read them. Fix: write the SPEF and read it back, as the stock final report
+does, and fail when more drivers than ports lack parasitics. `signoff sim signoff/sylrosc.toml
+flow` (CLK at 125 ns, R35): 8 unannotated drivers of 13 ports, setup slack 118.7 ns
+(ss_100C_1v60), hold slack 0.143 ns (ff_n40C_1v95).
+
+**The trim logic clocked 18 flops at 4 MHz for good after DONE** (R42). Fix: an integrated
+clock-gating cell (sky130_fd_sc_hd__dlclkp_1) on CLK, closed by DONE brought into the gated
+domain through two flops, and any reset opens it. In the flow's power report (tt_025C_1v80, CLK at
+4.00 MHz, REFCLK at 32.768 kHz, inputs static, the gate's output held still as the RTL bench
+shows after DONE): 0.161 uA. With the gate's output left toggling, the same report gave
+3.81 uA, 1.7 uA of it in the three clkbuf_16 that clock-tree synthesis puts behind the gate,
+which run only during the search. The report leaves out the logic's CLK input net (7.7 fF of
+pin and wire in the SPEF, 55 nA at 4 MHz and 1.8 V), which the macro's CLK driver charges and
+which lies inside the 20 fF that the macro's current figures load CLK with. The first synthesis
+failed because `cell` is a keyword of SystemVerilog, so the instance is named gate_cell.
+
+**A copy of the logic without the acknowledge wait passed the RTL bench** (R37), because no case
+stopped CLK inside a window with EN high. Fix: two cases stop CLK inside a window, then restart
+it or drop EN, and check that the code and DONE hold while CLK is stopped. On a copy with the
+wait removed (`tests/faults/trim_no_ack_wait.patch`, `python3 -m sylrosc.rtl`, seed 1): 137
+failures in 1638 checks. On copies with READY ignored and with the gate held open: 13 and 82
+failures.
+
+**The boot row passed the logic's planted fault** (R34). Without the seventh step the search at
+fs_cold ends on code 27 (-0.85%) against 28, and boot_trim allows one code. Fix: boot.search_error
+compares the final code with the codes that the logic's own search can keep, computed from the
+model's counts with the k+1 rule and a count within 1.1 of f times the window. At fs_cold the
+counts are 968.28 (code 27) and 981.28 (code 28) against 977, so only 28 may be kept. On a copy
+with `tests/faults/trim_no_nearer_step.patch` applied (`signoff sim signoff/sylrosc.toml boot
+--corner fs_cold`): code 27, search_error 1 (boot_search missed) and code_error 1 (boot_trim
+met). Without the patch: code 28 and search_error 0. Unpatched, every corner ended on the one code
+that may be kept (tt 32, ss_cold 55, ff_hot 7, sf_cold 48, fs_cold 28, search_error 0). These
+runs used the cells and drawn blocks of 0fc1cc9.
+
+**The model's loop time constant used the typical corner's load at every corner** (R36): the
+step from code 32 to 33 was loaded by sink_guess's tt estimate. Fix: the load is C.rail.f at code
+32's rail with f from the corner's own fit. The boot runs printed tau 0.825 us (tt), 0.894 us
+(ss_cold), 0.774 us (ff_hot), 0.885 us (sf_cold) and 0.845 us (fs_cold).
+
+**The boot bench stopped with "ngspice exited 1" when /usr/bin came first on PATH** (R39): its
+Icarus 12 wrote images that the Icarus 13 runtime of ngspice's d_cosim refuses, and said so only
+in ngspice's log. Fix: the rtl and boot benches read the runtime's version from the libvvp.so
+beside ngspice's d_cosim, check iverilog and vvp against it, and name the tool in the error. The CI script checks the same
+with `python3 -m sylrosc.rtl --icarus`.
+
+**READY in the boot deck** (R45). The model has no READY pin, so the deck drives the logic's
+ready like EN, 2 us after it (model.MODEL_SETTLE), when the model's CLK swings in full. The
+macro's own ready rises once its rail has settled, a few microseconds after EN, and the first
+window opens at least 61 us later, so the boot time does not depend on this delay.
+
 ## The prediction within 10%
 
 Figures from `python3 -m sylrosc.char --corner C` (27 C, rails 0.80, 0.90, 1.00 and 1.05 V, the
@@ -443,3 +504,186 @@ On the patched copy of the circuit fault (stage NMOS stack at L 1.2), with the e
 one-mean-Co model, the model bench at tt gave 7.55 MHz at code 32 against 4.29 MHz on the
 product: the fault moves the model's f(rail) by +76%, and the model follows it (7.4% from the
 transistors), which is why the fault is aimed at frequency_tt.
+
+## CLK gate and leakage (design review R27, R29)
+
+Figures from `signoff run signoff/sylrosc_ls.toml` and `signoff sim signoff/sylrosc.toml idle` on
+the level shifter as drawn, extracted.
+
+**EN falling just after a CLK rise cut the high phase to a few nanoseconds** (R29). Cause: CLK
+was NOR(x, enb), and enb followed EN at any time. The ls deck's eight-phase case on the former
+level shifter (a copy with the new ports, tt) gave min_phase_ratio 0.025, a 3.1 ns high phase.
+Fix: a latch on NAND(en, ready, pok), transparent while x is high (a low), gates CLK as an
+integrated clock-gating cell does. Its gate output keeps the LDO on until the latch has closed,
+so a ring stopped in a high phase finds CLK already gated. pok low pulls the latch closed at once
+through its own PMOS and opens the keeper's pull-down. The latch's PMOS side is clocked by xb, an
+inverter on x, because x falls within a nanosecond when a rises while x2 rises slowly through its
+header. The keeper's NMOS side is clocked by x2: with xb there, the latch and the keeper would
+each need the other's order of the x and xb tracks. Results at tt, fs_cold and ff_hot:
+min_phase_ratio 0.950 to 0.989, clk_end_v at most 4.5 uV. On a copy of the deck at tt with pok
+pulsed low for 140 ns inside a high phase, CLK fell 2 ns after pok, and the first high phase
+after pok returned was a full one (131 ns).
+
+**The drawn level shifter drew 0.90 uA at tt against 0.49 uA as a schematic.** Cause: about 45 fF
+of switched wiring, mostly the x, x2, xb and header tracks, with x beside x2 and h1 beside h2 (nets
+that switch in opposite senses) and the headers at the far end of the cell. Fix: no two such nets
+are neighbours, the headers stand beside the pull-down pairs, the poly from a gate to its contact
+is 0.35 um wide, and XMLC and XMKC (each in series with a device that is off whenever they hold
+VDD) are 0.35 um long. The level shifter now draws 0.79 uA at tt and 1.06 uA at fs_cold, against
+0.88 uA at fs_cold before the gate was added. The CLK edges are 2.7-4.0 ns (10-90%, 20 fF) against
+0.9-1.3 ns at fs_cold before, because the NOR's PMOS are now 1 um long.
+
+**L 1 um was not enough against the leakage with EN low** (R27). With the ladder's select
+inverters and the level shifter's PMOS at 1 um, the idle deck (then averaging over 5-6 us) gave
+131.6 nA at fs_cold (70 C, 1.98 V), the ladder 26 nA of it (4.3 nA a select inverter). An off pfet_01v8_lvt of W 0.42 at fs,
+70 C, 1.98 V leaks 4.3 nA at L 1, 1.0 nA at L 2 and 0.4 nA at L 4, while two in series at L 0.35
+still leak 107 nA. Fix: the select inverters' PMOS and the two level-shifter PMOS that are off with
+EN low (XMBP, XMGP) are 2 um long. The ladder's string is unchanged: `python3 -m sylrosc.ladder
+--table cells/sylrosc_ladder.spice` takes the rails from the committed file's table and gives the
+same lengths.
+
+**The current with EN low was still falling 5 us after power-up.** The power-on reset settles
+slowly: at fs_cold, 70 C, 1.98 V the mean over 4-5 us was 22 nA above the mean over 5-6 us. The
+idle deck now runs 12 us and averages over the last microsecond; settle_na, the previous
+microsecond's excess, is -1.1 to -0.8 nA. Results (70 C, 1.98 V): tt 41.5 nA, ss_cold 34.1,
+ff_hot 63.5, sf_cold 44.1, fs_cold 91.1. By block, from a copy of the idle deck with a supply for
+each block: fs_cold 35.9 nA power-on reset, 44.9 nA LDO, 6.8 nA ladder, 3.5 nA level shifter;
+ff_hot 46.2, 13.2, 2.6 and 1.6 nA.
+
+## The README's command and CI within 170 core-minutes (design review R38, R43)
+
+**`make run` simulated a netlist that the sign-off does not** (R38). Outside the sign-off tool the
+Python benches included every block's schematic, and the ring's schematic lost its wire loads when
+the ring was drawn, so `make run` at tt ended on code 16 against the sign-off's 34. Fix: the
+benches take every block that the models configuration lists with a layout from
+`build/extracted/` (made by `make extract`, which `make run` now runs first), ahead of the
+schematics, and print each block's netlist on their first line. `make run` at tt on 0fc1cc9's
+cells: code 34, 4.0227 MHz, the same as `signoff sim signoff/sylrosc.toml trim --corner tt`.
+
+**Speed changes tried against the 170 core-minutes**, each measured at one corner before it was
+taken. Times are of one single-threaded ngspice run on this 8-core machine while other runs
+shared it, so they compare within a row only.
+
+| change | where measured | shift of the figures | time | taken |
+|---|---|---|---|---|
+| 5 measured CLK cycles in place of 10 (`macro.CYCLES`) | trim deck, tt, code 34 | f +0.005%, current -0.08% | 27.9 to 21.3 s | yes |
+| the same | trim deck, sf_cold, code 63, rough sink | f +0.16% (rail still settling) | 35.3 to 28.9 s | yes |
+| 2 us settling in place of 3 | trim deck, sf_cold, code 63 | f +0.9% (rail 3.6 mV high) | 40.8 to 28.5 s, with 5 cycles | no |
+| 2 ns step ceiling in place of 1 ns | trim deck, tt, code 34 | f -0.03% | 27.9 to 29.6 s | no, no gain (trtol sets the step) |
+| Gear integration | trim deck, tt, code 34 | f -0.20% | 40.9 to 49.6 s | no |
+| device bypass (`.option bypass=1`) | trim deck, sf_cold, code 63 | f -0.24%, rail -0.9 mV | 28.9 to 20.0 s | no |
+| the same | startup bench, tt, code 0 | err_pct 0.043 to 0.685% (the rail sags in the long run) | 191 to 154 s | no |
+| trtol 2 in the start-up run only | startup bench, tt, code 0 | none to 4 digits | 191 to 183 s | no, no gain |
+| trtol 3 in both start-up runs | startup bench, tt, code 63 | err_pct 0.035 to 0.059%, the 10 us figure 0.035 to 0.119% (edge noise) | 281 to 219 s | no |
+| the trim bench's f at code 32 (`f_mid_mhz`, no row reads it) dropped | trim bench | none | one run less a search, most where the best code is far from 32 | yes |
+
+The ladder's transmission-gate tree holds 252 of the macro's roughly 450 transistors and is static in
+every transient. A tree of single NMOS switches ran the trim deck in 17.0 s against 23.0 s (tt,
+code 34, rail +0.19 mV), but the specification names a transmission-gate tree, so it was not taken.
+
+## Power-on reset, ready and node stress (design review R27, R28, R31, R41, R45)
+
+Figures below come from `python3 -m sylrosc.startup` and `python3 -m sylrosc.poweron` outside the
+sign-off tool, on the extracted ring and level shifter of build/extracted (the netlist line of
+each run names them; the level shifter is the redrawn one with its gate output, which drives
+the LDO's gate input), and from `benches/por.sp` behind the corner headers of `sylrosc.spice`
+(`MC_MM_SWITCH=1` and rndseed 1-5 for the mismatch seeds), 2026-12-26.
+
+**A POR of short lvt NMOS could not hold 1.2-1.55 V.** Two stacked NMOS diodes of L 4 and a
+detector of L 2, against 10.5 nA, moved 0.43 V over the five process corners at 0 and 70 C
+(1.25-1.68 V), against 0.35 V allowed. Cause: at about 0.1 uA a square the lvt NMOS's Vgs falls
+by 0.7-0.8 mV/K and by 70 mV from ss to ff, and each device in the path adds that. A PMOS in the
+path was worse (its Vgs moves 0.45 V over the same corners). Fix: two long NMOS (XD, L 140 and XM,
+L 120) at 3-7 uA a square, where the lvt Vgs is nearly flat over 0-70 C, against 10.5 nA
+copies of IBIAS. The POR then needs a valid IBIAS from 1.2 V; without IBIAS, pok would rise at
+any VDD. Comparisons of MOS currents alone (a diode stack against a weaker device two diodes
+up) tripped at 0.3-0.7 V, in proportion to absolute temperature, and were dropped. `benches/por.sp`: rising 1.357-1.487
+V and falling 1.285-1.421 V nominal, rising 1.320-1.525 V and falling 1.237-1.459 V over five
+mismatch seeds, hysteresis 54-86 mV, 26-60 nA at 1.8 V (five corners, 0 and 70 C each).
+
+**pok was high from VDD 0.2 V to 0.8 V on a 1 us ramp** (the cell alone, tt). Cause: x, pulled up
+by 10.5 nA only, lagged VDD, so the output inverter read it as low. Fix: 53 fF from x to VDD. On
+1 us and 10 us ramps (tt, ff_hot, fs_cold) pok is now low from VDD 0.43 V and rises once VDD has
+settled; below 0.43 V it follows VDD in part, where no gate of the macro switches.
+
+**The first CLK periods after ready were 15% short at fs_cold, code 0**, with the ready timer made
+2.5 times longer (4.5 us) as R41 proposed: 326, 339, 356, 369 and 376 ns against 382.4 ns settled,
+first period 0.853 of the settled one, as before the change (0.852). Cause: not the rail, which
+was 0.3% low at ready (0.7715 V against 0.7739 V running), but the ring, which starts from its
+parked state faster and settles in about 2 us. Fix: rdy starts the ring as before, and READY
+follows it by about 2.7 us (10.5 nA into 27 fF, from VDD to VDD/2). The longer timer was kept, so
+the ring starts on a rail within 1% of its running value after the rise boost's overshoot.
+
+**The R31 switches still lifted their nodes 100-200 mV above VDD** (fs_cold, first cut: n1x
+157 mV, c2v 197 mV, c1o 113 mV, the headers' nodes 90-117 mV). Cause: a switch of L 1, which
+R27 asks for, has three times the channel charge of one of L 0.35, and eni and the latch signal
+switched in 3 ns. Fix: eni and lat rise through an always-on L 20 header in about 0.1 us, so a
+switch turning off hands its charge back to VDD while it still conducts. The first try put the
+weak L 20 device on the switching gate itself, and its gate charge coupled enb's rise onto eni
+(eni 0.46 V and lat 0.59 V above VDD at EN's fall). EN's own edge coupled onto enb and ea
+(161 mV, 160 mV), which now carry 53 fF each, and cl (157 mV once c1o's pull-up was made faster),
+which carries 20 fF. XC1Q went from L 4 to L 2 (c1o 111 mV at EN's fall). The joints between the
+series segments of the POR's long devices showed up to 1.9 V above VDD on a 1 us ramp, also with
+a 0.2 ns step. They are not nets (each device is one long channel, cut at L 20 because the kit's
+models end there), and the excess fell to 0 with 5 fF on each joint, so it is the model's charge
+partition on a 0.5 fF node. The stress measure leaves such joints out.
+
+**With EN low the LDO drew 61 nA at fs_cold, 70 C, 1.98 V** after every VDD-domain PMOS had gone
+to L 1 (operating point of the LDO and POR alone, EN low). Cause: three PMOS widened to keep
+their skew at L 1 (1 um and 1.2 um wide) leaked 11 nA each. Fix: 0.42 um wide again, with the
+NMOS of the skewed inverter at L 6. With the final cells 48 nA (the pass device 18 nA of it, the
+READY inverters about 12 nA) at fs, 14 nA at ff, 1.4 nA at tt, under 0.4 nA at ss and sf (70 C,
+1.98 V), and the POR 29-44 nA. The whole macro with EN low (`signoff sim signoff/sylrosc.toml idle
+--corner fs_cold,ff_hot --samples 0`, LDO, POR and ladder as schematics) drew 95.0 nA at fs_cold
+and 64.8 nA at ff_hot (70 C, 1.98 V) against 100 nA: the POR's three 10.5 nA copies of IBIAS are
+the largest share. An off
+nfet_01v8_lvt of 0.42/0.35 leaks 3-22 pA at 70 C and 1.98 V (tt, ff, sf, fs), so the NMOS keep
+L 0.35.
+
+**Start-up and power-on after these fixes** (`python3 -m sylrosc.startup --corner C --code K` at
+the five corners, codes 0 and 63; `python3 -m sylrosc.poweron --corner C --code 63` at tt, ff_hot
+and fs_cold). Start-up: no CLK edge before rdy, shortest period after rdy 0.9947-1.0004 of the
+settled one (ff_hot, code 63, lowest), highest internal node 62.8-76.3 mV above VDD (cl at every
+corner), rail minimum -3.5 to -4.2 mV, error at 20 us at most 0.078% (sf_cold, code 63), rdy
+5.3-9.3 us after EN. Power-on with a 1 us ramp, after the changes of the next paragraph: no CLK
+edge while READY is low, shortest period 0.9968 (ff_hot), 0.9988 (tt) and 0.9991 (fs_cold) of the
+settled one, error 20 us after VDD settles at most 0.051%, READY 11.5-15.1 us after the ramp
+starts, highest node 61.6-74.0 mV above VDD. Through the sign-off tool the same figures came
+again (`signoff sim signoff/sylrosc.toml poweron --corner tt --samples 0` and `startup --corner
+fs_cold --at code=0`), and the loop at sf_cold (`loop --at code=0,63`) kept a phase margin of
+65.3 and 80.8 deg and an offset of +0.15 and -0.49 mV. One run takes 3.2-5.1 minutes for the start-up bench
+and 2.4-2.8 minutes for the power-on bench (single-threaded ngspice, reference run included).
+
+**The first `make poweron-ramps` (code 63) found three faults, and the slow POR below.** READY was high from VDD 0.5 V to
+0.74 V on the 10 us ramp at ss_cold, because t2's capacitor to vss held t2 low before XQR could
+conduct; it now goes to vdd. ea, which floats while EN, pok and gate are high, stayed 267 mV above
+VDD after VDD fell to 1.0 V in 1 us (tt); its capacitor now goes to vdd as well. At tt on the
+100 us ramp READY fell for 10 ns just after it rose (97.80 us, VDD 1.76 V), because one inverter
+turned the slow fall of t2 into a slow edge on a rising VDD; READY now comes through three
+inverters. The start-up bench rerun on these cells at tt, code 63 and fs_cold, code 0 gave the
+figures above again (shortest period 0.9986 and 1.0001, highest node 63.1 and 74.6 mV).
+
+**The POR is slow, and a brown-out is caught late (not met).** On the cell alone (1 us ramp, then
+VDD from its value to 1.0 V in 1 us for 20 us), pok rose 1.6-7.4 us after the ramp ended (ss_cold
+slowest) and fell 10-21 us after VDD began to fall (fs_cold slowest, at the end of the dip). In the
+macro (`make poweron-ramps`, final cells) READY fell 9.7 (sf_cold), 11.6 (ss_cold), 15.3 (tt),
+18.3 (ff_hot) and 20.2 us (fs_cold) after VDD had reached 1.0 V, so CLK ran on for that long in
+the brown-out. At ss_cold the dip began before READY had risen on the first ramp, and READY rose
+at 21.3 us with VDD falling through 1.43 V. On the 10 us ramp at ss_cold READY came 20.4 us after
+VDD had settled, so the bench found fewer than 9 CLK edges in its window and failed. Cause: s carries the gate of XM (0.42 x 120 um, about 0.42 pF) and only
+the 10.5 nA sink discharges it, about 23 mV/us, and x rises at 10.5 nA into 63 fF. One attempt, XM
+at L 30 (a quarter of the gate at four times the density), moved the threshold 0.2 V lower with
+30% more spread (rising 1.165-1.331 V nominal) and was not taken. The fix left to make is a
+larger discharge of s once VDD falls (for example a second sink switched on by the falling
+edge), or a POR whose threshold devices are small and biased from a separate reference.
+
+**Power-on ramps** (`make poweron-ramps`, code 63, final cells, 38 minutes with two runs at a
+time). 10 us ramp: no CLK edge while READY is low, shortest period 0.9972-1.0001 of the settled
+one, error 20 us after VDD settles 0.015-0.073%, READY 19.2-24.1 us after the ramp starts (tt,
+ff_hot, sf_cold, fs_cold); at ss_cold the run failed as above. 100 us ramp: no early edge,
+shortest period 0.968-1.0004 (the lowest at tt, ff_hot and fs_cold, where READY rises while VDD is
+still rising, 85-98 us into the ramp), error 0.007-0.057%, READY at 85.1-113.9 us. Brown-out
+(VDD to 1.0 V for 20 us and back): READY rose again after the dip at every corner, no edge while
+READY was low, shortest period 0.9969-1.0004, error 0.028-0.073%. In the dip the timer node t and
+its neighbours pd and xr, which hold their charge on capacitors to vss, stood up to 221 mV
+(ff_hot) and 126 mV (fs_cold) above the fallen VDD; the other nodes stayed within 76 mV.
