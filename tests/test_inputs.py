@@ -117,6 +117,7 @@ def test_short_run_is_rerun_longer(monkeypatch, tmp_path):
         stops.append(deck)
         return SHORT_LOG if len(stops) == 1 else GOOD_LOG
     monkeypatch.setattr(macro, "ring_loop", lambda: ["y"] + [f"n{i}" for i in range(1, 13)])
+    monkeypatch.setattr(spice, "preamble", lambda *args, **kwargs: "* models and cells\n")
     monkeypatch.setattr(spice, "execute", fake)
     r = macro.simulate(0, 27.0, 1.8, 0.75, tmp_path, "tt")
     assert len(stops) == 2 and stops[0] != stops[1]
@@ -131,6 +132,7 @@ def test_other_failure_is_not_rerun(monkeypatch, tmp_path):
         calls.append(1)
         return "Error: unknown subckt sylrosc_ldo\n" + GOOD_LOG
     monkeypatch.setattr(macro, "ring_loop", lambda: ["y"] + [f"n{i}" for i in range(1, 13)])
+    monkeypatch.setattr(spice, "preamble", lambda *args, **kwargs: "* models and cells\n")
     monkeypatch.setattr(spice, "execute", fake)
     with pytest.raises(spice.SimError):
         macro.simulate(0, 27.0, 1.8, 0.75, tmp_path, "tt")
