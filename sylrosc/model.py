@@ -214,9 +214,10 @@ def rail_table(pre: str, folder: Path, rails: list[float]) -> dict[float, float]
 
     The level shifter's share comes from the one-mean-Co estimate of the listed stage, once with
     the ring's mean loop-node capacitance and once with the level shifter on its output as well.
-    The level shifter is held with ready low, so its clamp holds x2 low. Its latch then has one
-    DC state at every point (with ready high, points near mid-rail needed gmin stepping and were
-    rejected), and its input still sees the same gates and the Miller charge of x."""
+    The level shifter is held with READY and pok low, so its clamp holds x high and its CLK gate
+    latch is held closed. x2 would then float while a is high, and such points needed gmin stepping
+    and were rejected (sf_cold, fs_cold), so 1 Gohm holds it to vss in this deck alone. Its input
+    still sees the same gates and the Miller charge of its pull-down pair."""
     if spice.in_signoff():
         parts = char.netlist_parts(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
     else:
@@ -231,7 +232,8 @@ def rail_table(pre: str, folder: Path, rails: list[float]) -> dict[float, float]
     text = (f".subckt {plain} a y rail vss\nX1 a y rail vss sylrosc_stage\n"
             f"Cwire y vss {wire:.5e}\n.ends {plain}\n"
             f".subckt {shifted} a y rail vss\nX1 a y rail vss {plain}\n"
-            f"Vsupply vdd vss {V_MODEL}\nXls y rail vdd vss vdd vdd vss clk gate sylrosc_ls\n"
+            f"Vsupply vdd vss {V_MODEL}\nXls y rail vdd vss vdd vss vss clk gate sylrosc_ls\n"
+            "Rx2 xls.x2 vss 1G\n"
             f"Cload clk vss {macro.CLOAD}\n.ends {shifted}\n")
     # The stage that drives y holds about a thirteenth of the period, so its grid is refined
     # only until halving moves it by < 5% (< 0.6% on the ring).

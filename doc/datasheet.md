@@ -1,14 +1,17 @@
 # sylrosc datasheet
 
 sylrosc is a trimmed 4.00 MHz clock macro for the always-on domain of a microcontroller on
-SKY130. It draws 2.76 uA at the typical corner. A 13-stage Schmitt-trigger ring oscillator runs
+SKY130. It draws 3.12 uA at the typical corner and at most 3.42 uA at its best code at any
+corner. A 13-stage Schmitt-trigger ring oscillator runs
 from its own capless low-dropout regulator (LDO), and a 6-bit code picks the LDO's feedback tap,
 which sets the ring's rail and so its frequency. A level shifter gives CLK at VDD. The trim logic
-finds the code at boot by counting CLK cycles over a window of a 32.768 kHz reference clock.
+finds the code at boot by counting CLK cycles over a window of a 32.768 kHz reference clock. A
+power-on reset lets you tie EN high, and READY tells the logic when CLK runs at its settled
+period.
 
 Every figure below names the run that made it. "extracted" marks a simulation of the drawn ring and
-level shifter as Magic extracts them (capacitance only), with the LDO and the ladder as schematics
-carrying estimated wire loads. "model" marks the Verilog-A model, and "RTL" and "flow" the trim
+level shifter as Magic extracts them (capacitance only), with the LDO, the ladder and the
+power-on reset as schematics carrying estimated wire loads. "model" marks the Verilog-A model, and "RTL" and "flow" the trim
 logic's own benches. The noise figures are estimates from `.noise` because ngspice has no periodic
 noise analysis and its devices are silent in a transient.
 
@@ -19,9 +22,10 @@ noise analysis and its devices are silent in a transient.
 | VDD, VSS | supply | 1.62-1.98 V | the only supply |
 | VREF | input | 0.60 V | reference voltage, drives gates only |
 | IBIAS | input | 100 nA | bias current, sunk into the macro and counted in its supply current |
-| EN | input | VDD logic | high runs the macro. Low turns the LDO off, discharges the rail, clamps the ring and holds CLK low |
+| EN | input | VDD logic | high runs the macro. Low turns the LDO off, discharges the rail, clamps the ring and holds CLK low once its high phase has ended. Until VDD is valid the macro takes EN as low, so EN may be tied high |
 | TRIM5..TRIM0 | input | VDD logic | trim code, 0 the lowest rail (slowest), 63 the highest (fastest) |
-| CLK | output | VDD logic | the clock, low until the ring runs, specified into 20 fF |
+| CLK | output | VDD logic | the clock, low until READY, specified into 20 fF. No phase is ever cut short |
+| READY | output | VDD logic | high once the ring runs at its settled period; low while EN is low or VDD is below the power-on threshold. Connect it to the trim logic's ready |
 
 ## Operating conditions
 
@@ -33,6 +37,7 @@ noise analysis and its devices are silent in a transient.
 | IBIAS | | 100 | | nA |
 | CLK load | | 20 | | fF |
 | REFCLK (trim logic) | | 32.768 | | kHz |
+| VDD at which IBIAS must be valid | | | 1.2 | V |
 
 The macro is simulated at five corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and
 capacitors high), ff_hot (ff, 1.98 V, 70 C, low), sf_cold (sf, 1.62 V, 0 C, high) and fs_cold
@@ -90,17 +95,19 @@ inside the range.
 
 | corner | best code | CLK at it (MHz) | code 0 (MHz) | code 63 (MHz) | supply current at the best code (uA) |
 |---|---|---|---|---|---|
-| tt | 34 | 4.023 | 2.534 | 5.972 | 2.76 |
-| ss_cold | 57 | 4.023 | 1.599 | 4.412 | 2.92 |
-| ff_hot | 9 | 4.021 | 3.625 | 7.671 | 3.40 |
-| sf_cold | 49 | 3.972 | 1.669 | 5.003 | 2.80 |
-| fs_cold | 29 | 4.009 | 2.687 | 6.278 | 5.51 |
+| tt | 34 | 4.025 | 2.536 | 5.976 | 3.12 |
+| ss_cold | 57 | 4.028 | 1.599 | 4.415 | 3.29 |
+| ff_hot | 9 | 4.024 | 3.628 | 7.673 | 3.11 |
+| sf_cold | 49 | 3.975 | 1.670 | 5.008 | 3.20 |
+| fs_cold | 29 | 4.010 | 2.688 | 6.276 | 3.42 |
 
-The codes and frequencies come from `make datasheet` (the sheet bench at every corner, 27 C and
-1.8 V, 2026-12-25), which agrees with the trim bench of the sign-off run. The supply current is
-held to 5 uA at the typical corner only. At fs_cold (fast PMOS, slow NMOS, 1.98 V) the macro
-draws 5.51 uA at its best code, twice its current at tt at every code, and at ff_hot the top code
-draws 6.8 uA. Which block draws the extra current at fs_cold was not traced in these runs.
+The codes and frequencies come from `make datasheet` on the cells of commit 7a31021 (the sheet bench at every
+corner, 27 C and 1.8 V, 2026-12-26), which agrees with the trim bench of the sign-off run. Every
+current counts IBIAS and the level shifter's load of 20 fF. The drawn level shifter with its CLK
+gate draws 0.79 uA of the 3.12 uA at tt. The VDD-domain PMOS that are off with VDD across them are
+1 um or 2 um long, so leakage no longer doubles the current at fs_cold (5.51 uA before). The
+hold bench's largest current over 0-70 C and 1.62-1.98 V is held to 5 uA at every corner
+(`hold_current`). At ff_hot the top code draws 6.4 uA, but the best code there is 9.
 
 ## Temperature and supply
 
@@ -115,30 +122,36 @@ less at the other corners.
 ![Start-up from EN](plot_startup_en.png)
 
 After EN rises, the LDO's pass gate falls, the rail rises, and the ready detector releases the
-ring once the loop has closed. CLK stays low until then, so no short or early edge leaves the
-macro. The rail never falls below -5.6 mV.
+ring once the loop has closed and a timer of about 4.5 us has run. READY follows about 2.7 us
+later, once the ring, released from its parked state, runs at its settled period, and only then
+does the CLK gate open. No short or early edge leaves the macro, and every period after READY is
+at least 0.99 of the settled one (`startup_min_period`). The rail never falls below -5 mV, and no
+internal node rises more than 77 mV above VDD at an enable (`startup_overshoot`).
 
 ![Start-up from a VDD ramp with EN tied high](plot_startup_vdd.png)
 
 | corner | first CLK edge after EN (us) | within 2% after EN (us) | within 2% after the VDD ramp starts (us) |
 |---|---|---|---|
-| tt | 5.04 | 6.23 | 13.71 |
-| ss_cold | 6.41 | 7.13 | 14.71 |
-| ff_hot | 3.96 | 5.12 | 12.84 |
-| sf_cold | 5.55 | 5.55 | 14.63 |
-| fs_cold | 5.29 | 6.92 | 13.66 |
+| tt | 10.27 | 10.27 | 22.10 |
+| ss_cold | 13.59 | 13.59 | 26.59 |
+| ff_hot | 7.70 | 7.70 | 18.72 |
+| sf_cold | 10.67 | 10.67 | 22.15 |
+| fs_cold | 11.56 | 11.56 | 24.04 |
 
 Both start-ups are from `make datasheet` at the best code, 27 C, from a seeded random ring state
 (EN) or from a discharged macro (VDD from 0 to 1.8 V in 10 us with EN tied high). A period counts
-as started when it and every later one lie within 2% of the settled period.
+as started when it and every later one lie within 2% of the settled period. The first CLK edge is
+already within 2%.
 
-With EN tied high, CLK starts 5.0-6.0 us into the ramp, before VDD has reached 1.8 V, and runs
-fast until the loop takes hold: the rail rises to 1.03-1.31 V by the end of the ramp, and the
-shortest CLK period is that of 7.0-7.5 MHz (1.74 to 1.86 times the trimmed frequency) at every
-corner. If the logic that CLK drives cannot take that, hold EN low until VDD has settled and
-start the macro from EN. From EN the shortest period is that of 1.01 to 1.14 times the trimmed
-frequency (the first periods after ready, fs_cold the fastest), and every period after 20 us lies
-within 2% (the start-up row).
+You can tie EN high. A power-on reset (sylrosc_por) holds the macro as EN low holds it until VDD
+has passed its threshold, 1.32-1.53 V rising and 1.24-1.46 V falling over the five corners at 0
+and 70 C with five mismatch seeds (`benches/por.sp`). It draws 26-60 nA at 1.8 V. Its reference
+currents are copies of IBIAS, so IBIAS must be valid before VDD reaches 1.2 V. On a 1 us ramp with
+EN tied high (the poweron bench at tt, ff_hot and fs_cold, code 63) no CLK edge comes before
+READY, the shortest CLK period is 0.997 of the settled one or longer, and 20 us after VDD settles
+CLK is within 0.05%. The 10 us and 100 us ramps give the same at every corner but ss_cold, where
+READY comes 20.4 us after a 10 us ramp ends. A brown-out to 1.0 V is caught only 9.7-20.2 us
+after VDD reaches 1.0 V, so CLK runs on during a short dip (`make poweron-ramps`, design notes).
 
 ## LDO loop
 
@@ -151,19 +164,27 @@ capacitance.
 
 ## CLK output
 
-| corner | duty cycle (%) | rise 10-90% (ns) | fall 90-10% (ns) | VDD current with EN low (nA) |
-|---|---|---|---|---|
-| tt | 50.4 | 1.50 | 1.11 | 22 |
-| ss_cold | 50.6 | 1.82 | 1.44 | 2.5 |
-| ff_hot | 50.2 | 1.27 | 0.91 | 375 |
-| sf_cold | 50.3 | 1.78 | 1.01 | 39 |
-| fs_cold | 50.2 | 1.39 | 1.54 | 1470 |
+| corner | duty cycle (%) | rise 10-90% (ns) | fall 90-10% (ns) | VDD current with EN low, 27 C (nA) | VDD current with EN low, 70 C, 1.98 V (nA) |
+|---|---|---|---|---|---|
+| tt | 52.9 | 4.01 | 3.37 | 36 | IDLE_tt |
+| ss_cold | 54.0 | 5.05 | 4.04 | 30 | IDLE_ss_cold |
+| ff_hot | 51.9 | 3.39 | 2.87 | 46 | IDLE_ff_hot |
+| sf_cold | 53.2 | 4.96 | 3.70 | 79 | IDLE_sf_cold |
+| fs_cold | 52.3 | 3.49 | 3.31 | 40 | IDLE_fs_cold |
 
 CLK into 20 fF at the best code, 27 C and 1.8 V, averaged over the last 10 cycles of the EN run of
-`make datasheet`. The current with EN low is the mean VDD current over 5 us after 10 us of EN low,
-at 27 C. It leaves out the 100 nA of IBIAS, which the bias source keeps driving. At fs_cold it is
-1.47 uA, which you must budget for if the macro sits disabled. Leakage rises with temperature, and
-the current with EN low was not measured at 70 C in these runs.
+`make datasheet`. The edges are 3-5 ns because the output gate's PMOS are 1 um long against
+leakage. The current with EN low leaves out the 100 nA of IBIAS, which the bias source keeps
+driving. At 27 C it is the mean VDD current over 5 us after 10 us of EN low (`make datasheet`). At
+70 C and 1.98 V it comes from the idle bench of the sign-off run (RUN_NAME): the macro powered up
+from 0 V with EN low and every trim bit set, averaged over its twelfth microsecond. The power-on
+reset and the LDO hold most of it (at fs, 70 C: 36 nA and 45 nA).
+
+The CLK gate opens and closes only while the shifted clock is low, as an integrated clock-gating
+cell does, and the LDO stays on until the gate has closed. So EN may fall at any time: CLK
+finishes its high phase, then stays low. With EN falling at eight phases of one period, no CLK
+phase is shorter than 0.95 of half the period, and CLK ends within 5 uV of VSS (`ls_gate_phase`,
+`ls_gate_end`, the level shifter alone at tt, fs_cold and ff_hot).
 
 ## Noise
 
@@ -303,8 +324,8 @@ From `signoff sim signoff/sylrosc.toml model --corner C --samples 0`, 2026-12-25
 
 The ring (13 stages in a row with a dummy stage at each end, the clamp and the run inverter) and
 the level shifter are drawn by `layout/draw_core.py` and `layout/draw_ls.py`. Both are clean in
-Magic's DRC and match in netgen's LVS. The ring covers 532 um2 and the level shifter 214 um2.
-The LDO and the ladder are not drawn yet.
+Magic's DRC and match in netgen's LVS. The ring covers 532 um2 and the level shifter 327 um2.
+The LDO, the ladder and the power-on reset are not drawn yet.
 
 ## Changes from the published design
 
@@ -325,18 +346,21 @@ from a harvester rail of 100 to 200 mV in a 180 nm process, with widths of 0.4-1
 
 ## What is not met
 
-Every row of the specification, both stretch rows included, is met in the runs named above, and
-`signoff/pending` holds no row. These points are not covered by a row, and you should know them:
+The rows that are not met, and the parts not built yet, stand in `signoff/pending`. These points
+are not covered by a met row, and you should know them:
 
-- The LDO and the ladder are schematics with estimated wire loads. Only the ring and the level
-  shifter are drawn, so the macro has no layout of its own yet.
-- The supply current is held to 5 uA at the typical corner only. At fs_cold the macro draws
-  5.51 uA at its best code, and the cause was not traced.
-- With EN low the macro still draws up to 1.47 uA (fs_cold, 27 C) from VDD. It was not measured
-  at 70 C.
-- Started by a VDD ramp with EN tied high, CLK runs up to 1.86 times fast for a few microseconds.
-  Start the macro from EN once VDD has settled.
-- The trim logic has no START input: EN rising, or RST_N released, starts the search. The
-  logic's count can keep the farther of two codes that lie almost equally far from 4.00 MHz
+- The LDO, the ladder and the power-on reset are schematics with estimated wire loads. Only the
+  ring and the level shifter are drawn, so the macro has no layout of its own yet.
+- The LDO passes VDD ripple from about 300 kHz to 1 MHz at about 0 dB, so a 50 mV, 100 ns step
+  of VDD moves CLK by several percent for about a microsecond. Supply rejection has no row yet.
+- A brown-out is caught late: with VDD dipping to 1.0 V, READY falls 9.7-20.2 us after VDD gets
+  there, and CLK runs on until then. At ss_cold, on a 10 us ramp, READY comes 20.4 us after VDD
+  settles.
+- The power-on reset needs IBIAS before VDD reaches 1.2 V. Without IBIAS its output goes high at
+  any VDD.
+- With EN low the macro draws up to RUN_FS_IDLE nA at fs_cold, 70 C and 1.98 V, against the 100 nA
+  that its row allows.
+- The trim logic has no START input: EN rising, READY rising or RST_N released starts the search.
+  The logic's count can keep the farther of two codes that lie almost equally far from 4.00 MHz
   (within about 0.25% of f), which still leaves CLK within 1.5%.
 - The noise figures are estimates from `.noise` on one stage and leave out the rail's noise.

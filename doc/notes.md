@@ -687,3 +687,15 @@ still rising, 85-98 us into the ramp), error 0.007-0.057%, READY at 85.1-113.9 u
 READY was low, shortest period 0.9969-1.0004, error 0.028-0.073%. In the dip the timer node t and
 its neighbours pd and xr, which hold their charge on capacitors to vss, stood up to 221 mV
 (ff_hot) and 126 mV (fs_cold) above the fallen VDD; the other nodes stayed within 76 mV.
+
+**The model and boot benches failed at sf_cold and fs_cold on the new level shifter** (clean-clone
+CI of b2343a6). Cause: the model's level-shifter share characterises one stage with the level
+shifter on its output, and a point whose operating point needs gmin stepping voids the sweep. The
+former level shifter, held with READY low, clamped x2 low and had one DC state. The new one clamps
+x high while READY is low, which leaves x2 floating whenever a is high, and with READY high its
+cross-coupled pair and CLK gate latch needed stepping near mid-rail too (sf_cold and fs_cold,
+`signoff sim signoff/sylrosc.toml model`, READY high with pok low: the same failure). With the
+level shifter's VDD side unpowered, sf_cold and fs_cold passed and tt failed (2 points), and more
+Newton iterations (`itl1=500`) did not help. Fix: READY and pok low (clamp on x, latch held
+closed), and 1 Gohm from x2 to vss in the characterisation deck alone. At every corner
+(`signoff sim signoff/sylrosc.toml model`): model_agreement 1.32-2.75%.
