@@ -319,16 +319,18 @@ faults in the plan restated after them (R41 to R46).
      - CI on a 2-core machine: 224 core-minutes and more with the new benches pass the
        120-minute stop.
      - medium
-     - A table of core-minutes a bench, summing to at most 170. Speed changes are measured
-       before they are taken (``doc/notes.md``).
-     - README run-time table, from the last CI run
+     - Not met. The CI of 3065b75 sums to 181.0 core-minutes (33 minutes on 8 cores). Five
+       measured cycles and one run less a trim search were taken; device bypass, trtol 2 and 3,
+       a 2 ns step and Gear were measured and rejected (``doc/notes.md``).
+     - README run-time table, from the last CI run; ``signoff/pending``
+       (``ci_core_minutes``)
    * - R44
      - A stage whose current is set by IBIAS runs slower on a higher rail, which reverses the
        code order.
      - high
      - For the bias-compensated stage, when it is built: f must rise with the code at every
        corner.
-     - ``signoff/pending`` (the compensated stage is not built yet)
+     - The compensated stage's own rows, when it is built
    * - R45
      - VDD dips below the power-on threshold during the search, and the logic keeps a wrong
        code.

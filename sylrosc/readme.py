@@ -133,7 +133,8 @@ def main(argv: list[str] | None = None) -> int:
         intro = ("## Results\n\nFrom the whole sign-off runs of every configuration in `signoff/`, on a "
                  "clean clone (CI). The tool's last line decides each verdict. \"extracted\" marks a "
                  "figure simulated on the drawn ring and level shifter as Magic extracts them (with the "
-                 "LDO and ladder as schematics carrying estimated wire loads), \"schematic\" one on "
+                 "LDO, the ladder and the power-on reset as schematics carrying estimated wire loads), "
+                 "\"schematic\" one on "
                  "schematics alone. Written by `python3 -m sylrosc.readme` from each run's "
                  "`spec/table.md`, `spec/values.csv` and `report.json`.")
         try:

@@ -48,11 +48,11 @@ and nothing is signed off until a sign-off run ends SIGNOFF PASS.
 <!-- RESULTS -->
 ## Results
 
-From the whole sign-off runs of every configuration in `signoff/`, on a clean clone (CI). The tool's last line decides each verdict. "extracted" marks a figure simulated on the drawn ring and level shifter as Magic extracts them (with the LDO and ladder as schematics carrying estimated wire loads), "schematic" one on schematics alone. Written by `python3 -m sylrosc.readme` from each run's `spec/table.md`, `spec/values.csv` and `report.json`.
+From the whole sign-off runs of every configuration in `signoff/`, on a clean clone (CI). The tool's last line decides each verdict. "extracted" marks a figure simulated on the drawn ring and level shifter as Magic extracts them (with the LDO, the ladder and the power-on reset as schematics carrying estimated wire loads), "schematic" one on schematics alone. Written by `python3 -m sylrosc.readme` from each run's `spec/table.md`, `spec/values.csv` and `report.json`.
 
 ### sylrosc_ring
 
-`signoff run signoff/sylrosc_ring.toml` of commit b758064, finished 2026-12-25 21:26 UTC: verdict PASS.
+`signoff run signoff/sylrosc_ring.toml` of commit 3065b75, finished 2026-12-26 05:29 UTC: verdict PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -68,58 +68,71 @@ Each corner's figures, with the netlist each was simulated on:
 
 ### sylrosc_ls
 
-`signoff run signoff/sylrosc_ls.toml` of commit b758064, finished 2026-12-25 21:26 UTC: verdict PASS.
+`signoff run signoff/sylrosc_ls.toml` of commit 3065b75, finished 2026-12-26 05:30 UTC: verdict PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| CLK duty cycle over 8 cycles, driven by ring stages on the rail | at least 40, at most 60 | 48.302 | % | fs_cold | 48.302 | 50.188 | met |
-| CLK duty cycle with fixed-seed mismatch samples at fs_cold | at least 40, at most 60 | 47.323 | % | fs_cold sample 2 | 47.323 | 49.612 | met |
-| pull-down current over load current with x at VDD/2 and the load fully on | at least 3 | 5.3007 | x | fs_cold | 5.3007 | 55.736 | met |
-| pull-down over load with fixed-seed mismatch samples at fs_cold | at least 3 | 4.846 | x | fs_cold sample 4 | 4.846 | 5.8596 | met |
-| drawn area of the level shifter | at most 400 | 214.03 | um2 | the bounding box of sylrosc_ls | 214.03 | 214.03 | met |
+| CLK duty cycle over 8 cycles, driven by ring stages on the rail | at least 40, at most 60 | 52.503 | % | tt | 49.619 | 52.503 | met |
+| CLK duty cycle with fixed-seed mismatch samples at fs_cold | at least 40, at most 60 | 48.673 | % | fs_cold sample 2 | 48.673 | 50.821 | met |
+| pull-down current over load current with x at VDD/2 and the load fully on | at least 3 | 5.6958 | x | fs_cold | 5.6958 | 59.958 | met |
+| pull-down over load with fixed-seed mismatch samples at fs_cold | at least 3 | 4.9084 | x | fs_cold sample 8 | 4.9084 | 6.3389 | met |
+| shortest CLK phase over half the period, EN falling at eight phases | at least 0.9 | 0.94989 | x | tt | 0.94989 | 0.98851 | met |
+| CLK after EN low and the gate closed, the ring stopped high | at most 0.1 | 4.4572e-06 | V | ff_hot | 2.4067e-08 | 4.4572e-06 | met |
+| drawn area of the level shifter | at most 400 | 327.03 | um2 | the bounding box of sylrosc_ls | 327.03 | 327.03 | met |
 
 Each corner's figures, with the netlist each was simulated on:
 
 | row | netlist | unit | tt | fs_cold | ff_hot |
 |---|---|---|---|---|---|
-| ls_duty | extracted | % | 50.02 | 48.3 | 50.19 |
-| ls_duty_mismatch | extracted | % | - | 47.32 to 49.61 (20 samples) | - |
-| ls_strength | extracted | x | 35.33 | 5.301 | 55.74 |
-| ls_strength_mismatch | extracted | x | - | 4.846 to 5.86 (20 samples) | - |
+| ls_duty | extracted | % | 52.5 | 49.62 | 51.71 |
+| ls_duty_mismatch | extracted | % | - | 48.67 to 50.82 (20 samples) | - |
+| ls_strength | extracted | x | 38.05 | 5.696 | 59.96 |
+| ls_strength_mismatch | extracted | x | - | 4.908 to 6.339 (20 samples) | - |
+| ls_gate_phase | extracted | x | 0.9499 | 0.9885 | 0.9661 |
+| ls_gate_end | extracted | V | 2.407e-08 | 4.813e-07 | 4.457e-06 |
 | ls_area | extracted | um2 | - | - | - |
 
 ### sylrosc
 
-`signoff run signoff/sylrosc.toml` of commit b758064, finished 2026-12-25 23:29 UTC: verdict PASS.
+`signoff run signoff/sylrosc.toml` of commit 3065b75, finished 2026-12-26 06:01 UTC: verdict PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| 4.00 MHz within 1.5% at the best trim code, 27 C, 1.8 V | at least 3.94, at most 4.06 | 3.9722 | MHz | sf_cold temp=27 vdd=1.8 | 3.9722 | 4.0227 | met on the schematic |
-| frequency change over 1.62 to 1.98 V at the held code, worst of 0, 27 and 70 C | at most 1 | 0.15503 | % | ss_cold | 0.065142 | 0.15503 | met on the schematic |
-| largest departure from the 27 C frequency over 0 to 70 C at the held code, worst of 1.62, 1.8 and 1.98 V | at most 10 | 3.8122 | % | sf_cold | 0.48757 | 3.8122 | met on the schematic |
-| stretch: drift within 5% | at most 5 | 3.8122 | % | sf_cold | 0.48757 | 3.8122 | met on the schematic (stretch) |
-| mean VDD plus IBIAS current at the best code, running, CLK into its load | at most 5 | 2.758 | uA | tt temp=27 vdd=1.8 | 2.758 | 2.758 | met on the schematic |
-| stretch: supply current at most 3 uA | at most 3 | 2.758 | uA | tt temp=27 vdd=1.8 | 2.758 | 2.758 | met on the schematic (stretch) |
-| LDO loop phase margin, loaded by the ring's mean current and capacitance, at both ends of the trim range | at least 45 | 63.269 | deg | ss_cold code=0 | 63.269 | 80.785 | met on the schematic |
-| worst of the first 8 periods starting at or after 20 us from EN rising, against the settled single-edge frequency, at both ends of the trim range | at most 2 | 0.08288 | % | ss_cold code=63 | 0.0078376 | 0.08288 | met on the schematic |
-| Verilog-A model against the transistors at the mid code (32) | at most 15 | 2.8798 | % | ss_cold | 1.5451 | 2.8798 | met on the schematic |
+| 4.00 MHz within 1.5% at the best trim code, 27 C, 1.8 V | at least 3.94, at most 4.06 | 4.0275 | MHz | ss_cold temp=27 vdd=1.8 | 3.9747 | 4.0275 | met on the schematic |
+| frequency change over 1.62 to 1.98 V at the held code, worst of 0, 27 and 70 C | at most 1 | 0.20739 | % | ss_cold | 0.045899 | 0.20739 | met on the schematic |
+| largest departure from the 27 C frequency over 0 to 70 C at the held code, worst of 1.62, 1.8 and 1.98 V | at most 10 | 3.793 | % | sf_cold | 0.50455 | 3.793 | met on the schematic |
+| stretch: drift within 5% | at most 5 | 3.793 | % | sf_cold | 0.50455 | 3.793 | met on the schematic (stretch) |
+| mean VDD plus IBIAS current at the best code, running, CLK into its load | at most 5 | 3.1214 | uA | tt temp=27 vdd=1.8 | 3.1214 | 3.1214 | met on the schematic |
+| stretch: supply current at most 3 uA | at most 3 | 3.1214 | uA | tt temp=27 vdd=1.8 | 3.1214 | 3.1214 | missed on the schematic (stretch) |
+| LDO loop phase margin, loaded by the ring's mean current and capacitance, at both ends of the trim range | at least 45 | 63.294 | deg | ss_cold code=0 | 63.294 | 80.797 | met on the schematic |
+| worst of the first 8 periods starting at or after 20 us from EN rising, against the settled single-edge frequency, at both ends of the trim range | at most 2 | 0.080302 | % | sf_cold code=63 | 0.013183 | 0.080302 | met on the schematic |
+| Verilog-A model against the transistors at the mid code (32) | at most 15 | 2.7472 | % | ss_cold | 1.321 | 2.7472 | met on the schematic |
 | trim logic through d_cosim with the model: final code against the model's best code | at most 1 | 0 | codes | tt | 0 | 0 | met on the schematic |
-| 4.00 MHz within 1.5% at the best trim code, typical corner | at least 3.94, at most 4.06 | 4.0227 | MHz | tt temp=27 vdd=1.8 | 4.0227 | 4.0227 | met on the schematic |
+| 4.00 MHz within 1.5% at the best trim code, typical corner | at least 3.94, at most 4.06 | 4.0247 | MHz | tt temp=27 vdd=1.8 | 4.0247 | 4.0247 | met on the schematic |
 | self-checking bench of the trim logic around the model: failed checks | at most 0 | 0 | failures | tt | 0 | 0 | met |
 | reset test in Icarus: outputs unknown (x or z) after reset | at most 0 | 0 | outputs | tt | 0 | 0 | met |
-| worst setup slack of the routed trim logic at the slow corner, 5% derate | at least 0 | 144.9 | ns | tt | 144.9 | 144.9 | met |
-| worst hold slack of the routed trim logic at the fast corner, 5% derate | at least 0 | 0.0979 | ns | tt | 0.0979 | 0.0979 | met |
+| worst setup slack of the routed trim logic at the slow corner, 5% derate | at least 0 | 118.7 | ns | tt | 118.7 | 118.7 | met |
+| worst hold slack of the routed trim logic at the fast corner, 5% derate | at least 0 | 0.143 | ns | tt | 0.143 | 0.143 | met |
 | routing and design-rule violations of the routed trim logic | at most 0 | 0 | violations | tt | 0 | 0 | met |
 | the best code lies at least 4 codes inside 0 and 63 (mismatch margin, design review R7) | at least 4 | 6 | codes | ss_cold temp=27 vdd=1.8 | 6 | 29 | met on the schematic |
-| the larger frequency step to either neighbour of the best code (design review R10) | at most 2 | 1.7776 | % | sf_cold temp=27 vdd=1.8 | 1.2663 | 1.7776 | met on the schematic |
-| first CLK period after each rdy rise against the settled period: one edge gives ~1, three edges ~0.33 | at least 0.6 | 0.85218 | x | fs_cold code=0 | 0.85218 | 1.0466 | met on the schematic |
-| systematic offset of the LDO, V(fb) - VREF with the ring and level shifter's mean load (design review R14) | at least -2, at most 2 | -0.82458 | mV | ff_hot code=63 | -0.82458 | 0.18431 | met on the schematic |
-| lowest rail voltage over both enables of the start-up run (design review R17, R21) | at least -30 | -5.569 | mV | ff_hot code=0 | -5.569 | -4.1145 | met on the schematic |
+| the larger frequency step to either neighbour of the best code (design review R10) | at most 2 | 1.8426 | % | sf_cold temp=27 vdd=1.8 | 1.2668 | 1.8426 | met on the schematic |
+| first CLK period after each rdy rise against the settled period: one edge gives ~1, three edges ~0.33 | at least 0.6 | 0.99732 | x | ff_hot code=63 | 0.99732 | 1.0016 | met on the schematic |
+| systematic offset of the LDO, V(fb) - VREF with the ring and level shifter's mean load (design review R14) | at least -2, at most 2 | -1.0812 | mV | ff_hot code=63 | -1.0812 | 0.18378 | met on the schematic |
+| lowest rail voltage over both enables of the start-up run (design review R17, R21) | at least -30 | -4.1661 | mV | ss_cold code=63 | -4.1661 | -3.4547 | met on the schematic |
 | CLK rising edges between each EN rise and rdy, from a seeded random ring state (design review R16) | at most 0 | 0 | edges | tt code=0 | 0 | 0 | met on the schematic |
-| 4.00 MHz within 1.5% at the best code with mismatch, fixed seeds | at least 3.94, at most 4.06 | 3.9754 | MHz | ss_cold temp=27 vdd=1.8 sample 1 | 3.9754 | 4.0204 | met on the schematic |
-| 4.00 MHz lies at least 4 codes inside 0 and 63 with mismatch, fixed seeds | at least 4 | 5.3549 | codes | ss_cold temp=27 vdd=1.8 sample 5 | 5.3549 | 9.3786 | met on the schematic |
-| worst of the first 8 periods after 20 us with mismatch, fixed seeds | at most 2 | 0.065282 | % | sf_cold code=63 sample 1 | 0.024722 | 0.065282 | met on the schematic |
+| shortest CLK period after each rdy rise against the settled period (design review R41) | at least 0.95 | 0.9973 | x | ff_hot code=63 | 0.9973 | 1.0005 | met on the schematic |
+| highest internal node of the LDO and POR above VDD over both enables (design review R31) | at most 100 | 76.323 | mV | ff_hot code=63 | 62.999 | 76.323 | met on the schematic |
+| CLK rising edges while READY is low, VDD ramped from 0 in 1 us with EN tied high (design review R28) | at most 0 | 0 | edges | tt code=63 | 0 | 0 | met on the schematic |
+| shortest CLK period over the settled one, VDD ramped from 0 in 1 us with EN tied high (design review R28) | at least 0.95 | 0.99691 | x | ff_hot code=63 | 0.99691 | 0.99908 | met on the schematic |
+| worst of 8 CLK periods from 20 us after VDD settles against the settled reference (design review R28) | at most 2 | 0.051046 | % | tt code=63 | 0.011582 | 0.051046 | met on the schematic |
+| 4.00 MHz within 1.5% at the best code with mismatch, fixed seeds | at least 3.94, at most 4.06 | 3.9664 | MHz | ss_cold temp=27 vdd=1.8 sample 2 | 3.9664 | 4.0272 | met on the schematic |
+| 4.00 MHz lies at least 4 codes inside 0 and 63 with mismatch, fixed seeds | at least 4 | 5.1364 | codes | ss_cold temp=27 vdd=1.8 sample 4 | 5.1364 | 9.8246 | met on the schematic |
+| worst of the first 8 periods after 20 us with mismatch, fixed seeds | at most 2 | 0.10025 | % | sf_cold code=63 sample 2 | 0.1002 | 0.10025 | met on the schematic |
+| supply current of the routed trim logic after DONE, CLK at 4.00 MHz (design review R42) | at most 0.2 | 0.16091 | uA | tt | 0.16091 | 0.16091 | met |
+| trim logic through d_cosim with the model: codes from the final code to those its search can keep (design review R34) | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
 | predicted ring frequency against the ring's transient, 27 C, 0.9 V rail (design review R18) | at least -10, at most 10 | 3.1106 | % | ss_cold | 1.47 | 3.1106 | met on the schematic |
+| VDD current less IBIAS with EN low, discharged start, every trim bit set (design review R27) | at most 100 | 95.008 | nA | fs_cold temp=70 vdd=1.98 | 34.105 | 95.008 | met on the schematic |
+| largest VDD current over the hold bench's grid of temperature and supply (design review R27) | at most 5 | 4.2556 | uA | fs_cold | 3.4321 | 4.2556 | met on the schematic |
 
 The tool's status reads "on the schematic" when any block is a schematic: here sylrosc_ls and sylrosc_ring ran as extracted and the other blocks as schematics.
 
@@ -127,32 +140,41 @@ Each corner's figures, with the netlist each was simulated on:
 
 | row | netlist | unit | tt | ss_cold | ff_hot | sf_cold | fs_cold |
 |---|---|---|---|---|---|---|---|
-| frequency | extracted sylrosc_ls and sylrosc_ring, the rest schematic | MHz | 4.023 | 4.023 | 4.021 | 3.972 | 4.009 |
-| line | extracted sylrosc_ls and sylrosc_ring, the rest schematic | % | 0.07525 | 0.155 | 0.08707 | 0.06514 | 0.09294 |
-| drift | extracted sylrosc_ls and sylrosc_ring, the rest schematic | % | 0.4876 | 1.433 | 1.663 | 3.812 | 1.766 |
-| drift_5pct | extracted sylrosc_ls and sylrosc_ring, the rest schematic | % | 0.4876 | 1.433 | 1.663 | 3.812 | 1.766 |
-| supply_current | extracted sylrosc_ls and sylrosc_ring, the rest schematic | uA | 2.758 | - | - | - | - |
-| supply_current_3ua | extracted sylrosc_ls and sylrosc_ring, the rest schematic | uA | 2.758 | - | - | - | - |
-| ldo_phase_margin | extracted sylrosc_ls and sylrosc_ring, the rest schematic | deg | 66.93 (code=0); 76.21 (code=63) | 63.27 (code=0); 78.04 (code=63) | 69.25 (code=0); 74.38 (code=63) | 65.29 (code=0); 80.79 (code=63) | 66.53 (code=0); 75.27 (code=63) |
-| startup | extracted sylrosc_ls and sylrosc_ring, the rest schematic | % | 0.01824 (code=0); 0.0376 (code=63) | 0.02028 (code=0); 0.08288 (code=63) | 0.04627 (code=0); 0.04643 (code=63) | 0.02645 (code=0); 0.06245 (code=63) | 0.007838 (code=0); 0.05105 (code=63) |
-| model_agreement | extracted sylrosc_ls and sylrosc_ring, the rest schematic | % | 2.386 | 2.88 | 1.701 | 2.623 | 1.545 |
+| frequency | extracted sylrosc_ls and sylrosc_ring, the rest schematic | MHz | 4.025 | 4.028 | 4.024 | 3.975 | 4.01 |
+| line | extracted sylrosc_ls and sylrosc_ring, the rest schematic | % | 0.05471 | 0.2074 | 0.06026 | 0.0459 | 0.06175 |
+| drift | extracted sylrosc_ls and sylrosc_ring, the rest schematic | % | 0.5045 | 1.5 | 1.581 | 3.793 | 2.089 |
+| drift_5pct | extracted sylrosc_ls and sylrosc_ring, the rest schematic | % | 0.5045 | 1.5 | 1.581 | 3.793 | 2.089 |
+| supply_current | extracted sylrosc_ls and sylrosc_ring, the rest schematic | uA | 3.121 | - | - | - | - |
+| supply_current_3ua | extracted sylrosc_ls and sylrosc_ring, the rest schematic | uA | 3.121 | - | - | - | - |
+| ldo_phase_margin | extracted sylrosc_ls and sylrosc_ring, the rest schematic | deg | 66.96 (code=0); 76.22 (code=63) | 63.29 (code=0); 78.06 (code=63) | 69.23 (code=0); 74.36 (code=63) | 65.32 (code=0); 80.8 (code=63) | 66.55 (code=0); 75.28 (code=63) |
+| startup | extracted sylrosc_ls and sylrosc_ring, the rest schematic | % | 0.01318 (code=0); 0.0597 (code=63) | 0.021 (code=0); 0.06812 (code=63) | 0.02613 (code=0); 0.0435 (code=63) | 0.02725 (code=0); 0.0803 (code=63) | 0.01674 (code=0); 0.07073 (code=63) |
+| model_agreement | extracted sylrosc_ls and sylrosc_ring, the rest schematic | % | 2.211 | 2.747 | 1.43 | 2.406 | 1.321 |
 | boot_trim | extracted sylrosc_ls and sylrosc_ring, the rest schematic | codes | 0 | 0 | 0 | 0 | 0 |
-| frequency_tt | extracted sylrosc_ls and sylrosc_ring, the rest schematic | MHz | 4.023 | - | - | - | - |
+| frequency_tt | extracted sylrosc_ls and sylrosc_ring, the rest schematic | MHz | 4.025 | - | - | - | - |
 | logic_bench | configured | failures | 0 | - | - | - | - |
 | logic_reset | configured | outputs | 0 | - | - | - | - |
-| flow_setup_slack | configured | ns | 144.9 | - | - | - | - |
-| flow_hold_slack | configured | ns | 0.0979 | - | - | - | - |
+| flow_setup_slack | configured | ns | 118.7 | - | - | - | - |
+| flow_hold_slack | configured | ns | 0.143 | - | - | - | - |
 | flow_violations | configured | violations | 0 | - | - | - | - |
 | trim_headroom | extracted sylrosc_ls and sylrosc_ring, the rest schematic | codes | 29 | 6 | 9 | 14 | 29 |
-| trim_step | extracted sylrosc_ls and sylrosc_ring, the rest schematic | % | 1.449 | 1.7 | 1.266 | 1.778 | 1.319 |
-| startup_one_edge | extracted sylrosc_ls and sylrosc_ring, the rest schematic | x | 0.9216 (code=0); 0.9306 (code=63) | 0.9914 (code=0); 0.9691 (code=63) | 0.8964 (code=0); 0.9151 (code=63) | 1.047 (code=0); 0.9979 (code=63) | 0.8522 (code=0); 0.9007 (code=63) |
-| loop_offset | extracted sylrosc_ls and sylrosc_ring, the rest schematic | mV | 0.03845 (code=0); -0.5252 (code=63) | 0.1843 (code=0); -0.3947 (code=63) | -0.2597 (code=0); -0.8246 (code=63) | 0.1532 (code=0); -0.4844 (code=63) | 0.07674 (code=0); -0.4936 (code=63) |
-| startup_rail_min | extracted sylrosc_ls and sylrosc_ring, the rest schematic | mV | -4.944 (code=0); -4.918 (code=63) | -4.834 (code=0); -4.777 (code=63) | -5.569 (code=0); -5.56 (code=63) | -4.171 (code=0); -4.115 (code=63) | -5.331 (code=0); -5.309 (code=63) |
+| trim_step | extracted sylrosc_ls and sylrosc_ring, the rest schematic | % | 1.466 | 1.775 | 1.267 | 1.843 | 1.315 |
+| startup_one_edge | extracted sylrosc_ls and sylrosc_ring, the rest schematic | x | 1 (code=0); 0.9982 (code=63) | 1 (code=0); 1 (code=63) | 0.9989 (code=0); 0.9973 (code=63) | 1.002 (code=0); 1.001 (code=63) | 1 (code=0); 0.9994 (code=63) |
+| loop_offset | extracted sylrosc_ls and sylrosc_ring, the rest schematic | mV | 0.03659 (code=0); -0.5273 (code=63) | 0.1838 (code=0); -0.3955 (code=63) | -0.5043 (code=0); -1.081 (code=63) | 0.1527 (code=0); -0.4853 (code=63) | 0.05265 (code=0); -0.5191 (code=63) |
+| startup_rail_min | extracted sylrosc_ls and sylrosc_ring, the rest schematic | mV | -3.936 (code=0); -3.901 (code=63) | -4.165 (code=0); -4.166 (code=63) | -4 (code=0); -3.982 (code=63) | -3.462 (code=0); -3.455 (code=63) | -4.077 (code=0); -4.05 (code=63) |
 | clk_before_ready | extracted sylrosc_ls and sylrosc_ring, the rest schematic | edges | 0 (code=0); 0 (code=63) | 0 (code=0); 0 (code=63) | 0 (code=0); 0 (code=63) | 0 (code=0); 0 (code=63) | 0 (code=0); 0 (code=63) |
-| frequency_mismatch | extracted sylrosc_ls and sylrosc_ring, the rest schematic | MHz | - | 3.975 to 4.02 (5 samples) | 3.981 to 4.019 (5 samples) | - | - |
-| headroom_mismatch | extracted sylrosc_ls and sylrosc_ring, the rest schematic | codes | - | 5.355 to 6.805 (5 samples) | 7.568 to 9.379 (5 samples) | - | - |
-| startup_mismatch | extracted sylrosc_ls and sylrosc_ring, the rest schematic | % | - | - | - | 0.06528 (code=63); 0.02472 (code=63) | - |
+| startup_min_period | extracted sylrosc_ls and sylrosc_ring, the rest schematic | x | 1 (code=0); 0.9986 (code=63) | 1 (code=0); 1 (code=63) | 0.9989 (code=0); 0.9973 (code=63) | 1 (code=0); 1 (code=63) | 1 (code=0); 0.9991 (code=63) |
+| startup_overshoot | extracted sylrosc_ls and sylrosc_ring, the rest schematic | mV | 63 (code=0); 63.12 (code=63) | 72.01 (code=0); 72.37 (code=63) | 76.32 (code=0); 76.32 (code=63) | 75.12 (code=0); 76.13 (code=63) | 74.58 (code=0); 74.22 (code=63) |
+| poweron_early_edges | extracted sylrosc_ls and sylrosc_ring, the rest schematic | edges | 0 (code=63) | - | 0 (code=63) | - | 0 (code=63) |
+| poweron_min_period | extracted sylrosc_ls and sylrosc_ring, the rest schematic | x | 0.9988 (code=63) | - | 0.9969 (code=63) | - | 0.9991 (code=63) |
+| poweron_error | extracted sylrosc_ls and sylrosc_ring, the rest schematic | % | 0.05105 (code=63) | - | 0.01158 (code=63) | - | 0.03017 (code=63) |
+| frequency_mismatch | extracted sylrosc_ls and sylrosc_ring, the rest schematic | MHz | - | 3.966 to 4.027 (5 samples) | 3.977 to 4.025 (5 samples) | - | - |
+| headroom_mismatch | extracted sylrosc_ls and sylrosc_ring, the rest schematic | codes | - | 5.136 to 6.548 (5 samples) | 8.547 to 9.825 (5 samples) | - | - |
+| startup_mismatch | extracted sylrosc_ls and sylrosc_ring, the rest schematic | % | - | - | - | 0.1002 (code=63); 0.1002 (code=63) | - |
+| flow_idle_current | configured | uA | 0.1609 | - | - | - | - |
+| boot_search | extracted sylrosc_ls and sylrosc_ring, the rest schematic | codes | 0 | 0 | 0 | 0 | 0 |
 | prediction | extracted sylrosc_ls and sylrosc_ring, the rest schematic | % | 2.473 | 3.111 | 1.592 | 2.849 | 1.47 |
+| idle_current | extracted sylrosc_ls and sylrosc_ring, the rest schematic | nA | 41.6 | 34.11 | 64.77 | 44.17 | 95.01 |
+| hold_current | extracted sylrosc_ls and sylrosc_ring, the rest schematic | uA | 3.432 | 3.483 | 3.695 | 3.52 | 4.256 |
 <!-- /RESULTS -->
 
 ## Set up and run
@@ -174,9 +196,8 @@ make test           # what CI runs: pytest, then the sign-off run of every confi
 
 `make run` and every Python bench run outside the sign-off tool take the drawn blocks as Magic
 extracts them, as the sign-off run does, and the rest as schematics. Each prints the netlist of
-every block on its first line (`# netlist: ...`). At tt it gives code 34 and 4.023 MHz, the
-sign-off's figures (`make run` and `signoff sim signoff/sylrosc.toml trim --corner tt`, both on
-0fc1cc9's cells).
+every block on its first line (`# netlist: ...`). At tt it gives code 34, 4.0247 MHz and
+3.121 uA, the figures of the sign-off run of 3065b75 (`make run` on the same cells).
 
 | target | what it does |
 |---|---|
@@ -228,8 +249,8 @@ Core-minutes a run (one single-threaded ngspice at a time), per corner, from the
 
 | bench | ff_hot | ss_cold | tt | total |
 |---|---|---|---|---|
-| ring | 0.2 | 0.2 | 0.2 | 0.7 |
-| all |  |  |  | 0.7 |
+| ring | 0.2 | 0.2 | 0.2 | 0.5 |
+| all |  |  |  | 0.5 |
 
 ### sylrosc_ls
 
@@ -237,8 +258,8 @@ Core-minutes a run (one single-threaded ngspice at a time), per corner, from the
 
 | bench | ff_hot | fs_cold | tt | total |
 |---|---|---|---|---|
-| ls | 0.1 | 1.5 (21 runs) | 0.1 | 1.7 |
-| all |  |  |  | 1.7 |
+| ls | 0.4 | 8.6 (21 runs) | 0.4 | 9.5 |
+| all |  |  |  | 9.5 |
 
 ### sylrosc
 
@@ -246,24 +267,31 @@ Core-minutes a run (one single-threaded ngspice at a time), per corner, from the
 
 | bench | ff_hot | fs_cold | sf_cold | ss_cold | tt | total |
 |---|---|---|---|---|---|---|
-| boot | 5.1 | 4.9 | 5.3 | 5.1 | 5.0 | 25.3 |
-| char | 1.0 | 1.2 | 1.1 | 1.0 | 1.0 | 5.4 |
-| fault no_miller_cap: loop | 4.7 + 6.1 | 2.8 + 5.0 | 2.9 + 4.0 | 3.3 + 5.9 | 4.3 + 7.2 | 46.3 |
-| fault stage_short_nmos: trim | - | - | - | - | 8.9 | 8.9 |
-| fault trim_no_nearer_step: rtl | - | - | - | - | 0.2 | 0.2 |
-| flow | - | - | - | - | 9.3 | 9.3 |
-| hold | 21.7 | 20.3 | 22.3 | 21.8 | 22.8 | 108.8 |
-| loop | 3.7 + 6.1 | 3.6 + 5.3 | 3.2 + 5.0 | 3.1 + 4.0 | 3.5 + 5.6 | 43.1 |
-| model | 7.7 | 6.1 | 6.8 | 7.6 | 7.8 | 36.0 |
-| rtl | - | - | - | - | 0.2 | 0.2 |
-| startup | 18.1 + 29.2 | 26.9 + 29.5 | 88.0 (4 runs) | 23.0 + 19.8 | 21.7 + 24.5 | 280.7 |
-| trim | 70.1 (6 runs) | 9.2 | 9.0 | 97.9 (6 runs) | 9.1 | 195.2 |
-| all |  |  |  |  |  | 759.3 |
+| boot | 3.7 | 3.3 | 3.3 | 3.2 | 3.4 | 16.8 |
+| char | 0.3 | 0.3 | 0.3 | 0.3 | 0.3 | 1.5 |
+| fault no_miller_cap: loop | 1.3 + 2.5 | 1.5 + 2.7 | 1.2 + 2.2 | 1.0 + 1.6 | 1.7 + 2.3 | 18.1 |
+| fault stage_short_nmos: trim | - | - | - | - | 1.6 | 1.6 |
+| fault trim_no_ack_wait: rtl | - | - | - | - | 0.1 | 0.1 |
+| fault trim_no_nearer_step: rtl | - | - | - | - | 0.1 | 0.1 |
+| flow | - | - | - | - | 2.7 | 2.7 |
+| hold | 4.0 | 3.9 | 4.2 | 4.1 | 4.0 | 20.2 |
+| idle | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.4 |
+| loop | 0.9 + 1.5 | 0.8 + 1.6 | 0.8 + 1.1 | 0.8 + 1.0 | 0.9 + 1.6 | 11.0 |
+| model | 3.1 | 3.1 | 2.9 | 2.8 | 2.7 | 14.5 |
+| poweron | 3.1 | 2.9 | - | - | 2.9 | 8.9 |
+| rtl | - | - | - | - | 0.1 | 0.1 |
+| startup | 3.7 + 5.3 | 4.8 + 5.3 | 18.1 (4 runs) | 5.0 + 4.0 | 3.6 + 4.9 | 54.8 |
+| trim | 8.6 (6 runs) | 1.2 | 1.3 | 7.8 (6 runs) | 1.3 | 20.2 |
+| all |  |  |  |  |  | 171.0 |
 <!-- /RUNTIMES -->
 
-The CI run of b758064 took 123 minutes of wall clock (`make test`) because a `signoff run
---release` of the same commit, at 8 jobs, shared the 8 cores with it for most of that time, so its
-core-minutes above are inflated too. The CI's aim of 30 minutes is not met (design review R25).
+The CI run of 3065b75 ran alone on this 8-core machine and took 33 minutes of wall clock (`make
+test`). Its benches sum to 181.0 core-minutes (0.5 + 9.5 + 171.0), over the 170 that keep CI
+within its 120-minute stop on a 2-core machine (design review R43). The row stands in
+`signoff/pending` with the speed changes tried (design notes, "CI within 170 core-minutes"). The
+largest shares are the start-up bench (54.8, 10 runs and 2 mismatch samples), the trim and hold
+benches (20.2 each), the planted Miller-capacitor fault's loop runs (18.1), and the boot and model
+benches (16.8 and 14.5), which each characterise the stage again.
 
 ## Release check
 

@@ -48,41 +48,50 @@ Line and drift hold that code over 1.62-1.98 V and 0-70 C.
 
 Each row of the specification and the project's own rows, with the worst figure over the corners,
 its margin to the limit and the netlist it comes from. Every figure comes from the whole sign-off
-run of every configuration of commit b758064 on a clean clone (`.ci/run`, finished 2026-12-25
-23:29 UTC), which ended SIGNOFF PASS on all three. The README gives every corner's figure.
+run of every configuration of commit 3065b75 on a clean clone (`.ci/run`, finished 2026-12-26
+06:01 UTC), which ended SIGNOFF PASS on all three. The README gives every corner's figure.
 
 | row | limit | worst | where | margin | from |
 |---|---|---|---|---|---|
-| frequency at the best code, 27 C, 1.8 V | 3.94-4.06 MHz | 3.972 MHz | sf_cold | 0.032 MHz | extracted |
-| frequency at the best code, typical corner | 3.94-4.06 MHz | 4.023 MHz | tt | 0.037 MHz | extracted |
-| line, 1.62-1.98 V at the held code | at most 1.0% | 0.155% | ss_cold | 0.85% | extracted |
-| drift, 0-70 C at the held code | within 10% (stretch 5%) | 3.81% | sf_cold | 6.2% (1.2% to the stretch) | extracted |
-| supply current, tt, 1.8 V, best code | at most 5 uA (stretch 3 uA) | 2.76 uA | tt | 2.24 uA (0.24 uA to the stretch) | extracted |
+| frequency at the best code, 27 C, 1.8 V | 3.94-4.06 MHz | 3.975 MHz | sf_cold | 0.035 MHz | extracted |
+| frequency at the best code, typical corner | 3.94-4.06 MHz | 4.025 MHz | tt | 0.035 MHz | extracted |
+| line, 1.62-1.98 V at the held code | at most 1.0% | 0.207% | ss_cold | 0.79% | extracted |
+| drift, 0-70 C at the held code | within 10% (stretch 5%) | 3.79% | sf_cold | 6.2% (1.2% to the stretch) | extracted |
+| supply current, tt, 1.8 V, best code | at most 5 uA (stretch 3 uA) | 3.12 uA | tt | 1.88 uA (stretch missed by 0.12 uA) | extracted |
+| largest current over 0-70 C and 1.62-1.98 V at the held code | at most 5 uA | 4.26 uA | fs_cold | 0.74 uA | extracted |
+| current with EN low, 70 C, 1.98 V | at most 100 nA | 95 nA | fs_cold | 5 nA | extracted |
 | LDO phase margin, codes 0 and 63 | at least 45 deg | 63.3 deg | ss_cold, code 0 | 18.3 deg | extracted |
-| start-up, worst of 8 periods after 20 us | at most 2% | 0.083% | ss_cold, code 63 | 1.92% | extracted |
-| model against the transistors, code 32 | at most 15% | 2.9% | ss_cold | 12.1% | model and extracted |
+| start-up, worst of 8 periods after 20 us | at most 2% | 0.080% | sf_cold, code 63 | 1.92% | extracted |
+| shortest CLK period after ready against the settled one | at least 0.95 | 0.997 | ff_hot, code 63 | 0.047 | extracted |
+| highest internal node above VDD at an enable | at most 100 mV | 76 mV | ff_hot, code 63 | 24 mV | extracted |
+| power-on with EN tied high: CLK edges before READY | 0 | 0 | tt, ff_hot, fs_cold | | extracted |
+| power-on: shortest CLK period against the settled one | at least 0.95 | 0.997 | ff_hot | 0.047 | extracted |
+| power-on: worst of 8 periods 20 us after VDD settles | at most 2% | 0.051% | tt | 1.95% | extracted |
+| model against the transistors, code 32 | at most 15% | 2.75% | ss_cold | 12.3% | model and extracted |
 | boot code against the model's best code | at most 1 code | 0 codes | every corner | 1 code | model and RTL (d_cosim) |
 | boot code against the codes the search can keep | 0 codes | 0 codes | every corner | 0 codes | model and RTL (d_cosim) |
-| RTL bench failures | 0 | 0 of 1634 checks | | | RTL |
-| unknown outputs after reset | 0 | 0 in 176 samples | | | RTL |
+| RTL bench failures | 0 | 0 | | | RTL |
+| unknown outputs after reset | 0 | 0 | | | RTL |
 | setup slack, slow Liberty, 5% derate | at least 0 ns | 118.7 ns | ss_100C_1v60 | 118.7 ns | flow |
 | hold slack, fast Liberty, 5% derate | at least 0 ns | 0.143 ns | ff_n40C_1v95 | 0.143 ns | flow |
 | routing and rule violations, unclocked pins, unconstrained endpoints | 0 | 0 | | | flow |
 | trim logic's current after DONE, CLK at 4.00 MHz | at most 0.2 uA | 0.161 uA | tt_025C_1v80 | 0.039 uA | flow |
 | best code inside the range | at least 4 codes | 6 codes | ss_cold | 2 codes | extracted |
-| trim step at the best code | at most 2.0% | 1.78% | sf_cold | 0.22% | extracted |
-| first CLK period after rdy against the settled one | at least 0.6 | 0.852 | fs_cold, code 0 | 0.25 | extracted |
-| LDO systematic offset at fb | within 2 mV | -0.82 mV | ff_hot, code 63 | 1.18 mV | extracted |
-| lowest rail after EN | at least -30 mV | -5.6 mV | ff_hot, code 0 | 24.4 mV | extracted |
-| CLK edges before ready | 0 | 0 | every corner | | extracted |
-| frequency with mismatch, 5 samples | 3.94-4.06 MHz | 3.975 MHz | ss_cold | 0.035 MHz | extracted |
-| best code inside the range with mismatch | at least 4 codes | 5.35 codes | ss_cold | 1.35 codes | extracted |
-| start-up with mismatch, 2 samples | at most 2% | 0.065% | sf_cold, code 63 | 1.93% | extracted |
+| trim step at the best code | at most 2.0% | 1.84% | sf_cold | 0.16% | extracted |
+| first CLK period after rdy against the settled one | at least 0.6 | 0.997 | ff_hot, code 63 | 0.40 | extracted |
+| LDO systematic offset at fb | within 2 mV | -1.08 mV | ff_hot, code 63 | 0.92 mV | extracted |
+| lowest rail after EN | at least -30 mV | -4.2 mV | ss_cold, code 63 | 25.8 mV | extracted |
+| CLK edges before rdy | 0 | 0 | every corner | | extracted |
+| frequency with mismatch, 5 samples | 3.94-4.06 MHz | 3.966 MHz | ss_cold | 0.026 MHz | extracted |
+| best code inside the range with mismatch | at least 4 codes | 5.14 codes | ss_cold | 1.14 codes | extracted |
+| start-up with mismatch, 2 samples | at most 2% | 0.100% | sf_cold, code 63 | 1.90% | extracted |
 | prediction against the ring, 0.9 V rail | within 10% | +3.11% | ss_cold | 6.9% | extracted ring |
 | ring's switched capacitance | at most 0.79 pF | 0.505 pF | ff_hot | 0.285 pF | extracted ring alone |
-| level shifter's duty cycle, with 20 mismatch samples | 40-60% | 47.3% | fs_cold | 7.3% | extracted level shifter alone |
-| level shifter's pull-down over load, with 20 samples | at least 3 | 4.85 | fs_cold | 1.85 | extracted level shifter alone |
-| drawn area, ring and level shifter | 2500 and 400 um2 | 532 and 214 um2 | | | layout |
+| level shifter's duty cycle, with 20 mismatch samples | 40-60% | 48.7% | fs_cold | 8.7% | extracted level shifter alone |
+| level shifter's pull-down over load, with 20 samples | at least 3 | 4.91 | fs_cold | 1.91 | extracted level shifter alone |
+| shortest CLK phase, EN falling at eight phases | at least 0.9 | 0.950 | tt | 0.050 | extracted level shifter alone |
+| CLK after EN low | at most 0.1 V | 4.5 uV | ff_hot | 0.1 V | extracted level shifter alone |
+| drawn area, ring and level shifter | 2500 and 400 um2 | 532 and 327 um2 | | | layout |
 
 ## Frequency and trim
 
@@ -114,8 +123,8 @@ hold bench's largest current over 0-70 C and 1.62-1.98 V is held to 5 uA at ever
 ![Frequency against temperature and supply at the held code](plot_hold.png)
 
 At the held code the LDO keeps the rail within a few millivolts over supply, so the line figure is
-at most 0.16%. The ring's NMOS-dominated stage holds the drift to 3.8% at sf_cold and 1.8% or
-less at the other corners.
+at most 0.21%. The ring's NMOS-dominated stage holds the drift to 3.8% at sf_cold and 2.1% or
+less at the other corners (hold bench of the CI run of commit 3065b75).
 
 ## Start-up
 
@@ -129,6 +138,9 @@ at least 0.99 of the settled one (`startup_min_period`). The rail never falls be
 internal node rises more than 77 mV above VDD at an enable (`startup_overshoot`).
 
 ![Start-up from a VDD ramp with EN tied high](plot_startup_vdd.png)
+
+While the power-on reset holds the macro off during the ramp, the rail rises to about 0.1 V
+and falls back (tt, 10 us ramp). CLK stays low until READY.
 
 | corner | first CLK edge after EN (us) | within 2% after EN (us) | within 2% after the VDD ramp starts (us) |
 |---|---|---|---|
@@ -166,17 +178,17 @@ capacitance.
 
 | corner | duty cycle (%) | rise 10-90% (ns) | fall 90-10% (ns) | VDD current with EN low, 27 C (nA) | VDD current with EN low, 70 C, 1.98 V (nA) |
 |---|---|---|---|---|---|
-| tt | 52.9 | 4.01 | 3.37 | 36 | IDLE_tt |
-| ss_cold | 54.0 | 5.05 | 4.04 | 30 | IDLE_ss_cold |
-| ff_hot | 51.9 | 3.39 | 2.87 | 46 | IDLE_ff_hot |
-| sf_cold | 53.2 | 4.96 | 3.70 | 79 | IDLE_sf_cold |
-| fs_cold | 52.3 | 3.49 | 3.31 | 40 | IDLE_fs_cold |
+| tt | 52.9 | 4.01 | 3.37 | 36 | 42 |
+| ss_cold | 54.0 | 5.05 | 4.04 | 30 | 34 |
+| ff_hot | 51.9 | 3.39 | 2.87 | 46 | 65 |
+| sf_cold | 53.2 | 4.96 | 3.70 | 79 | 44 |
+| fs_cold | 52.3 | 3.49 | 3.31 | 40 | 95 |
 
 CLK into 20 fF at the best code, 27 C and 1.8 V, averaged over the last 10 cycles of the EN run of
 `make datasheet`. The edges are 3-5 ns because the output gate's PMOS are 1 um long against
 leakage. The current with EN low leaves out the 100 nA of IBIAS, which the bias source keeps
 driving. At 27 C it is the mean VDD current over 5 us after 10 us of EN low (`make datasheet`). At
-70 C and 1.98 V it comes from the idle bench of the sign-off run (RUN_NAME): the macro powered up
+70 C and 1.98 V it comes from the idle bench of the sign-off run (the clean-clone CI run of commit 3065b75, finished 2026-12-26 06:01 UTC): the macro powered up
 from 0 V with EN low and every trim bit set, averaged over its twelfth microsecond. The power-on
 reset and the LDO hold most of it (at fs, 70 C: 36 nA and 45 nA).
 
@@ -358,7 +370,7 @@ are not covered by a met row, and you should know them:
   settles.
 - The power-on reset needs IBIAS before VDD reaches 1.2 V. Without IBIAS its output goes high at
   any VDD.
-- With EN low the macro draws up to RUN_FS_IDLE nA at fs_cold, 70 C and 1.98 V, against the 100 nA
+- With EN low the macro draws up to 95 nA at fs_cold, 70 C and 1.98 V, against the 100 nA
   that its row allows.
 - The trim logic has no START input: EN rising, READY rising or RST_N released starts the search.
   The logic's count can keep the farther of two codes that lie almost equally far from 4.00 MHz

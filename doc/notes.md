@@ -558,7 +558,8 @@ the ring was drawn, so `make run` at tt ended on code 16 against the sign-off's 
 benches take every block that the models configuration lists with a layout from
 `build/extracted/` (made by `make extract`, which `make run` now runs first), ahead of the
 schematics, and print each block's netlist on their first line. `make run` at tt on 0fc1cc9's
-cells: code 34, 4.0227 MHz, the same as `signoff sim signoff/sylrosc.toml trim --corner tt`.
+cells: code 34, 4.0227 MHz, the same as `signoff sim signoff/sylrosc.toml trim --corner tt`. On
+3065b75's cells: code 34, 4.0247 MHz, 3.121 uA, the same as that commit's CI run.
 
 **Speed changes tried against the 170 core-minutes**, each measured at one corner before it was
 taken. Times are of one single-threaded ngspice run on this 8-core machine while other runs
@@ -576,6 +577,13 @@ shared it, so they compare within a row only.
 | trtol 2 in the start-up run only | startup bench, tt, code 0 | none to 4 digits | 191 to 183 s | no, no gain |
 | trtol 3 in both start-up runs | startup bench, tt, code 63 | err_pct 0.035 to 0.059%, the 10 us figure 0.035 to 0.119% (edge noise) | 281 to 219 s | no |
 | the trim bench's f at code 32 (`f_mid_mhz`, no row reads it) dropped | trim bench | none | one run less a search, most where the best code is far from 32 | yes |
+
+The clean-clone CI of 3065b75, alone on this 8-core machine, took 33 minutes, and its benches sum
+to 181.0 core-minutes (ring 0.5, level shifter 9.5, macro 171.0): over the 170 allowed. The new
+benches cost 8.9 (poweron), 0.4 (idle) and about 8 more in the level shifter's deck, whose eight
+stopped copies run in each of its 23 runs. Not met, and listed in `signoff/pending`. Cuts left
+for later: the eight-phase copies in a deck of their own at three corners (about 7), and one
+characterisation shared by the model and boot benches' own runs (about 10).
 
 The ladder's transmission-gate tree holds 252 of the macro's roughly 450 transistors and is static in
 every transient. A tree of single NMOS switches ran the trim deck in 17.0 s against 23.0 s (tt,
