@@ -70,6 +70,11 @@ CCLKT  clkt 0 20f
 * code, for the sink and the ring's single-edge levels only.
 .param rl = {0.774*pow(1.381, code/63)}
 .param isk = {0.34e-12*rl*4e6*pow(rl/0.84, 2.6)}
+
+* Stop: 2 us, then five periods at a quarter below the slowest corner's frequency at the code
+* (ss_cold: 1.6 MHz at code 0, 4.4 MHz at code 63), so the load's four cycles always fit.
+.param tstop = {2u + 5/(1.2e6*pow(2.75, code/63))}
+.csparam tstop = {tstop}
 ISINKT railt 0 PWL(0 {isk} 5n 0)
 .ic v(yt)={rl} v(xringt.n1)=0 v(xringt.n2)={rl} v(xringt.n3)=0 v(xringt.n4)={rl} v(xringt.n5)=0 v(xringt.n6)={rl} v(xringt.n7)=0 v(xringt.n8)={rl} v(xringt.n9)=0 v(xringt.n10)={rl} v(xringt.n11)=0 v(xringt.n12)={rl}
 
@@ -78,8 +83,8 @@ set num_threads=1
 save v(clkt) v(vdd) i(vload) v(railt)
 
 * Load: mean rail current I of ring and level shifter over 4 whole CLK cycles from 2 us (the
-* load step has settled; fits down to 1.1 MHz), and C = I/(f.rail)
-tran 1n 6.5u
+* load step has settled), and C = I/(f.rail)
+tran 1n $&tstop
 let clkn = v(clkt)/v(vdd)
 meas tran ta when clkn=0.5 rise=1 td=2u
 meas tran tb when clkn=0.5 rise=5 td=2u

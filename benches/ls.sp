@@ -1,4 +1,4 @@
-* ls: sylrosc_ls driven by ring stages on {vrail}, CLK into 20 fF
+* ls: sylrosc_ls gating CLK while EN falls at eight phases, driven by ring stages on {vrail}
 
 .param tper=250n tready=1u tstop=1.99u
 
