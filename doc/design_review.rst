@@ -319,11 +319,11 @@ faults in the plan restated after them (R41 to R46).
      - CI on a 2-core machine: 224 core-minutes and more with the new benches pass the
        120-minute stop.
      - medium
-     - Not met. The CI of 3065b75 sums to 181.0 core-minutes (33 minutes on 8 cores). Five
-       measured cycles and one run less a trim search were taken; device bypass, trtol 2 and 3,
-       a 2 ns step and Gear were measured and rejected (``doc/notes.md``).
-     - README run-time table, from the last CI run; ``signoff/pending``
-       (``ci_core_minutes``)
+     - Five measured cycles, one run less a trim search, the level shifter's gate copies in a
+       bench of their own and a loop transient sized by the code: 169.6 core-minutes in the CI of
+       f729b18 (29 minutes on 8 cores). Device bypass, trtol 2 and 3, a 2 ns step and Gear were
+       measured and rejected (``doc/notes.md``).
+     - README run-time table, from the last CI run
    * - R44
      - A stage whose current is set by IBIAS runs slower on a higher rail, which reverses the
        code order.

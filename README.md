@@ -52,7 +52,7 @@ From the whole sign-off runs of every configuration in `signoff/`, on a clean cl
 
 ### sylrosc_ring
 
-`signoff run signoff/sylrosc_ring.toml` of commit 3065b75, finished 2026-12-26 05:29 UTC: verdict PASS.
+`signoff run signoff/sylrosc_ring.toml` of commit f729b18, finished 2026-12-26 06:10 UTC: verdict PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -68,14 +68,14 @@ Each corner's figures, with the netlist each was simulated on:
 
 ### sylrosc_ls
 
-`signoff run signoff/sylrosc_ls.toml` of commit 3065b75, finished 2026-12-26 05:30 UTC: verdict PASS.
+`signoff run signoff/sylrosc_ls.toml` of commit f729b18, finished 2026-12-26 06:11 UTC: verdict PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| CLK duty cycle over 8 cycles, driven by ring stages on the rail | at least 40, at most 60 | 52.503 | % | tt | 49.619 | 52.503 | met |
-| CLK duty cycle with fixed-seed mismatch samples at fs_cold | at least 40, at most 60 | 48.673 | % | fs_cold sample 2 | 48.673 | 50.821 | met |
+| CLK duty cycle over 8 cycles, driven by ring stages on the rail | at least 40, at most 60 | 52.498 | % | tt | 49.618 | 52.498 | met |
+| CLK duty cycle with fixed-seed mismatch samples at fs_cold | at least 40, at most 60 | 48.667 | % | fs_cold sample 2 | 48.667 | 50.813 | met |
 | pull-down current over load current with x at VDD/2 and the load fully on | at least 3 | 5.6958 | x | fs_cold | 5.6958 | 59.958 | met |
-| pull-down over load with fixed-seed mismatch samples at fs_cold | at least 3 | 4.9084 | x | fs_cold sample 8 | 4.9084 | 6.3389 | met |
+| pull-down over load with fixed-seed mismatch samples at fs_cold | at least 3 | 5.2155 | x | fs_cold sample 7 | 5.2155 | 6.3595 | met |
 | shortest CLK phase over half the period, EN falling at eight phases | at least 0.9 | 0.94989 | x | tt | 0.94989 | 0.98851 | met |
 | CLK after EN low and the gate closed, the ring stopped high | at most 0.1 | 4.4572e-06 | V | ff_hot | 2.4067e-08 | 4.4572e-06 | met |
 | drawn area of the level shifter | at most 400 | 327.03 | um2 | the bounding box of sylrosc_ls | 327.03 | 327.03 | met |
@@ -85,16 +85,16 @@ Each corner's figures, with the netlist each was simulated on:
 | row | netlist | unit | tt | fs_cold | ff_hot |
 |---|---|---|---|---|---|
 | ls_duty | extracted | % | 52.5 | 49.62 | 51.71 |
-| ls_duty_mismatch | extracted | % | - | 48.67 to 50.82 (20 samples) | - |
+| ls_duty_mismatch | extracted | % | - | 48.67 to 50.81 (20 samples) | - |
 | ls_strength | extracted | x | 38.05 | 5.696 | 59.96 |
-| ls_strength_mismatch | extracted | x | - | 4.908 to 6.339 (20 samples) | - |
+| ls_strength_mismatch | extracted | x | - | 5.215 to 6.36 (20 samples) | - |
 | ls_gate_phase | extracted | x | 0.9499 | 0.9885 | 0.9661 |
 | ls_gate_end | extracted | V | 2.407e-08 | 4.813e-07 | 4.457e-06 |
 | ls_area | extracted | um2 | - | - | - |
 
 ### sylrosc
 
-`signoff run signoff/sylrosc.toml` of commit 3065b75, finished 2026-12-26 06:01 UTC: verdict PASS.
+`signoff run signoff/sylrosc.toml` of commit f729b18, finished 2026-12-26 06:39 UTC: verdict PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -197,7 +197,7 @@ make test           # what CI runs: pytest, then the sign-off run of every confi
 `make run` and every Python bench run outside the sign-off tool take the drawn blocks as Magic
 extracts them, as the sign-off run does, and the rest as schematics. Each prints the netlist of
 every block on its first line (`# netlist: ...`). At tt it gives code 34, 4.0247 MHz and
-3.121 uA, the figures of the sign-off run of 3065b75 (`make run` on the same cells).
+3.121 uA, the figures of the sign-off runs of 3065b75 and f729b18 (`make run` on the same cells).
 
 | target | what it does |
 |---|---|
@@ -249,8 +249,8 @@ Core-minutes a run (one single-threaded ngspice at a time), per corner, from the
 
 | bench | ff_hot | ss_cold | tt | total |
 |---|---|---|---|---|
-| ring | 0.2 | 0.2 | 0.2 | 0.5 |
-| all |  |  |  | 0.5 |
+| ring | 0.2 | 0.1 | 0.1 | 0.4 |
+| all |  |  |  | 0.4 |
 
 ### sylrosc_ls
 
@@ -258,8 +258,9 @@ Core-minutes a run (one single-threaded ngspice at a time), per corner, from the
 
 | bench | ff_hot | fs_cold | tt | total |
 |---|---|---|---|---|
-| ls | 0.4 | 8.6 (21 runs) | 0.4 | 9.5 |
-| all |  |  |  | 9.5 |
+| ls | 0.4 | 0.3 | 0.3 | 1.0 |
+| ls_duty | 0.1 | 1.0 (21 runs) | 0.1 | 1.1 |
+| all |  |  |  | 2.2 |
 
 ### sylrosc
 
@@ -267,31 +268,30 @@ Core-minutes a run (one single-threaded ngspice at a time), per corner, from the
 
 | bench | ff_hot | fs_cold | sf_cold | ss_cold | tt | total |
 |---|---|---|---|---|---|---|
-| boot | 3.7 | 3.3 | 3.3 | 3.2 | 3.4 | 16.8 |
+| boot | 3.6 | 3.4 | 3.2 | 3.1 | 3.2 | 16.5 |
 | char | 0.3 | 0.3 | 0.3 | 0.3 | 0.3 | 1.5 |
-| fault no_miller_cap: loop | 1.3 + 2.5 | 1.5 + 2.7 | 1.2 + 2.2 | 1.0 + 1.6 | 1.7 + 2.3 | 18.1 |
-| fault stage_short_nmos: trim | - | - | - | - | 1.6 | 1.6 |
+| fault no_miller_cap: loop | 1.8 + 1.5 | 1.3 + 1.5 | 1.2 + 1.2 | 1.2 + 0.9 | 1.7 + 1.4 | 13.7 |
+| fault stage_short_nmos: trim | - | - | - | - | 1.5 | 1.5 |
 | fault trim_no_ack_wait: rtl | - | - | - | - | 0.1 | 0.1 |
 | fault trim_no_nearer_step: rtl | - | - | - | - | 0.1 | 0.1 |
-| flow | - | - | - | - | 2.7 | 2.7 |
-| hold | 4.0 | 3.9 | 4.2 | 4.1 | 4.0 | 20.2 |
+| flow | - | - | - | - | 2.8 | 2.8 |
+| hold | 4.2 | 4.4 | 4.6 | 4.9 | 4.6 | 22.8 |
 | idle | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.4 |
-| loop | 0.9 + 1.5 | 0.8 + 1.6 | 0.8 + 1.1 | 0.8 + 1.0 | 0.9 + 1.6 | 11.0 |
-| model | 3.1 | 3.1 | 2.9 | 2.8 | 2.7 | 14.5 |
-| poweron | 3.1 | 2.9 | - | - | 2.9 | 8.9 |
+| loop | 1.0 + 1.1 | 1.0 + 0.9 | 0.8 + 0.7 | 1.1 + 0.9 | 1.0 + 1.1 | 9.7 |
+| model | 2.9 | 2.8 | 2.6 | 2.6 | 2.5 | 13.4 |
+| poweron | 3.5 | 3.2 | - | - | 3.0 | 9.6 |
 | rtl | - | - | - | - | 0.1 | 0.1 |
-| startup | 3.7 + 5.3 | 4.8 + 5.3 | 18.1 (4 runs) | 5.0 + 4.0 | 3.6 + 4.9 | 54.8 |
-| trim | 8.6 (6 runs) | 1.2 | 1.3 | 7.8 (6 runs) | 1.3 | 20.2 |
-| all |  |  |  |  |  | 171.0 |
+| startup | 4.0 + 5.6 | 4.3 + 4.8 | 17.3 (4 runs) | 4.8 + 4.1 | 3.7 + 5.0 | 53.7 |
+| trim | 8.6 (6 runs) | 1.3 | 1.4 | 8.7 (6 runs) | 1.3 | 21.3 |
+| all |  |  |  |  |  | 167.0 |
 <!-- /RUNTIMES -->
 
-The CI run of 3065b75 ran alone on this 8-core machine and took 33 minutes of wall clock (`make
-test`). Its benches sum to 181.0 core-minutes (0.5 + 9.5 + 171.0), over the 170 that keep CI
-within its 120-minute stop on a 2-core machine (design review R43). The row stands in
-`signoff/pending` with the speed changes tried (design notes, "CI within 170 core-minutes"). The
-largest shares are the start-up bench (54.8, 10 runs and 2 mismatch samples), the trim and hold
-benches (20.2 each), the planted Miller-capacitor fault's loop runs (18.1), and the boot and model
-benches (16.8 and 14.5), which each characterise the stage again.
+The CI run of f729b18 ran alone on this 8-core machine and took 29 minutes of wall clock (`make
+test`). Its benches sum to 169.6 core-minutes (0.4 + 2.2 + 167.0), within the 170 that keep CI
+inside its 120-minute stop on a 2-core machine (design review R43), with no margin to speak of.
+The largest shares are the start-up bench (10 runs and 2 mismatch samples), the trim and hold
+benches, and the boot and model benches, which each characterise the stage again. A new bench
+must come with a cut of its own (design notes, "CI within 170 core-minutes").
 
 ## Release check
 

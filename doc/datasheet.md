@@ -48,8 +48,8 @@ Line and drift hold that code over 1.62-1.98 V and 0-70 C.
 
 Each row of the specification and the project's own rows, with the worst figure over the corners,
 its margin to the limit and the netlist it comes from. Every figure comes from the whole sign-off
-run of every configuration of commit 3065b75 on a clean clone (`.ci/run`, finished 2026-12-26
-06:01 UTC), which ended SIGNOFF PASS on all three. The README gives every corner's figure.
+run of every configuration of commit f729b18 on a clean clone (`.ci/run`, finished 2026-12-26
+06:39 UTC), which ended SIGNOFF PASS on all three. The README gives every corner's figure.
 
 | row | limit | worst | where | margin | from |
 |---|---|---|---|---|---|
@@ -88,7 +88,7 @@ run of every configuration of commit 3065b75 on a clean clone (`.ci/run`, finish
 | prediction against the ring, 0.9 V rail | within 10% | +3.11% | ss_cold | 6.9% | extracted ring |
 | ring's switched capacitance | at most 0.79 pF | 0.505 pF | ff_hot | 0.285 pF | extracted ring alone |
 | level shifter's duty cycle, with 20 mismatch samples | 40-60% | 48.7% | fs_cold | 8.7% | extracted level shifter alone |
-| level shifter's pull-down over load, with 20 samples | at least 3 | 4.91 | fs_cold | 1.91 | extracted level shifter alone |
+| level shifter's pull-down over load, with 20 samples | at least 3 | 5.22 | fs_cold | 2.22 | extracted level shifter alone |
 | shortest CLK phase, EN falling at eight phases | at least 0.9 | 0.950 | tt | 0.050 | extracted level shifter alone |
 | CLK after EN low | at most 0.1 V | 4.5 uV | ff_hot | 0.1 V | extracted level shifter alone |
 | drawn area, ring and level shifter | 2500 and 400 um2 | 532 and 327 um2 | | | layout |
@@ -124,7 +124,7 @@ hold bench's largest current over 0-70 C and 1.62-1.98 V is held to 5 uA at ever
 
 At the held code the LDO keeps the rail within a few millivolts over supply, so the line figure is
 at most 0.21%. The ring's NMOS-dominated stage holds the drift to 3.8% at sf_cold and 2.1% or
-less at the other corners (hold bench of the CI run of commit 3065b75).
+less at the other corners (hold bench of the CI run of commit f729b18).
 
 ## Start-up
 
@@ -188,7 +188,7 @@ CLK into 20 fF at the best code, 27 C and 1.8 V, averaged over the last 10 cycle
 `make datasheet`. The edges are 3-5 ns because the output gate's PMOS are 1 um long against
 leakage. The current with EN low leaves out the 100 nA of IBIAS, which the bias source keeps
 driving. At 27 C it is the mean VDD current over 5 us after 10 us of EN low (`make datasheet`). At
-70 C and 1.98 V it comes from the idle bench of the sign-off run (the clean-clone CI run of commit 3065b75, finished 2026-12-26 06:01 UTC): the macro powered up
+70 C and 1.98 V it comes from the idle bench of the sign-off run (the clean-clone CI run of commit f729b18, finished 2026-12-26 06:39 UTC): the macro powered up
 from 0 V with EN low and every trim bit set, averaged over its twelfth microsecond. The power-on
 reset and the LDO hold most of it (at fs, 70 C: 36 nA and 45 nA).
 

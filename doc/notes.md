@@ -584,7 +584,11 @@ The clean-clone CI of 3065b75, alone on this 8-core machine, took 33 minutes, an
 to 181.0 core-minutes (ring 0.5, level shifter 9.5, macro 171.0): over the 170 allowed. The new
 benches cost 8.9 (poweron), 0.4 (idle) and about 8 more in the level shifter's deck, whose eight
 stopped copies ran in each of its 23 runs. The last two rows of the table above were taken after
-that run to close the gap.
+that run. The clean-clone CI of f729b18, alone on the same machine, took 29 minutes, and its
+benches sum to 169.6 core-minutes (ring 0.4, level shifter 2.2, macro 167.0): within 170, with
+no margin. The level shifter's configuration went from 9.5 to 2.2 and the Miller-capacitor fault's
+loop runs from 18.1 to 13.7; the hold and trim benches read 2.6 and 1.1 more than in the run
+before, with no change to them (the machine's own spread).
 
 The ladder's transmission-gate tree holds 252 of the macro's roughly 450 transistors and is static in
 every transient. A tree of single NMOS switches ran the trim deck in 17.0 s against 23.0 s (tt,
