@@ -44,7 +44,7 @@ XDT0  ts0   trim0 vdrv 0 pin_driver
 
 * Loop under test, broken at fb by Middlebrook's double injection: V(fbo) = V(fbl) + vinj, and
 * iinj into fbl (the ladder's side). The OTA's gate keeps loading the tap node.
-XLDO  vdd 0 en vdd 0 vref fbo ibias rail rdy ready sylrosc_ldo
+XLDO  vdd 0 en vdd 0 vref fbo ibias rail rdy ready rdyv sylrosc_ldo
 XLAD  rail 0 vdd trim5 trim4 trim3 trim2 trim1 trim0 fbl sylrosc_ladder
 VINJ  fbo fbl dc 0 ac 0
 IINJ  0   fbl dc 0 ac 0
@@ -57,7 +57,7 @@ CLOAD rail 0 {cload}
 * about 200 s.
 VENT   enst 0 {vdd}
 XDENT  enst ent vdrv 0 pin_driver
-XLDOT  vdd 0 ent vdd gatet vref fbt ibias2 railt rdyt readyt sylrosc_ldo
+XLDOT  vdd 0 ent vdd gatet vref fbt ibias2 railt rdyt readyt rdyvt sylrosc_ldo
 IBIAS2 0 ibias2 100n
 XLADT  railt 0 vdd trim5 trim4 trim3 trim2 trim1 trim0 fbt sylrosc_ladder
 VLOAD  railt railr 0

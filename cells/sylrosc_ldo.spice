@@ -1,6 +1,6 @@
 * sylrosc_ldo: capless LDO for the ring's rail, with start-up hold and ready flag
 * ad = as = W*0.29, pd = ps = 2*(W+0.29). rail = VREF/beta, beta from sylrosc_ladder on fb.
-.subckt sylrosc_ldo vdd vss en pok gate vref fb ibias rail rdy ready
+.subckt sylrosc_ldo vdd vss en pok gate vref fb ibias rail rdy ready rdyv
 
 * Wire loads, since the block stays a schematic: one capacitor to vss on each internal net of
 * 0.5 fF plus 0.1 fF per um of route, lengths from a floorplan of about 150 x 100 um.
@@ -139,7 +139,7 @@ XC2M  c2d   c2d   c2v  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4    ad=0.1218 a
 XC2N  n1x   c2d   c2v  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * Header off once latched: otherwise XC2M feeds 2.6 uA through XC2A and XC2B (t is high) into
 * n1x, which XN1K holds low.
-XC2H  c2v   lat   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC2H  c2v   rdyv   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * n1x high while eni is low; switch and header as for pg (a 0.42/4 switch lifted n1x to 2.40 V)
 XMPH  n1h   vss   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPE  n1x   eni   n1h  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -147,7 +147,7 @@ XMPE  n1x   eni   n1h  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.1218 a
 * Ready latch: n1 = NAND(eni, n1b), low = latched. XN1K holds n1x low once latched, so the
 * detector, timer and comparator can be switched off and a later dip of fb never clamps the
 * ring again; eni low clears it.
-XN1K  n1x   lat   vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN1K  n1x   rdyv   vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * inverter, skewed to trip early in n1x's fall; PMOS L 1 against leakage, so less skew
 XN1P  n1b   n1x   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XN1N  n1b   n1x   vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -161,14 +161,14 @@ XMRN  rdy   n1    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2    ad=0.1218 
 * latched state in the VDD domain; a slow rise as for eni, for the header XC2H (c2v rose
 * 197 mV above VDD with a fast one)
 XLAH  lah   vss   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLAP  lat   n1    lah  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLAN  lat   n1    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLAP  rdyv   n1    lah  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLAN  rdyv   n1    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * READY follows rdy by about 2.7 us (10.5 nA from VDD to VDD/2 on t2): the ring's first periods
 * after its release are up to 15% short (fs_cold, code 0: 326 ns against 382 ns, settled after
-* about 2 us), with the rail already within 0.3%. t2 is recharged at once when lat falls.
-XQR   t2    lat   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XQE   t2    lat   q1   vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* about 2 us), with the rail already within 0.3%. t2 is recharged at once when rdyv falls.
+XQR   t2    rdyv   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XQE   t2    rdyv   q1   vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XQS   q1    ibias vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * MIM: 2 fF/um2 x (3.65)^2 = 26.6 fF. It goes to vdd, so that t2 follows VDD up from 0: to vss
 * it held t2 low and READY high from VDD 0.5 V to 0.74 V on a 10 us ramp (ss_cold).
@@ -226,7 +226,7 @@ CWn1x  n1x  vss {wire0 + 15*wireum}
 CWn1b  n1b  vss {wire0 + 10*wireum}
 CWn1   n1   vss {wire0 + 60*wireum}
 CWnx   nx   vss {wire0 + 5*wireum}
-CWlat  lat  vss {wire0 + 30*wireum}
+CWrdyv rdyv  vss {wire0 + 30*wireum}
 CWlah  lah  vss {wire0 + 5*wireum}
 CWeih  eih  vss {wire0 + 5*wireum}
 CWt2   t2   vss {wire0 + 10*wireum}

@@ -271,7 +271,7 @@ Ibias 0 ibias {macro.IBIAS}
 Ven en_src 0 {V_MODEL}
 Xen en_src en vdrv 0 pin_driver
 {chr(10).join(src)}
-Xldo vdd 0 en vdd 0 vref fb ibias rail rdy ready sylrosc_ldo
+Xldo vdd 0 en vdd 0 vref fb ibias rail rdy ready rdyv sylrosc_ldo
 Xladder rail 0 vdd t5 t4 t3 t2 t1 t0 fb sylrosc_ladder
 * the ring's expected load: its current as a resistor, its switched capacitance
 Rload rail 0 {load_ohm:.5g}
