@@ -104,6 +104,41 @@ poweron-ramps: venv
 	grep -H -E "^(early_edges|min_period_ratio|err_pct|overshoot_mv|t_ready_us) " build/poweron/*.log; \
 	! grep -L "^err_pct " build/poweron/*.log | grep -q .
 
+# Supply events, outside CI (figures recorded in the design notes): at tt, fs_cold and ss_cold,
+# codes 0 and 63, from the settled end of a start-up, VDD from 1.62 V stepped to 1.98 V and back
+# in 1 us, then dips to 1.55 V for 20 us, 1.3 V for 50 us and 1.0 V for 20 us; and from 1.98 V a
+# step to 1.62 V and back. Three runs at a time; each run's figures are in build/events/NAME.log.
+EVENTS_CORNERS := tt fs_cold ss_cold
+EVENTS_LOW := step:1.98,dip:1.55:20,dip:1.3:50,dip:1.0:20
+EVENTS_HIGH := step:1.62
+
+.PHONY: events-all
+events-all: venv
+	@rm -rf build/events; mkdir -p build/events; \
+	for c in $(EVENTS_CORNERS); do for k in 0 63; do \
+	  echo "$$c $$k 1.62 $(EVENTS_LOW) low"; echo "$$c $$k 1.98 $(EVENTS_HIGH) high"; done; done | \
+	xargs -P 3 -L 1 sh -c 'python3 -m sylrosc.startup --corner $$0 --code $$1 --vdd $$2 --events $$3 \
+	  --out build/events/$$0_code$$1_$$4 > build/events/$$0_code$$1_$$4.log 2>&1 || \
+	  echo "make events-all: $$0 code $$1 from $$2 V failed (build/events/$$0_code$$1_$$4.log)" >&2'; \
+	grep -H -E "^(step_dev_pct|events_min_period|events_min_phase|ready_delay_us|edges_ready_low) " build/events/*.log; \
+	! grep -L "^events_min_period " build/events/*.log | grep -q .
+
+# Temperature beyond the specification, outside CI (figures recorded in the design notes and the
+# datasheet): every corner's process at -40 and 125 C, start-up from EN to READY with CLK and the
+# running current at code 32, and the current with EN low at 1.98 V. Three runs at a time.
+EXTREMES_CORNERS := tt ss_cold ff_hot sf_cold fs_cold
+
+.PHONY: extremes
+extremes: venv
+	@rm -rf build/extremes; mkdir -p build/extremes; \
+	for c in $(EXTREMES_CORNERS); do for t in -40 125; do echo "$$c $$t"; done; done | \
+	xargs -P 3 -L 1 sh -c 'python3 -m sylrosc.extremes --corner $$0 --temp $$1 --out build/extremes/$$0_t$$1 \
+	  > build/extremes/$$0_t$$1.log 2>&1 || echo "make extremes: $$0 at $$1 C failed (build/extremes/$$0_t$$1.log)" >&2; \
+	  signoff sim signoff/sylrosc.toml idle --corner $$0 --at temp=$$1,vdd=1.98 --samples 0 \
+	  --out build/extremes/idle_$$0_t$$1 > build/extremes/idle_$$0_t$$1.log 2>&1 || \
+	  echo "make extremes: EN-low current of $$0 at $$1 C failed (build/extremes/idle_$$0_t$$1.log)" >&2'; \
+	grep -H -E "^(ready_us|f_mhz|idd_ua) " build/extremes/*_t*.log; grep -H -E "en_low_na" build/extremes/idle_*.log
+
 # The slow-settling case (design review R5), planted in a copy of the project and run at one corner:
 # the startup row must fail on it.
 slow-settling: layout venv

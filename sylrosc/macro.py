@@ -91,6 +91,20 @@ def single_edge_ic(prefix: str, rail: float) -> str:
     return ".ic " + " ".join(parts)
 
 
+# The ready chain's latches in their running state, set by .ic in every settled start: the
+# operating point alone left them clear in one mismatch draw (ss_cold, sample seed 70010, code
+# 55), and the run then went through the whole start-up and ended before CLK (design review R68).
+# Values are "vdd" or 0 V.
+READY_LATCHES = {"xldo.n1": 0.0, "xldo.n1x": 0.0, "xldo.n1b": "vdd", "rdyv": "vdd", "xldo.t2": 0.0,
+                 "xldo.sn": "vdd", "xldo.snb": 0.0}
+
+
+def ready_ic(prefix: str, vdd: float) -> str:
+    """.ic line that sets the ready chain's latches as a running macro holds them."""
+    parts = [f"v({prefix}.{n})={vdd if v == 'vdd' else v:.4f}" for n, v in READY_LATCHES.items()]
+    return ".ic " + " ".join(parts)
+
+
 def sources(code: int, vdd: float, en_wave: str | None = None) -> str:
     """Supplies, references and the pins' drivers; en_wave is EN's source (DC at VDD by default)."""
     bits = spice.code_bits(code)
@@ -124,6 +138,7 @@ def deck(code: int, temp: float, vdd: float, rail_ic: float, corner: str | None,
 * ({vdd} V, the VDD source), over the header's; rprobe_kohm shows the temperature took effect.
 {spice.preamble(corner)}{OPTIONS}
 {sources(code, vdd)}{single_edge_ic('xdut', rail_ic)}
+{ready_ic('xdut', vdd)}
 * the ring's expected running current, drawn from the rail until t = 0 (the rail starts settled)
 Isink xdut.rail 0 PWL(0 {sink:.4e} 5n 0)
 * temperature probe: a res_high_po of 100 squares (kohm printed)
@@ -132,8 +147,10 @@ Xrprobe rp 0 0 sky130_fd_pr__res_high_po w=0.35 l=35
 .control
 set num_threads=1
 option temp={temp}
-save v(clk) v(xdut.rail) i(Vdd) v(rp)
+save v(clk) v(ready) v(xdut.rail) i(Vdd) v(rp)
 tran {MAXSTEP} {stop:.4e}
+meas tran vready find v(ready) at=20n
+echo "ready_start = $&vready"
 meas tran ta when v(clk)={vdd / 2} rise=1 td={t0:.4e}
 meas tran tb when v(clk)={vdd / 2} rise={CYCLES + 1} td={t0:.4e}
 meas tran ivdd avg i(Vdd) from=ta to=tb
@@ -168,7 +185,12 @@ def simulate(code: int, temp: float, vdd: float, rail_ic: float, folder: Path,
             continue
         spice.check(log, str(Path(folder) / f"{name}.sp"))
         break
-    fig = spice.figures(log, ["t_first", "t_last", "ivdd", "vrail", "vprobe"])
+    fig = spice.figures(log, ["t_first", "t_last", "ivdd", "vrail", "vprobe", "ready_start"])
+    high = fig["ready_start"] > vdd / 2
+    print(f"# {name}: READY {'high' if high else 'LOW'} at the settled start ({fig['ready_start']:.3f} V)", flush=True)
+    if not high:
+        raise spice.SimError(f"{name}: READY is low at the settled start, so the ready chain did not "
+                             "hold its running state and the run is no settled one")
     span = fig["t_last"] - fig["t_first"]
     if not span > 0:
         raise spice.SimError(f"{name}: CLK gave no {CYCLES} whole cycles")

@@ -117,7 +117,7 @@ def run(code: int, corner: str | None, temp: float, vdd: float, folder: Path, ra
     text = deck(code, temp, vdd, stop, corner, ramp(vdd, ramp_s, spec), title)
     log = spice.run(text, folder, f"poweron_code{code:02d}")
     nodes = startup.stress_nodes()
-    fig = spice.figures(log, [f"so{k}" for k in range(len(nodes))])
+    fig = spice.figures(log, [f"{side}{k}" for k in range(len(nodes)) for side in ("so", "su")])
     over, where = startup.overshoot_mv(fig, nodes)
     out = measure(startup.read_wave(Path(folder) / WAVE), f_ref, settled)
     print(f"# READY rose {out['ready_rises']} time(s), last at {out['t_ready_us']:.3f} us; highest node "

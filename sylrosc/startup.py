@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import macro, spice
+from . import events, macro, spice
 
 T_EN = 10e-9          # first EN rise
 AFTER = 20e-6         # periods counted from this long after each EN rise (the specification's)
@@ -22,6 +22,11 @@ PERIODS = 8
 # code 63) against 0.02% at 10 us.
 REF_SETTLE_US = 6.0
 WAVE = "wave.txt"
+# The supply events run on from the settled end of these start-ups, which already reach READY
+# (cheaper than a bench of their own): code 63, the highest rail, at the typical corner and at
+# fs_cold, where the level shifter and the fast PMOS are at their worst.
+EVENTS_CORNERS = ("tt", "fs_cold")
+EVENTS_CODE = 63
 
 
 def random_ic(prefix: str, seed: int) -> str:
@@ -69,8 +74,12 @@ def min_period_ratio(edges: np.ndarray, f_ref: float) -> float:
     return float(np.min(periods) * f_ref)
 
 
+MACRO_NETS = ("rdy", "rdyv", "pok", "gate")
+
+
 def stress_nodes(prefix: str = "xdut") -> list[str]:
-    """Internal nets of the macro's schematic VDD-domain blocks (LDO and POR), as ngspice names them.
+    """Internal nets of the macro's schematic VDD-domain blocks (LDO and POR) and the nets between
+    its blocks, as ngspice names them.
 
     The joints between series segments of one long device (same gate, same width) are left out."""
     nodes = []
@@ -111,27 +120,38 @@ def stress_nodes(prefix: str = "xdut") -> list[str]:
         if not found:
             raise spice.SimError(f"{cell} has no internal net")
         nodes += [f"{prefix}.{inst}.{n}" for n in found]
+
+    # the macro's own nets between these blocks and the drawn ones (rdy is driven from the rail)
+    top = (spice.ROOT / "cells" / "sylrosc.spice").read_text().split()
+    for net in MACRO_NETS:
+        if net not in top:
+            raise spice.SimError(f"the macro has no net {net}")
+        nodes.append(f"{prefix}.{net}")
     return nodes
 
 
-def stress_control(nodes: list[str]) -> tuple[str, str]:
-    """Save names and the measures of each node's highest value over VDD (so_<k> in volts)."""
+def stress_control(nodes: list[str], stop: float | None = None) -> tuple[str, str]:
+    """Save names and the measures of each node's highest value over VDD (so<k>) and lowest under
+    VSS (su<k>), in volts, up to stop."""
     save = " ".join(f"v({n})" for n in nodes)
-    meas = [f"let sd{k} = v({n}) - v(vdd)\nmeas tran so{k} max sd{k}\necho \"so{k} = $&so{k}\""
+    until = f" to={stop:.4e}" if stop else ""
+    meas = [f"let sd{k} = v({n}) - v(vdd)\nmeas tran so{k} max sd{k}{until}\necho \"so{k} = $&so{k}\"\n"
+            f"meas tran su{k} min v({n}){until}\necho \"su{k} = $&su{k}\""
             for k, n in enumerate(nodes)]
     return save, "\n".join(meas)
 
 
 def overshoot_mv(fig: dict[str, float], nodes: list[str]) -> tuple[float, str]:
-    """Highest node over VDD in mV, and that node's name."""
-    vals = []
+    """Largest excursion of a node beyond VDD or below VSS in mV, and where."""
+    vals, where = [], []
     for k, n in enumerate(nodes):
-        key = f"so{k}"
-        if key not in fig:
-            raise spice.SimError(f"the run printed no overshoot for {n}")
-        vals.append(fig[key])
+        for key, sign, side in ((f"so{k}", 1.0, "over VDD"), (f"su{k}", -1.0, "under VSS")):
+            if key not in fig:
+                raise spice.SimError(f"the run printed no excursion for {n}")
+            vals.append(sign * fig[key])
+            where.append(f"{n} {side}")
     worst = int(np.argmax(vals))
-    return float(vals[worst] * 1e3), nodes[worst]
+    return float(vals[worst] * 1e3), where[worst]
 
 
 def period_error(edges: list[float], f_ref: float) -> float:
@@ -142,7 +162,18 @@ def period_error(edges: list[float], f_ref: float) -> float:
     return float(np.max(np.abs(periods * f_ref - 1.0)) * 100)
 
 
-def deck(code: int, temp: float, vdd: float, f_ref_hz: float, seed: int, corner: str | None) -> tuple[str, float, float]:
+def supplied(text: str, wave: str) -> str:
+    """The macro's sources with VDD and the pin drivers' supply on one PWL."""
+    for name, node in (("Vdd", "vdd"), ("Vdrv", "vdrv")):
+        pattern = rf"^{name} {node} 0 \S+$"
+        if not re.search(pattern, text, re.MULTILINE):
+            raise spice.SimError(f"the macro's sources hold no line '{name} {node} 0 ...' to move")
+        text = re.sub(pattern, f"{name} {node} 0 {wave}", text, flags=re.MULTILINE)
+    return text
+
+
+def deck(code: int, temp: float, vdd: float, f_ref_hz: float, seed: int, corner: str | None,
+         sequence: list[events.Event] | None = None) -> tuple[str, float, float, list[events.Window]]:
     t_fall = T_EN + AFTER + (PERIODS + 1.5) / f_ref_hz
     t_en2 = t_fall + OFF
     stop = t_en2 + AFTER + (PERIODS + 2) / f_ref_hz
@@ -153,23 +184,28 @@ def deck(code: int, temp: float, vdd: float, f_ref_hz: float, seed: int, corner:
     for name, td in (("a", T_EN + AFTER), ("b", t_en2 + AFTER), ("p", T_EN + AIM), ("q", t_en2 + AIM)):
         meas += [f"meas tran {name}{k} when clkn=0.5 rise={k} td={td:.4e}" for k in range(1, PERIODS + 2)]
     echo = "\n".join(f'echo "{n}{k} = $&{n}{k}"' for n in "abpq" for k in range(1, PERIODS + 2))
-    stress_save, stress_meas = stress_control(stress_nodes())
+    # supply events from the settled end of the re-enable, if any
+    sources, windows, enabled = macro.sources(code, vdd, en), [], stop
+    if sequence:
+        wave, windows, stop = events.supply(vdd, enabled + 1e-6, sequence)
+        sources = supplied(sources, wave)
+    stress_save, stress_meas = stress_control(stress_nodes(), enabled)
     text = f"""sylrosc start-up: code {code}, {temp} C, VDD {vdd} V, seed {seed}
 * The corner's own temperature and supply; ring nodes at seeded random voltages; EN rises at
-* {T_EN:.3g} s, falls at {t_fall:.4g} s and rises again at {t_en2:.4g} s.
+* {T_EN:.3g} s, falls at {t_fall:.4g} s and rises again at {t_en2:.4g} s.{f" Supply events from {enabled * 1e6:.4g} us." if sequence else ""}
 {spice.preamble(corner)}{macro.OPTIONS}
-{macro.sources(code, vdd, en)}{random_ic('xdut', seed)}
+{sources}{random_ic('xdut', seed)}
 .control
 set num_threads=1
 option temp={temp}
-save v(clk) v(xdut.rail) v(xdut.rdy) v(vdd) {stress_save}
+save v(clk) v(ready) v(xdut.rail) v(xdut.rdy) v(vdd) {stress_save}
 tran {macro.MAXSTEP} {stop:.4e}
 set wr_singlescale
 set wr_vecnames
-wrdata {WAVE} v(clk) v(xdut.rdy)
+wrdata {WAVE} v(clk) v(xdut.rdy) v(ready) v(vdd)
 let clkn = v(clk) / {vdd}
 {chr(10).join(meas)}
-meas tran railmin min v(xdut.rail)
+meas tran railmin min v(xdut.rail) to={enabled:.4e}
 meas tran trdy when v(xdut.rdy)=0.3 rise=1
 meas tran vrr find v(xdut.rail) at=trdy
 meas tran trdy2 when v(xdut.rdy)=0.3 rise=2
@@ -190,7 +226,7 @@ echo "c4 = $&c4"
 .endc
 .end
 """
-    return text, t_fall, t_en2
+    return text, t_fall, t_en2, windows
 
 
 def read_wave(path: Path) -> dict[str, np.ndarray]:
@@ -209,11 +245,12 @@ def read_wave(path: Path) -> dict[str, np.ndarray]:
     return {n: data[:, i] for i, n in enumerate(names)}
 
 
-def run(code: int, corner: str | None, temp: float, vdd: float, seed: int, folder: Path) -> dict[str, float]:
+def run(code: int, corner: str | None, temp: float, vdd: float, seed: int, folder: Path,
+        sequence: list[events.Event] | None = None) -> dict[str, float]:
     ref = macro.simulate(code, temp, vdd, macro.rail_guess(code), folder, corner, settle_us=REF_SETTLE_US)
     f_ref = ref.f_mhz * 1e6
     print(f"# reference: code {code}, f_ref = {ref.f_mhz:.4f} MHz", flush=True)
-    text, t_fall, t_en2 = deck(code, temp, vdd, f_ref, seed, corner)
+    text, t_fall, t_en2, windows = deck(code, temp, vdd, f_ref, seed, corner, sequence)
     names = [f"{p}{k}" for p in "abpq" for k in range(1, PERIODS + 2)]
     names += ["rail_min", "t_rdy", "t_rdy2", "rail_at_rdy", "c1", "c2", "c3", "c4"]
     name = f"startup_code{code:02d}_seed{seed}"
@@ -235,23 +272,32 @@ def run(code: int, corner: str | None, temp: float, vdd: float, seed: int, folde
              for t0, t1 in ((T_EN, fig["t_rdy"]), (t_en2, fig["t_rdy2"]))]
     print(f"# CLK edges before rdy: {early[0]} (enable), {early[1]} (re-enable)", flush=True)
 
-    # every CLK period after each rdy rise, up to EN's fall and to the end
+    # every CLK period after each rdy rise, up to EN's fall and to the end or the supply events
+    enabled = windows[0].start if windows else wave["time"][-1]
     after = [edge_times(wave["time"], wave["v(clk)"], vdd / 2, t0, t1)
-             for t0, t1 in ((fig["t_rdy"], t_fall), (fig["t_rdy2"], wave["time"][-1]))]
+             for t0, t1 in ((fig["t_rdy"], t_fall), (fig["t_rdy2"], enabled))]
     shortest = min(min_period_ratio(e, f_ref) for e in after)
     nodes = stress_nodes()
     over, where = overshoot_mv(fig, nodes)
-    print(f"# shortest period after rdy {shortest:.4f} of the settled one; highest node over VDD "
-          f"{over:.1f} mV ({where})", flush=True)
+    print(f"# shortest period after rdy {shortest:.4f} of the settled one; largest excursion beyond "
+          f"a rail {over:.1f} mV ({where})", flush=True)
 
     # first whole CLK period after each rdy rise against the settled period: one edge in the ring
     # gives about 1, three edges about 0.33
     first_ratio = min((fig["c2"] - fig["c1"]) * f_ref, (fig["c4"] - fig["c3"]) * f_ref)
-    return {"err_pct": worst, "err_10us_pct": aim, "first_ratio": first_ratio,
+    out = {"err_pct": worst, "err_10us_pct": aim, "first_ratio": first_ratio,
             "early_edges": sum(early), "min_period_ratio": shortest, "overshoot_mv": over, "rail_min_mv": fig["rail_min"] * 1e3,
             "rail_at_rdy_v": fig["rail_at_rdy"], "t_rdy_us": (fig["t_rdy"] - T_EN) * 1e6,
             "t_rdy2_us": (fig["t_rdy2"] - t_en2) * 1e6, "f_ref_mhz": ref.f_mhz,
             "first_mhz": means["a"], "reen_mhz": means["b"]}
+
+    # supply events from the settled end (design review R47-R50)
+    if windows:
+        for w in windows:
+            print(f"# event: {w.event.kind} to {w.event.level:g} V ({w.event.length_us:g} us) from "
+                  f"{w.start * 1e6:.4g} us to {w.stop * 1e6:.4g} us", flush=True)
+        out.update(events.measure(wave, f_ref, windows))
+    return out
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -259,6 +305,11 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     ap.add_argument("--code", default=os.environ.get("SIGNOFF_CODE", ""))
     ap.add_argument("--seed", default=os.environ.get("SIGNOFF_SEED", "") or "1")
+    ap.add_argument("--vdd", default="", help="VDD in volts, over the corner's")
+    ap.add_argument("--events", default="",
+                    help="supply events after the re-enable: 'none', 'ci' (the sequence run at "
+                         f"{' and '.join(EVENTS_CORNERS)}, code {EVENTS_CODE}, the default there), "
+                         "or items step:LEVEL and dip:LEVEL:LENGTH_US, comma separated")
     ap.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", ""))
     a = ap.parse_args(argv)
 
@@ -274,10 +325,18 @@ def main(argv: list[str] | None = None) -> int:
         code = int(code)
         spice.code_bits(code)
         temp = float(os.environ.get("SIGNOFF_TEMP") or c["temp"])
-        vdd = float(os.environ.get("SIGNOFF_VDD") or c["vdd"])
+        try:
+            vdd = float(a.vdd or os.environ.get("SIGNOFF_VDD") or c["vdd"])
+        except ValueError:
+            raise spice.InputError(f"VDD '{a.vdd}' is not a number")
+        if not 1.62 <= vdd <= 1.98:
+            raise spice.InputError(f"VDD {vdd} V is outside the supply range 1.62-1.98 V")
+        choice = a.events or ("ci" if a.corner in EVENTS_CORNERS and code == EVENTS_CODE else "none")
+        sequence = None if choice == "none" else events.sequence(vdd) if choice == "ci" else events.parse(choice, vdd)
         out = Path(a.out or spice.ROOT / "build" / "startup" / f"{a.corner}_code{code}")
-        print(f"# start-up bench: corner {a.corner}, code {code}, {temp} C, {vdd} V, seed {seed}; runs in {out}")
-        return run(code, a.corner, temp, vdd, seed, out)
+        print(f"# start-up bench: corner {a.corner}, code {code}, {temp} C, {vdd} V, seed {seed}, supply "
+              f"events {choice}; runs in {out}", flush=True)
+        return run(code, a.corner, temp, vdd, seed, out, sequence)
 
     return spice.cli("startup", work)
 

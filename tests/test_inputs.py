@@ -103,7 +103,7 @@ def test_committed_ladder_is_the_generators():
     assert ladder.is_generated_untouched(text)
 
 
-GOOD_LOG = "t_first = 3e-06\nt_last = 5.5e-06\nivdd = -3e-06\nvrail = 0.9\nvprobe = 0.0358\n"
+GOOD_LOG = "t_first = 3e-06\nt_last = 5.5e-06\nivdd = -3e-06\nvrail = 0.9\nvprobe = 0.0358\nready_start = 1.8\n"
 SHORT_LOG = ("meas tran tb when v(clk)=0.9 rise=11 td=3e-06 failed!\nt_first = 3e-06\n"
              "Error: &tb: no such variable.\n")
 
@@ -122,6 +122,23 @@ def test_short_run_is_rerun_longer(monkeypatch, tmp_path):
     r = macro.simulate(0, 27.0, 1.8, 0.75, tmp_path, "tt")
     assert len(stops) == 2 and stops[0] != stops[1]
     assert abs(r.f_mhz - macro.CYCLES / 2.5) < 1e-9      # CYCLES cycles in 2.5 us
+
+
+def test_settled_start_with_ready_low_fails(monkeypatch, tmp_path):
+    """READY low at the settled start: the ready chain did not hold, so the run is void (design review R68)."""
+    from sylrosc import macro
+    monkeypatch.setattr(macro, "ring_loop", lambda: ["y"] + [f"n{i}" for i in range(1, 13)])
+    monkeypatch.setattr(spice, "preamble", lambda *args, **kwargs: "* models and cells\n")
+    decks = []
+
+    def fake(deck, folder, name):
+        decks.append(deck)
+        return GOOD_LOG.replace("ready_start = 1.8", "ready_start = 0.02")
+    monkeypatch.setattr(spice, "execute", fake)
+    with pytest.raises(spice.SimError, match="READY is low at the settled start"):
+        macro.simulate(34, 27.0, 1.8, 0.9, tmp_path, "tt")
+    # the deck sets the ready chain's latches
+    assert "v(xdut.rdyv)=1.8000" in decks[0] and "v(xdut.xldo.n1)=0.0000" in decks[0]
 
 
 def test_other_failure_is_not_rerun(monkeypatch, tmp_path):

@@ -96,16 +96,25 @@ def test_ramp_and_sources():
 
 
 def test_stress_nodes_hold_the_ldo_and_por_internal_nets():
-    print("internal nets of the LDO and the POR, without their ports")
+    print("internal nets of the LDO and the POR without their ports, and the nets between blocks")
     nodes = startup.stress_nodes()
     assert "xdut.xldo.n1x" in nodes and "xdut.xldo.pg" in nodes and "xdut.xpor.x" in nodes
-    assert not any(n.endswith((".vdd", ".vss", ".rail", ".pok")) for n in nodes)
+    assert "xdut.rdy" in nodes and "xdut.pok" in nodes
+    assert not any(n.startswith(("xdut.xldo.", "xdut.xpor.")) and n.endswith((".vdd", ".vss", ".rail", ".pok"))
+                   for n in nodes)
     # joints between the segments of one long device are not nets
     assert "xdut.xpor.d1" not in nodes and "xdut.xpor.m1" not in nodes
-    fig = {f"so{k}": 0.0 for k in range(len(nodes))}
-    fig["so3"] = 0.25
-    assert startup.overshoot_mv(fig, nodes) == (pytest.approx(250.0), nodes[3])
-    del fig["so0"]
+
+
+def test_excursion_beyond_either_rail_picks_the_worst_in_both_orders():
+    print("0.25 V over VDD on one node against 0.30 V under VSS on another, then the other way round")
+    nodes = startup.stress_nodes()
+    fig = {f"{side}{k}": 0.0 for k in range(len(nodes)) for side in ("so", "su")}
+    fig["so3"], fig["su5"] = 0.25, -0.30
+    assert startup.overshoot_mv(fig, nodes) == (pytest.approx(300.0), f"{nodes[5]} under VSS")
+    fig["so3"], fig["su5"] = 0.30, -0.25
+    assert startup.overshoot_mv(fig, nodes) == (pytest.approx(300.0), f"{nodes[3]} over VDD")
+    del fig["su0"]
     with pytest.raises(spice.SimError):
         startup.overshoot_mv(fig, nodes)
 
