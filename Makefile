@@ -139,6 +139,13 @@ extremes: venv
 	  echo "make extremes: EN-low current of $$0 at $$1 C failed (build/extremes/idle_$$0_t$$1.log)" >&2'; \
 	grep -H -E "^(ready_us|f_mhz|idd_ua) " build/extremes/*_t*.log; grep -H -E "en_low_na" build/extremes/idle_*.log
 
+# Running current by block for the datasheet's current table, outside CI: make budget CORNER=fs_cold
+# CODE=30 TEMP=70 VDD=1.98 (the corner's own temperature and supply when not given)
+.PHONY: budget
+budget: venv
+	@test -n "$(CODE)" || { echo "make budget: give CODE, the trim code to run at" >&2; exit 2; }
+	$(PYTHON) -m sylrosc.budget --corner $(CORNER) --code $(CODE) $(if $(TEMP),--temp $(TEMP)) $(if $(VDD),--vdd $(VDD))
+
 # The slow-settling case (design review R5), planted in a copy of the project and run at one corner:
 # the startup row must fail on it.
 slow-settling: layout venv
