@@ -84,12 +84,18 @@ puts "hold_slack_slow_ns = [format %.4f [sta::worst_slack -min -corner slow]]"
 report_checks -path_delay max -corner slow -format full_clock_expanded -digits 3
 report_checks -path_delay min -corner fast -format full_clock_expanded -digits 3
 
-# the clock gate's enable, timed against CLK
-set gate [get_cells -hierarchical -filter "ref_name =~ sky130_fd_sc_hd__dlclkp*"]
-if {[llength $gate] != 1} {
-    error "expected one clock-gating cell, found [llength $gate]"
+# the clock gates: CLK's enable timed against CLK, REFCLK's held still after DONE too
+set gates [get_cells -hierarchical -filter "ref_name =~ sky130_fd_sc_hd__dlclkp*"]
+if {[llength $gates] != 2} {
+    error "expected two clock-gating cells, found [llength $gates]"
+}
+set gate [get_cells clk_gate.gate_cell]
+set ref_gate [get_cells ref_gate.gate_cell]
+if {[llength $gate] != 1 || [llength $ref_gate] != 1} {
+    error "no clock-gating cell clk_gate.gate_cell or ref_gate.gate_cell"
 }
 set gate_name [get_full_name $gate]
+set ref_gate_name [get_full_name $ref_gate]
 set enable [get_pins $gate_name/GATE]
 report_checks -path_delay min_max -corner slow -to $enable -format full_clock_expanded -digits 3
 puts "gate_setup_slack_ns = [format %.4f [get_property $enable slack_max]]"
@@ -101,13 +107,14 @@ puts "cap_violations = [sta::max_capacitance_violation_count]"
 puts "antenna_violations = [check_antennas]"
 
 # Current after DONE at 1.80 V, 25 C: CLK at 4.00 MHz and REFCLK at 32.768 kHz, EN, READY and
-# RST_N static, every register holding, and the clock gate's output still. The RTL bench checks
-# the last two: no edge passes the gate after DONE, and the code and flags hold.
+# RST_N static, every register holding, and both clock gates' outputs still. The RTL bench checks
+# the last two: no edge passes either gate after DONE, and the code and flags hold.
 create_clock -name clk -period 250 [get_ports clk]
 create_clock -name refclk -period 30517.578 [get_ports refclk]
 set_propagated_clock [all_clocks]
 set_power_activity -input -activity 0
 set_power_activity -pins [get_pins $gate_name/GCLK] -activity 0 -duty 0
+set_power_activity -pins [get_pins $ref_gate_name/GCLK] -activity 0 -duty 0
 report_power -corner typical
 report_power -corner typical -instances [get_cells -hierarchical *]
 set power [lindex [sta::design_power [sta::find_scene typical]] 3]

@@ -6,10 +6,10 @@
 // one ladder tap, weighted by a smooth window around its code
 `define TAP(b, k) bsum = bsum + (b) * window(c - (k), code_width);
 
-module sylrosc_model(vdd, vss, vref, ibias, en, trim5, trim4, trim3, trim2, trim1, trim0, clk);
-inout vdd, vss, vref, ibias, en, trim5, trim4, trim3, trim2, trim1, trim0, clk;
-electrical vdd, vss, vref, ibias, en, trim5, trim4, trim3, trim2, trim1, trim0, clk;
-electrical rail, x, y;
+module sylrosc_model(vdd, vss, vref, ibias, en, trim5, trim4, trim3, trim2, trim1, trim0, clk, ready);
+inout vdd, vss, vref, ibias, en, trim5, trim4, trim3, trim2, trim1, trim0, clk, ready;
+electrical vdd, vss, vref, ibias, en, trim5, trim4, trim3, trim2, trim1, trim0, clk, ready;
+electrical rail, x, y, fbslow;
 
 // Code -1 reads TRIM5..TRIM0, and 0-63 overrides the pins. Any other value stops the simulator.
 parameter integer code = -1;
@@ -35,6 +35,10 @@ parameter real beta60 = 0.571852, beta61 = 0.568331, beta62 = 0.564810, beta63 =
 // LDO loop
 parameter real tau = 0.804e-6 from (0:inf);
 
+// READY's window on fb, against a copy of fb slower than the loop
+parameter real window_half = 12e-3 from (0:inf);
+parameter real tau_window = 10e-6 from (0:inf);
+
 // ln f(rail) = lnf0 + lnf1 u + lnf2 u^2 + lnf3 u^3, u = rail - rail_mid, fitted on rail_lo..rail_hi.
 // Defaults: the model bench at tt (signoff sim signoff/sylrosc.toml model --corner tt).
 parameter real lnf0 = 15.3387;
@@ -59,9 +63,11 @@ localparam real tkick = 10e-9;
 localparam real rbias = 5e6;          // IBIAS pin: 0.5 V at 100 nA
 localparam real rout = 1e3;           // CLK output, 20 ps into 20 fF
 localparam real cnorm = 1e-12;        // internal state nodes: charge scale
+localparam real window_edge = 0.05;   // READY's window edge, against the window's width
+localparam real hold_leak = 1e-3;     // the slow copy's pull while held
 
 real en_on, b5, b4, b3, b2, b1, b0, c, bsum, wsum, beta, target;
-real vr, rc, u, lnf, run, w, wa, amp, r2, g, clk_on;
+real vr, rc, u, lnf, run, w, wa, amp, r2, g, clk_on, fb, inside, ready_on;
 
 analog function real window;
     input u, s;
@@ -130,6 +136,18 @@ analog begin
     target = en_on * V(vref, vss) / beta;
     I(rail, vss) <+ cnorm * (V(rail, vss) - target) / tau;
     I(rail, vss) <+ ddt(cnorm * V(rail, vss));
+
+    // READY: fb within its window around the slow copy, and EN high. The copy holds while fb is
+    // out of the window, and rests at VREF while EN is low, so READY waits for the rail's start
+    // as the macro's ready latch does. The loop always brings fb back to VREF, so the hold never
+    // locks READY low; a small leak keeps the operating point unique.
+    fb = beta * V(rail, vss);
+    inside = window((fb - V(fbslow, vss)) / (2 * window_half), window_edge);
+    I(fbslow, vss) <+ cnorm * (V(fbslow, vss) - en_on * fb - (1 - en_on) * V(vref, vss))
+                      * (1 - en_on + en_on * (inside + hold_leak)) / tau_window;
+    I(fbslow, vss) <+ ddt(cnorm * V(fbslow, vss));
+    ready_on = en_on * inside;
+    I(ready, vss) <+ (V(ready, vss) - V(vdd, vss) * ready_on) / rout;
 
     // frequency of the rail, held inside the fitted range
     vr = V(rail, vss);

@@ -17,13 +17,12 @@ VDD = model.V_MODEL
 REFCLK_HZ = 32768.0
 REF_CYCLES = 8
 # Each step settles one REFCLK period, counts REF_CYCLES and hands the count over in about three
-# more; seven steps, the reset release and EN's wait come to about 95 periods. The run stops at
-# 120, so a search that has not ended by then fails on DONE's measure, not on time.
-STOP_PERIODS = 120
+# more; seven steps, the reset release and EN's wait come to about 90 periods. Every step whose
+# code change takes fb out of READY's window is repeated, about six periods more each, 130 with
+# all seven repeated. The run stops at 135, so a search that has not ended by then fails on DONE's
+# measure, not on time.
+STOP_PERIODS = 135
 T_EN, T_RST = 1e-6, 2e-6
-# The model has no READY pin, so the deck raises READY once the model's CLK swings in full, as the
-# macro's ready waits for its settled rail: MODEL_SETTLE after EN (the amplitude settles in 1 us).
-T_READY = T_EN + model.MODEL_SETTLE
 EDGE = 10e-9          # REFCLK, EN and RST_N edges from the bench
 R_SOURCE = "1k"       # the logic's output and the bench sources' impedance
 C_PIN = "5f"          # a TRIM pin's wire
@@ -115,8 +114,9 @@ def deck(card: str, library: Path, f_max: float) -> str:
 Vdd vdd 0 {VDD}
 Vref vref 0 {macro.VREF}
 Ibias 0 ibias {macro.IBIAS}
-N1 vdd 0 vref ibias en t5 t4 t3 t2 t1 t0 clk {model.CARD}
+N1 vdd 0 vref ibias en t5 t4 t3 t2 t1 t0 clk ready {model.CARD}
 Cload clk 0 {macro.CLOAD}
+Cready ready 0 {C_PIN}
 
 * bench sources: REFCLK, EN and RST_N with real edges and a source resistance
 Vrefclk refclk_src 0 PULSE(0 {VDD} {period / 4:.6e} {EDGE:.1e} {EDGE:.1e} {period / 2 - EDGE:.6e} {period:.6e})
@@ -125,8 +125,6 @@ Ven en_src 0 PWL(0 0 {T_EN:.3e} 0 {T_EN + EDGE:.3e} {VDD})
 Ren en_src en {R_SOURCE}
 Vrst rst_src 0 PWL(0 0 {T_RST:.3e} 0 {T_RST + EDGE:.3e} {VDD})
 Rrst rst_src rst {R_SOURCE}
-Vready ready_src 0 PWL(0 0 {T_READY:.3e} 0 {T_READY + EDGE:.3e} {VDD})
-Rready ready_src ready {R_SOURCE}
 
 * The logic: one input vector {{ready, en, rst_n, clk, refclk}} and one output vector {{busy, done,
 * trim}}. d_cosim maps a vector's bits to its node list most significant bit first.
@@ -144,14 +142,23 @@ Cdone done 0 {C_PIN}
 .control
 pre_osdi {library}
 set num_threads=1
-save v(clk) v(done) v(busy) {" ".join(f"v(t{k})" for k in range(6))}
+save v(clk) v(done) v(busy) v(ready) {" ".join(f"v(t{k})" for k in range(6))}
 tran {step:.4e} {stop:.4e} 0 {step:.4e}
 meas tran tdone when v(done)={VDD / 2} rise=1
 meas tran vdone find v(done) at={t_read:.6e}
+meas tran tready when v(ready)={VDD / 2} rise=1
 {finds}
 let code = {code_at}
+
+* count READY's falls, each a step the logic must repeat
+let high = v(ready) gt {VDD / 2}
+let n = length(high)
+let fell = high[0,n-2] * (1 - high[1,n-1])
+let falls = mean(fell) * (n - 1)
 echo "t_done = $&tdone"
 echo "done_at_end = $&vdone"
+echo "t_ready = $&tready"
+echo "ready_falls = $&falls"
 echo "code = $&code"
 .endc
 .end
@@ -181,18 +188,20 @@ def run(corner: str, folder: Path) -> dict[str, float]:
     # the logic against the model
     compile_logic(folder)
     log = spice.run(deck(card, library, max(freqs)), folder, "boot")
-    fig = spice.figures(log, ["t_done", "done_at_end", "code"])
+    fig = spice.figures(log, ["t_done", "done_at_end", "t_ready", "ready_falls", "code"])
     if fig["done_at_end"] < VDD / 2:
         raise spice.SimError(f"DONE rose at {fig['t_done'] * 1e3:.3f} ms but was low at the end of the run")
     code = fig["code"]
     if not float(code).is_integer() or not 0 <= code <= 63:
         raise spice.SimError(f"the TRIM pins read {code} at DONE, not a code")
     code = int(code)
+    print(f"# model's READY: first high {fig['t_ready'] * 1e6:.1f} us after the start, "
+          f"{fig['ready_falls']:.0f} falls before the run's end", flush=True)
     print(f"# logic: DONE at {fig['t_done'] * 1e3:.3f} ms, code {code}, {freqs[code] / 1e6:.4f} MHz", flush=True)
     return {"code_error": abs(code - best), "search_error": search_error(code, kept), "code": code,
             "best_code": best,
             "f_code_mhz": freqs[code] / 1e6, "f_best_mhz": freqs[best] / 1e6,
-            "t_done_ms": fig["t_done"] * 1e3}
+            "t_done_ms": fig["t_done"] * 1e3, "ready_falls": round(fig["ready_falls"])}
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -440,14 +440,16 @@ def ring_qs(v: np.ndarray, cur: np.ndarray, c: float, rail: float, n: int = N_ST
 
 
 def qs1_estimates(phase_ests: list[Estimate], folder: Path, name: str,
-                 tables: list[tuple[float, float]], n: int = N_STAGES) -> list[Estimate]:
+                 tables: list[tuple[float, float]], n: int = N_STAGES,
+                 given: dict[tuple[float, float], tuple[np.ndarray, np.ndarray]] | None = None) -> list[Estimate]:
     """Method qs1: the quasi-static ring model on the static current table, with one Co from the phase
     points (mean Co without load + mean Cin: the load once). f_half: table at every other point
-    and Co from every other phase point."""
+    and Co from every other phase point. `given` holds tables by (temp, rail) instead of the
+    sweep's files."""
     by = {(e.temp, e.rail): e for e in phase_ests if e.method == "phase"}
     full, half = [], []
     for k, (t, r) in enumerate(tables):
-        v, cur = read_table(folder, name, k)
+        v, cur = given[(t, r)] if given is not None else read_table(folder, name, k)
         e = by[(t, r)]
         full.append((v, cur, e.co, r))
         half.append((v[::2], cur[::2, ::2], e.extra["co_half"], r))
@@ -465,8 +467,10 @@ def qs1_estimates(phase_ests: list[Estimate], folder: Path, name: str,
 
 def characterise(preamble: str, dut: str, temps, rails, folder: Path, name: str,
                  methods=("static", "phase"), n_static: int = 33, m_phase: int = 48,
-                 max_static: int = 129, tol_pct: float = 1.0, n: int = N_STAGES) -> list[Estimate]:
-    """Both sweeps, refining each grid (doubling) until halving it moves f by < tol_pct."""
+                 max_static: int = 129, tol_pct: float = 1.0, n: int = N_STAGES,
+                 given: dict[tuple[float, float], tuple[np.ndarray, np.ndarray]] | None = None) -> list[Estimate]:
+    """Both sweeps, refining each grid (doubling) until halving it moves f by < tol_pct. With
+    `given` static current tables by (temp, rail), the phase sweep writes none and qs1 uses them."""
     out: list[Estimate] = []
     if "static" in methods:
         k, npts, todo = 0, n_static, [(t, r) for t in temps for r in rails]
@@ -487,8 +491,9 @@ def characterise(preamble: str, dut: str, temps, rails, folder: Path, name: str,
         while todo:
             pts = [p for t, r in todo for p in phase_points([t], [r], m, n)]
             nm = f"{name}_phase{k}"
-            ests = phase_estimates(sweep(preamble, dut, pts, folder, nm, null=False, tables=todo), n)
-            ests += qs1_estimates(ests, folder, nm, todo, n)
+            ests = phase_estimates(sweep(preamble, dut, pts, folder, nm, null=False,
+                                         tables=None if given is not None else todo), n)
+            ests += qs1_estimates(ests, folder, nm, todo, n, given)
             for e in ests:
                 done[(e.temp, e.rail, e.method)] = e
             todo = sorted({(e.temp, e.rail) for e in ests if e.halving_pct >= tol_pct})

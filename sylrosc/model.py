@@ -214,6 +214,8 @@ def rail_table(pre: str, folder: Path, rails: list[float]) -> dict[float, float]
 
     The level shifter's share comes from the one-mean-Co estimate of the listed stage, once with
     the ring's mean loop-node capacitance and once with the level shifter on its output as well.
+    The level shifter's input draws no static current, so the loaded stage's current table is the
+    plain stage's (within 1e-12 A at tt), and only its phase sweep is run.
     The level shifter is held with READY and pok low, so its clamp holds x high and its CLK gate
     latch is held closed. x2 would then float while a is high, and such points needed gmin stepping
     and were rejected (sf_cold, fs_cold), so 1 Gohm holds it to vss in this deck alone. Its input
@@ -238,9 +240,13 @@ def rail_table(pre: str, folder: Path, rails: list[float]) -> dict[float, float]
     # The stage that drives y holds about a thirteenth of the period, so its grid is refined
     # only until halving moves it by < 5% (< 0.6% on the ring).
     f = {}
+    tables = None
     for dut, name, tol in ((plain, "char", 1.0), (shifted, "char_ls", 5.0)):
         ests = char.characterise(pre + text, dut, [T_MODEL], rails, Path(folder), name, methods=("phase",),
-                                 tol_pct=tol)
+                                 tol_pct=tol, given=tables)
+        # the plain stage's tables from its first sweep, which runs every rail
+        if tables is None:
+            tables = {(T_MODEL, r): char.read_table(Path(folder), f"{name}_phase0", k) for k, r in enumerate(rails)}
         f[dut] = {e.rail: e.f for e in ests if e.method == SHARE_ESTIMATE}
         missing = [r for r in rails if r not in f[dut]]
         if missing:
@@ -354,7 +360,7 @@ def fit(corner: str | None, folder: Path) -> Params:
 
 def write_card(corner: str | None, folder: Path) -> Path:
     """Fit the model at a corner in `folder` and write its .model line there (CARD_FILE). A deck
-    instances it as `N1 vdd vss vref ibias en trim5 .. trim0 clk sylrosc_card` after the line
+    instances it as `N1 vdd vss vref ibias en trim5 .. trim0 clk ready sylrosc_card` after the line
     from load_line() in its .control block."""
     p = fit(corner, folder)
     path = Path(folder) / CARD_FILE
@@ -389,7 +395,7 @@ Vref vref 0 {macro.VREF}
 Ibias 0 ibias {macro.IBIAS}
 Ven en 0 {vdd}
 {pins}
-N1 vdd 0 vref ibias en t5 t4 t3 t2 t1 t0 clk {CARD}
+N1 vdd 0 vref ibias en t5 t4 t3 t2 t1 t0 clk ready {CARD}
 Cload clk 0 {macro.CLOAD}
 .control
 pre_osdi {library}
@@ -434,7 +440,7 @@ def code_frequencies(p: Params, folder: Path, vdd: float = V_MODEL, library: Pat
     cards, units, meas, echo = [], [], [], []
     for k in range(N_CODES):
         cards.append(card.replace(f".model {CARD} ", f".model {CARD}{k} ") + f"+ code={k}")
-        units += [f"N{k} vdd 0 vref ibias en 0 0 0 0 0 0 clk{k} {CARD}{k}", f"C{k} clk{k} 0 {macro.CLOAD}"]
+        units += [f"N{k} vdd 0 vref ibias en 0 0 0 0 0 0 clk{k} ready{k} {CARD}{k}", f"C{k} clk{k} 0 {macro.CLOAD}"]
         meas += [f"meas tran ta{k} when v(clk{k})={vdd / 2} rise=1 td={MODEL_SETTLE:.4e}",
                  f"meas tran tb{k} when v(clk{k})={vdd / 2} rise={CYCLES + 1} td={MODEL_SETTLE:.4e}",
                  f"let f{k} = {CYCLES}/(tb{k} - ta{k})"]

@@ -119,13 +119,14 @@ def counts(log: str, names: list[str], end: str) -> dict[str, int]:
 def run(folder: Path, seed: int) -> dict[str, int]:
     print(f"# trim bench: seed {seed}, in {folder}", flush=True)
     log = simulate("trim_tb", BENCH, folder, [f"+seed={seed}"])
-    bench = counts(log, ["checks", "failures"], "bench complete")
+    bench = counts(log, ["checks", "failures", "void_windows"], "bench complete")
     for line in log.splitlines():
         if line.startswith("FAIL"):
             print(f"# {line}", flush=True)
     if bench["checks"] < MIN_CHECKS:
         raise spice.SimError(f"the bench made {bench['checks']} checks, fewer than {MIN_CHECKS}")
-    print(f"# {bench['checks']} checks, {bench['failures']} failed", flush=True)
+    print(f"# {bench['checks']} checks, {bench['failures']} failed; {bench['void_windows']} windows spoilt by "
+          "READY or a stopped CLK", flush=True)
 
     print("# reset test", flush=True)
     log = simulate("reset_tb", RESET, folder, [])
@@ -136,7 +137,7 @@ def run(folder: Path, seed: int) -> dict[str, int]:
     if reset["samples"] < MIN_SAMPLES:
         raise spice.SimError(f"the reset test took {reset['samples']} samples, fewer than {MIN_SAMPLES}")
 
-    return {"failures": bench["failures"], "checks": bench["checks"],
+    return {"failures": bench["failures"], "checks": bench["checks"], "void_windows": bench["void_windows"],
             "unknown_outputs": reset["unknown_outputs"], "reset_samples": reset["samples"]}
 
 

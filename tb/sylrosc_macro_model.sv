@@ -3,6 +3,7 @@
 
 module sylrosc_macro_model (
     input  logic       en,
+    input  logic       ready,
     input  logic [5:0] trim,
     output logic       clk
 );
@@ -42,7 +43,14 @@ module sylrosc_macro_model (
         ring = ~ring;
     end
 
+    // READY gates CLK, opening and closing only while it is low
+    logic gate_open = 1'b0;
+
+    always @*
+        if (!ring)
+            gate_open = ready === 1'b1;
+
     // the bench stops CLK with stalled, as a failing macro would
-    assign clk = ring & running & !stalled;
+    assign clk = ring & running & gate_open & !stalled;
 
 endmodule

@@ -9,7 +9,8 @@ module sylrosc_trim_tb;
     localparam real TARGET_MHZ = 4.0;
     localparam real START_MIN_NS = 20000.0;
     localparam int  DONE_PERIODS = 400;
-    localparam int  RANDOM_CASES = 35;
+    localparam int  RANDOM_CASES = 36;
+    localparam real STALL_NS   = 500000.0;
 
     // A count is exact to one CLK period at each end of the window, and each synchroniser may
     // add a cycle, so a count lies within 2 of f times the window. Two codes whose errors differ
@@ -18,7 +19,7 @@ module sylrosc_trim_tb;
     localparam real ALLOW_COUNTS = 5.0;
 
     // RST_N, EN and READY start unknown, so that their first level at 1 ns is an edge the flops see
-    logic refclk = 1'b0, rst_n, en, ready;
+    logic refclk = 1'b0, rst_n, en, ready, ready_level, ready_dip = 1'b0;
     logic clk, done, busy;
     logic [5:0] trim;
 
@@ -33,7 +34,10 @@ module sylrosc_trim_tb;
         .busy   (busy)
     );
 
-    sylrosc_macro_model macro (.en(en & ready), .trim(trim), .clk(clk));
+    sylrosc_macro_model macro (.en(en), .ready(ready), .trim(trim), .clk(clk));
+
+    // the macro's READY: the case's level, with the dips that follow code changes
+    assign ready = ready_level & !ready_dip;
 
     integer seed = 1;
     integer checks = 0, failures = 0;
@@ -57,24 +61,59 @@ module sylrosc_trim_tb;
         forever #(REF_NS / 2.0) refclk = ~refclk;
     endtask
 
-    // abort: every output back to its start value at once
-    always @(negedge en or negedge rst_n or negedge ready) begin
+    // reset: every output back to its start value at once
+    always @(negedge rst_n) begin
         #1;
         check(trim == 6'b100000 && done == 1'b0 && busy == 1'b0,
-              $sformatf("abort left trim %0d, done %b, busy %b", trim, done, busy));
+              $sformatf("reset left trim %0d, done %b, busy %b", trim, done, busy));
     end
+
+    // EN low: DONE and BUSY fall at once, and TRIM stays where it is
+    always @(negedge en) begin
+        #1;
+        check(done == 1'b0 && busy == 1'b0, $sformatf("EN low left done %b, busy %b", done, busy));
+    end
+
+    always @(trim)
+        if (en === 1'b0 && rst_n === 1'b1)
+            check(1'b0, $sformatf("code moved to %0d while EN was low", trim));
 
     // each search starts from the MSB, at least 20 us after EN and reset release
     real    t_start = 0.0;
     integer windows = 0;
     logic [5:0] trim_open;
 
-    always @(posedge en or posedge rst_n or posedge ready) begin
+    // A window during which READY fell or CLK stopped must decide nothing: the code holds and
+    // DONE stays low until a clean window has shut.
+    logic window_dirty = 1'b0, shut_dirty = 1'b0;
+    integer void_windows = 0;
+
+    always @(posedge en or posedge rst_n) begin
         t_start = $realtime;
         windows = 0;
+        shut_dirty = 1'b0;
     end
 
+    always @(negedge ready)
+        if (dut.window)
+            window_dirty = 1'b1;
+
+    always @(posedge macro.stalled)
+        if (dut.window)
+            window_dirty = 1'b1;
+
+    always @(negedge dut.window) begin
+        shut_dirty = window_dirty;
+        if (window_dirty)
+            void_windows++;
+    end
+
+    always @(trim or posedge done)
+        if (shut_dirty && en === 1'b1 && rst_n === 1'b1)
+            check(1'b0, $sformatf("a window spoilt by READY or CLK decided a bit (code %0d, done %b)", trim, done));
+
     always @(posedge dut.window) begin
+        window_dirty = ready !== 1'b1 || macro.stalled;
         windows++;
         trim_open = trim;
         if (windows == 1) begin
@@ -84,14 +123,17 @@ module sylrosc_trim_tb;
         end
     end
 
-    // edges of CLK at the pin and inside the logic, past its clock gate
-    integer clk_edges = 0, gclk_edges = 0;
+    // edges of CLK at the pin and of both clocks inside the logic, past their gates
+    integer clk_edges = 0, gclk_edges = 0, rclk_edges = 0;
 
     always @(posedge clk)
         clk_edges++;
 
     always @(posedge dut.gclk)
         gclk_edges++;
+
+    always @(posedge dut.rclk)
+        rclk_edges++;
 
     always @(negedge dut.window)
         if (dut.ref_rst_n === 1'b1)
@@ -149,7 +191,7 @@ module sylrosc_trim_tb;
     task automatic check_result();
         logic [5:0] held;
         string other;
-        integer pin_edges, logic_edges;
+        integer pin_edges, logic_edges, ref_edges;
         #1;
         check(busy === 1'b0, "busy still high with DONE");
         check(trim == best || trim == second,
@@ -165,17 +207,32 @@ module sylrosc_trim_tb;
         repeat (5) @(posedge refclk);
         check(trim == held && done === 1'b1, "DONE or the code did not hold");
 
-        // the clock gate has closed: CLK runs at the pin, and no edge passes into the logic
+        // both clock gates have closed: CLK and REFCLK run at the pins, and no edge passes
         pin_edges = clk_edges;
         logic_edges = gclk_edges;
+        ref_edges = rclk_edges;
         repeat (4) @(posedge refclk);
-        check(clk_edges - pin_edges > 100 && gclk_edges == logic_edges,
-              $sformatf("after DONE, %0d CLK edges at the pin and %0d inside the logic",
-                        clk_edges - pin_edges, gclk_edges - logic_edges));
+        check(clk_edges - pin_edges > 100 && gclk_edges == logic_edges && rclk_edges == ref_edges,
+              $sformatf("after DONE, %0d CLK edges at the pin, %0d inside the logic, %0d of REFCLK inside",
+                        clk_edges - pin_edges, gclk_edges - logic_edges, rclk_edges - ref_edges));
     endtask
 
     // CLK starts 5 to 19 us after EN, or late (after the first window has opened)
     logic clk_late = 1'b0;
+
+    // READY falls for 1 to 40 us, up to 3 us after each code change, as the rail leaves its window
+    logic dip_at_change = 1'b0;
+
+    always @(trim)
+        if (dip_at_change)
+            fork
+                begin
+                    #(uniform(0.0, 3000.0));
+                    ready_dip = 1'b1;
+                    #(uniform(1000.0, 40000.0));
+                    ready_dip = 1'b0;
+                end
+            join_none
 
     task automatic enable();
         macro.start_ns = clk_late ? uniform(65000.0, 600000.0) : uniform(5000.0, 19000.0);
@@ -200,8 +257,9 @@ module sylrosc_trim_tb;
 
     // events: 0 none, 1 EN low at the start, 2 EN low inside window n, 3 RST_N low inside
     // window n, 4 EN low after DONE and a second search, 5 CLK late, 6 READY low inside window n,
-    // 7 CLK stopped inside window n and restarted, then EN low, 8 CLK stopped inside window n
-    // and EN low while it is stopped
+    // 7 CLK stopped for 500 us inside window n, 8 CLK stopped inside window n and EN low while it
+    // is stopped, 9 READY low at each code change, 10 READY low after DONE, 11 READY high only
+    // after n searches' time
     task automatic run_case(input string name, input real step0_pct, input real step62_pct, input real x,
                             input int event_kind, input int n);
         case_name = name;
@@ -209,6 +267,8 @@ module sylrosc_trim_tb;
         expected();
         en = 1'b0;
         clk_late = event_kind == 5;
+        dip_at_change = event_kind == 9;
+        ready_level = event_kind != 11;
         #(uniform(3000.0, 40000.0));
         enable();
 
@@ -236,26 +296,32 @@ module sylrosc_trim_tb;
             6: begin
                 window_edge(n);
                 #(uniform(0.0, WINDOW_US * 1000.0));
-                ready = 1'b0;
+                ready_level = 1'b0;
                 #(uniform(1000.0, 30000.0));
-                ready = 1'b1;
+                ready_level = 1'b1;
             end
-            7, 8: begin
+            7: begin
                 window_edge(n);
                 #(uniform(0.0, WINDOW_US * 1000.0));
-                stall_clk(uniform(1.5, 3.0) * WINDOW_US * 1000.0, event_kind == 8);
-                if (event_kind == 7) begin
-                    wait_done("after CLK restarted");
-                    en = 1'b0;
-                end
+                stall_clk(STALL_NS, 1'b0);
+            end
+            8: begin
+                window_edge(n);
+                #(uniform(0.0, WINDOW_US * 1000.0));
+                stall_clk(uniform(1.5, 3.0) * WINDOW_US * 1000.0, 1'b1);
                 #(uniform(1000.0, 30000.0));
                 enable();
             end
+            11: never_ready(DONE_PERIODS / 3);
             default: ;
         endcase
 
         wait_done("after EN");
         check_result();
+        dip_at_change = 1'b0;
+
+        if (event_kind == 10)
+            ready_low_after_done();
 
         if (event_kind == 4) begin
             en = 1'b0;
@@ -264,6 +330,40 @@ module sylrosc_trim_tb;
             wait_done("after a re-enable");
             check_result();
         end
+    endtask
+
+    // READY low after DONE: the code and DONE hold, through the dip and after it
+    task automatic ready_low_after_done();
+        logic [5:0] held;
+        held = trim;
+        #(uniform(0.0, REF_NS));
+        ready_level = 1'b0;
+        repeat (int'(uniform(1.0, 20.0))) begin
+            @(posedge refclk);
+            #1;
+            check(trim == held && done === 1'b1 && busy === 1'b0,
+                  $sformatf("READY low after DONE: code %0d (was %0d), done %b, busy %b", trim, held, done, busy));
+        end
+        ready_level = 1'b1;
+        repeat (10) begin
+            @(posedge refclk);
+            #1;
+            check(trim == held && done === 1'b1 && busy === 1'b0,
+                  $sformatf("READY back after DONE: code %0d (was %0d), done %b, busy %b", trim, held, done, busy));
+        end
+    endtask
+
+    // READY never high: no DONE, the code held at the MSB, every output known; then READY rises
+    task automatic never_ready(input int periods);
+        for (int p = 0; p < periods; p++) begin
+            @(posedge refclk);
+            #1;
+            check((^{trim, done, busy}) !== 1'bx, $sformatf("READY low: unknown output, trim %b, done %b, busy %b",
+                                                             trim, done, busy));
+            check(done === 1'b0 && (p < 4 || trim == 6'b100000),
+                  $sformatf("READY low: code %0d, done %b", trim, done));
+        end
+        ready_level = 1'b1;
     endtask
 
     // The logic must wait for the count's handshake while CLK is stopped: the code and DONE hold.
@@ -299,7 +399,7 @@ module sylrosc_trim_tb;
         #1;
         rst_n = 1'b0;
         en = 1'b0;
-        ready = 1'b1;
+        ready_level = 1'b1;
         #(uniform(100.0, 2000.0));
         rst_n = 1'b1;
 
@@ -321,6 +421,7 @@ module sylrosc_trim_tb;
         if (!quick)
             run_other_cases();
 
+        $display("void_windows = %0d", void_windows);
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         $display("bench complete");
@@ -347,8 +448,16 @@ module sylrosc_trim_tb;
         run_case("CLK late, falling", 1.9, 0.75, 3.9, 5, 0);
         run_case("READY low in window 2", 1.45, 1.45, 33.9, 6, 2);
         run_case("READY low in window 7", 1.9, 0.75, 50.1, 6, 7);
-        run_case("CLK stopped in window 3", 1.45, 1.45, 20.9, 7, 3);
+        run_case("CLK stopped in window 1", 1.45, 1.45, 20.9, 7, 1);
+        run_case("CLK stopped in window 3", 1.45, 1.45, 43.1, 7, 3);
+        run_case("CLK stopped in window 7", 1.9, 0.75, 9.9, 7, 7);
         run_case("CLK stopped, EN low", 0.75, 1.9, 40.1, 8, 5);
+        run_case("READY low at changes", 1.45, 1.45, 33.9, 9, 0);
+        run_case("READY low at changes, k", 1.9, 0.75, 18.1, 9, 0);
+        run_case("READY low at changes, 63", 1.45, 1.45, 63.5, 9, 0);
+        run_case("READY low at changes, 0", 1.45, 1.45, -0.5, 9, 0);
+        run_case("READY low after DONE", 1.45, 1.45, 28.9, 10, 0);
+        run_case("READY never high", 1.45, 1.45, 36.1, 11, 1);
 
         // random shapes, positions and events
         for (int i = 0; i < RANDOM_CASES; i++) begin
@@ -357,7 +466,7 @@ module sylrosc_trim_tb;
             s0  = uniform(0.75, 1.9);
             s62 = uniform(0.75, 1.9);
             x   = uniform(4.0, 59.0);
-            ev  = i % 9;
+            ev  = i % 12;
             run_case($sformatf("random %0d", i), s0, s62, x, ev, 1 + i % 7);
         end
     endtask

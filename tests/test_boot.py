@@ -53,8 +53,9 @@ def test_deck_vector_order():
     # {busy, done, trim5..trim0} out
     text = boot.deck(".model sylrosc_card sylrosc_model\n", spice.ROOT / "x.osdi", 6e6)
     assert "[d_ready d_en d_rst d_clk d_refclk] [q_busy q_done q5 q4 q3 q2 q1 q0] trim_logic" in text
-    # READY rises after EN, once the model's CLK swings in full
-    assert boot.T_READY > boot.T_EN
+    # the model's own READY drives the logic's
+    assert "clk ready sylrosc_card" in text
+    assert "abridge_in [ready en rst clk refclk]" in text
     # one threshold: two would make Verilog see every edge twice
     assert "in_low=0.9 in_high=0.9" in text
 

@@ -130,7 +130,7 @@ Vt3 t3 0 0
 Vt2 t2 0 0
 Vt1 t1 0 0
 Vt0 t0 0 0
-N1 vdd 0 vref ibias en t5 t4 t3 t2 t1 t0 clk {model.CARD}
+N1 vdd 0 vref ibias en t5 t4 t3 t2 t1 t0 clk ready {model.CARD}
 Cload clk 0 20f
 .control
 pre_osdi {library}
@@ -180,3 +180,49 @@ def test_step_load_known_answer():
 def test_step_load_rejects_bad_input(rail, f):
     with pytest.raises(spice.SimError):
         model.step_load(rail, f)
+
+
+def test_ready_follows_the_window(library, tmp_path):
+    print("EN at 3 us; code 32 to 48 at 20 us (fb about 50 mV off), 48 to 49 at 40 us (about 3 mV)")
+    p = params()
+    deck = f"""model ready
+{p.card()}
+Vdd vdd 0 1.8
+Vref vref 0 0.6
+Ibias 0 ibias 100n
+Ven en 0 PWL(0 0 3u 0 3.001u 1.8)
+Vt5 t5 0 1.8
+Vt4 t4 0 PWL(0 0 20u 0 20.001u 1.8)
+Vt3 t3 0 0
+Vt2 t2 0 0
+Vt1 t1 0 0
+Vt0 t0 0 PWL(0 0 40u 0 40.001u 1.8)
+N1 vdd 0 vref ibias en t5 t4 t3 t2 t1 t0 clk ready {model.CARD}
+Cload clk 0 20f
+.control
+pre_osdi {library}
+set num_threads=1
+tran 2n 60u 0 2n
+meas tran before max v(ready) from=0 to=3u
+meas tran rise when v(ready)=0.9 rise=1
+meas tran fall when v(ready)=0.9 fall=1
+meas tran back when v(ready)=0.9 rise=2
+meas tran least min v(ready) from=30u to=60u
+echo "ready_before = $&before"
+echo "t_rise = $&rise"
+echo "t_fall = $&fall"
+echo "t_back = $&back"
+echo "ready_least = $&least"
+.endc
+.end
+"""
+    fig = spice.figures(spice.run(deck, tmp_path, "ready"),
+                        ["ready_before", "t_rise", "t_fall", "t_back", "ready_least"])
+    print(f"READY before EN {fig['ready_before']:.3g} V, high at {fig['t_rise'] * 1e6:.2f} us, "
+          f"low at {fig['t_fall'] * 1e6:.2f} us, back at {fig['t_back'] * 1e6:.2f} us, "
+          f"least {fig['ready_least']:.3g} V after 30 us")
+    assert fig["ready_before"] < 0.1
+    assert 3e-6 < fig["t_rise"] < 8e-6
+    assert 20e-6 < fig["t_fall"] < 21e-6
+    assert 20e-6 < fig["t_back"] < 25e-6
+    assert fig["ready_least"] > 1.7

@@ -27,6 +27,20 @@ def test_known_codes(tmp_path):
     assert rtl.counts(log, ["failures"], "bench complete") == {"failures": 0}
 
 
+@needs_icarus
+def test_ready_and_stopped_clock_cases(tmp_path):
+    print("READY low at each code change, inside windows and after DONE; CLK stopped 500 us inside a window")
+    log = rtl.simulate("full", rtl.BENCH, tmp_path, ["+seed=5"])
+    cases = re.findall(r"^case ((?:READY|CLK stopped)[^\n]*?)\s+code\s+(\d+)\s+nearest\s+(\d+)", log, re.MULTILINE)
+    for name, code, nearest in cases:
+        print(f"{name.strip()}: code {code}, nearest {nearest}")
+    assert len(cases) >= 11
+    assert all(code == nearest for _, code, nearest in cases)
+    fig = rtl.counts(log, ["failures", "void_windows"], "bench complete")
+    assert fig["failures"] == 0
+    assert fig["void_windows"] > 10
+
+
 def test_counts_read_the_summary():
     print("a finished log gives its counts")
     log = "case a code 3\nchecks = 812\nfailures = 2\nbench complete\n"

@@ -712,3 +712,105 @@ level shifter's VDD side unpowered, sf_cold and fs_cold passed and tt failed (2 
 Newton iterations (`itl1=500`) did not help. Fix: READY and pok low (clamp on x, latch held
 closed), and 1 Gohm from x2 to vss in the characterisation deck alone. At every corner
 (`signoff sim signoff/sylrosc.toml model`): model_agreement 1.32-2.75%.
+
+## Trim logic with a READY that falls (design review R57, R62, R63, R67)
+
+The logic now takes READY low as a void step, not as EN low, and REFCLK is gated off inside it
+after DONE as CLK is. READY clears its own synchroniser
+at once (a dip shorter than a REFCLK period is still caught) and reaches the state machine through
+one more flop, one REFCLK period ahead of the acknowledge of any window it spoiled. A step that
+sees READY low goes to a wait state: TRIM holds, and if a window was open the CLK domain is held
+in reset (flush), which clears its count and handshake. The step starts again once READY is back
+and a flushed CLK domain has been seen in reset, so the next window waits for CLK to run. An
+acknowledge that has not come by the fifth REFCLK period after the window shuts (it comes in the
+third or fourth) voids the step the same way, so a CLK that stops for 500 us inside a window no
+longer decides a bit. After DONE, READY is ignored. RST_N alone resets TRIM (to 32), EN low clears
+DONE and BUSY and keeps TRIM, and a search loads 32 as it starts. The seventh step, the
+synchronisers, the handshake and the CLK gate after DONE are unchanged. A CLK that stops and
+restarts before the acknowledge's bound still gives a short count, as the timeout tried under
+"Trim logic and boot" did; no case of the bench does that.
+
+**Bench cases** (`python3 -m sylrosc.rtl`, seed 1, then seeds 2-9 on the same image, 0 failures each): READY
+low at every code change (1-40 us, up to 3 us after the change, CLK gated by READY as in the
+level shifter) at codes 34, 18, 63 and 0; READY low inside windows 2 and 7; READY low after DONE;
+READY never high for 133 REFCLK periods (no DONE, TRIM 32, no unknown output), then high; CLK
+stopped for 500 us inside windows 1, 3 and 7 with EN and READY high; EN low inside windows 1, 4 and
+7 (TRIM kept, next search from 32); and the random cases, now over 12 events. A new check fails any
+code change or DONE that follows a window during which READY fell or CLK stopped: 29 such windows
+at seed 1, each voided. The bench makes 2877 checks. The former RTL fails it (READY low after
+DONE: code back to 32 and DONE low, among others).
+
+**Planted faults on patched copies** (both patches regenerated against the new RTL, seed 1,
+`signoff sim signoff/sylrosc.toml rtl` in each copy): `trim_no_ack_wait.patch` 170 failures in
+2892 checks (the stopped-CLK cases), `trim_no_nearer_step.patch` 71 failures in 2740 checks.
+logic_bench missed and logic_reset met in both.
+
+**The flow's idle current rose above 0.2 uA** with the new logic (`python3 -m sylrosc.flow`, two
+cores). Attempts, with the same report (flow/report.tcl, three Liberty corners in the session as
+before):
+
+| attempt | flops | cells | idle_current_ua | hold slack (ns) |
+|---|---|---|---|---|
+| former logic (HEAD 827cdc2) | 65 | 481 | 0.1609 | 0.128 |
+| READY handling added | 72 | 513 | 0.2103 | 0.128 |
+| binary state (yosys had recoded it one-hot) and no register for code k, which TRIM and the step give | 63 | - | 0.2057 | 0.1145 |
+| REFCLK gated after DONE (a second sky130_fd_sc_hd__dlclkp_1), its reset synchroniser on the ungated REFCLK | - | - | 0.1914 | 0.1635 |
+| the reset synchroniser behind the gate too, since any reset clears DONE and opens it | 63 | 557 | 0.1568 | 0.0927 |
+
+Cause: OpenSTA's vectorless report gives a flop a few nW of leakage or 14 pW depending on the state
+probability it propagates, and the READY path, the flush flop and the one-hot state added flops it
+counts at a few nW. With REFCLK gated, no REFCLK-domain flop and no REFCLK tree buffer toggles
+after DONE. In the third attempt clock-tree synthesis balanced the ungated synchroniser against the
+gated tree with three delay buffers (about 6.5 nW each), which the last attempt removed. The
+report now expects two gating cells and holds both outputs still. Final: setup slack 120.18 ns
+(ss_100C_1v60), hold slack 0.0927 ns (ff_n40C_1v95), 0 violations, 0.1568 uA.
+
+**The model's READY** (model/sylrosc.va, a 14th pin after CLK). fb = beta.rail is compared with
+a slow copy of fb (10 us) in a smooth window of +-12 mV, and READY is low while EN is low. A first
+copy that simply followed fb raised READY at EN for 3 us before the rail moved, then dropped it for
+8 us while the copy caught up with the rising fb. Fix: the copy rests at VREF while EN is low and
+holds while fb is out of the window (a leak of 1e-3 keeps the operating point unique), so READY
+first rises 2 us after EN, when fb is within 12 mV of VREF. A 16-code step (fb about 50 mV off)
+takes READY low for 0.6 us; a one-code step (about 3 mV) leaves it high. CLK is not gated by the
+model's READY, so the model bench's figures do not move.
+
+**The boot run with the model's READY** (`signoff sim signoff/sylrosc.toml boot --corner C`):
+READY falls two or three times in the search, at the largest code steps (16 codes move fb by
+about 50 mV, one code by about 3 mV). Each of those steps is voided and repeated, and DONE comes
+at 3.15-3.37 ms against 2.72 ms before. The run stops at 135 REFCLK periods (DONE at about 110;
+all seven steps repeated would take about 130).
+
+| corner | code (best) | code_error | search_error | READY falls | DONE (ms) | time (s) |
+|---|---|---|---|---|---|---|
+| tt | 32 (32) | 0 | 0 | 3 | 3.365 | 106 |
+| ss_cold | 55 (55) | 0 | 0 | 3 | 3.365 | 103 |
+| ff_hot | 7 (7) | 0 | 0 | 2 | 3.151 | 115 |
+| sf_cold | 48 (48) | 0 | 0 | 3 | 3.365 | 108 |
+| fs_cold | 28 (28) | 0 | 0 | 2 | 3.151 | 111 |
+
+The times are wall-clock with two benches running at once. The d_cosim search itself took 53 s
+at tt (51 s before, for 120 periods).
+
+**One characterisation serves the level shifter's share** (R67). The model's f(rail) takes the level
+shifter's share from two one-mean-Co estimates, the stage alone and with the level shifter on its
+output. Both characterisations wrote the stage's static current table at five rails, and the
+loaded stage's tables took 75 of its 96 s at tt: the level shifter's latch needs many Newton
+steps at each of the 1089 points. Its input draws no static current, and the two tables agreed to
+1e-12 A (of up to 5.9 uA) at every rail. Cut: the loaded stage runs its phase sweep alone and its
+qs1 estimate uses the plain stage's tables from the same run. At tt, the bench's own figures with
+and without the cut (baseline in the same hour, one other bench running beside it):
+
+| bench at tt | time before (s) | time after (s) | figures before | figures after |
+|---|---|---|---|---|
+| model | 185.6 | 92.2 (74.1 run alone) | model_agreement 2.21115%, share 0.9652-0.9670, fit 0.0621% | 2.21115%, share unchanged to 4 digits, fit 0.0620% |
+| boot | 193.3 | 106.1 | code 32, search_error 0, DONE 2.724 ms | code 32, search_error 0, DONE 3.365 ms (READY's repeats, 15 periods more in the run) |
+
+The loaded stage's sweep fell from 96-103 s to 13-15 s, and the characterisation as a whole
+(ladder to loop step) from 133 s to 46 s in the boot bench. model_agreement with the cut and the
+model's READY: tt 2.21%, ss_cold 2.75%, ff_hot 1.43%, sf_cold 2.41%, fs_cold 1.32% (1.2-1.4
+minutes a corner). A coarser rail grid for the share (0.9652 to 0.9670 over the five rails at
+tt, 0.9647 to 0.9676 at ss_cold) would save about 8 s more a run and was not taken.
+
+**Settled start of the model bench** (R68). Its transistor run is macro.simulate() at code 32, the
+same deck as the trim bench's, so the .ic for the ready chain and the READY check at the start come
+with the change to sylrosc/macro.py; the model bench has no deck of its own that starts settled.
