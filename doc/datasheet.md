@@ -68,14 +68,14 @@ run of every configuration of commit f729b18 on a clean clone (`.ci/run`, finish
 | power-on: shortest CLK period against the settled one | at least 0.95 | 0.997 | ff_hot | 0.047 | extracted |
 | power-on: worst of 8 periods 20 us after VDD settles | at most 2% | 0.051% | tt | 1.95% | extracted |
 | model against the transistors, code 32 | at most 15% | 2.75% | ss_cold | 12.3% | model and extracted |
-| boot code against the model's best code | at most 1 code | 0 codes | every corner | 1 code | model and RTL (d_cosim) |
-| boot code against the codes the search can keep | 0 codes | 0 codes | every corner | 0 codes | model and RTL (d_cosim) |
-| RTL bench failures | 0 | 0 | | | RTL |
-| unknown outputs after reset | 0 | 0 | | | RTL |
-| setup slack, slow Liberty, 5% derate | at least 0 ns | 118.7 ns | ss_100C_1v60 | 118.7 ns | flow |
-| hold slack, fast Liberty, 5% derate | at least 0 ns | 0.143 ns | ff_n40C_1v95 | 0.143 ns | flow |
-| routing and rule violations, unclocked pins, unconstrained endpoints | 0 | 0 | | | flow |
-| trim logic's current after DONE, CLK at 4.00 MHz | at most 0.2 uA | 0.161 uA | tt_025C_1v80 | 0.039 uA | flow |
+| boot code against the model's best code | at most 1 code | 0 codes | every corner | 1 code | model and RTL (d_cosim), `boot` runs of commit 5d48c9e |
+| boot code against the codes the search can keep | 0 codes | 0 codes | every corner | 0 codes | model and RTL (d_cosim), the same runs |
+| RTL bench failures | 0 | 0 in 2877 checks | | | RTL, `rtl` run of commit 5d48c9e |
+| unknown outputs after reset | 0 | 0 | | | RTL, the same run |
+| setup slack, slow Liberty, 5% derate | at least 0 ns | 120.18 ns | ss_100C_1v60 | 120.18 ns | flow, `flow` run of commit 5d48c9e |
+| hold slack, fast Liberty, 5% derate | at least 0 ns | 0.0927 ns | ff_n40C_1v95 | 0.0927 ns | flow, the same run |
+| routing and rule violations, unclocked pins, unconstrained endpoints | 0 | 0 | | | flow, the same run |
+| trim logic's current after DONE, CLK at 4.00 MHz | at most 0.2 uA | 0.157 uA | tt_025C_1v80 | 0.043 uA | flow, the same run |
 | best code inside the range | at least 4 codes | 6 codes | ss_cold | 2 codes | extracted |
 | trim step at the best code | at most 2.0% | 1.84% | sf_cold | 0.16% | extracted |
 | first CLK period after rdy against the settled one | at least 0.6 | 0.997 | ff_hot, code 63 | 0.40 | extracted |
@@ -230,67 +230,90 @@ nearest code rather than on the highest code below 4.00 MHz. DONE then rises and
 
 | port | direction | width | function |
 |---|---|---|---|
-| refclk | input | 1 | 32.768 kHz reference clock |
+| refclk | input | 1 | 32.768 kHz reference clock, stopped inside the logic once DONE is high |
 | clk | input | 1 | the macro's CLK |
-| rst_n | input | 1 | asynchronous reset, active low, released through a synchroniser in each domain |
-| en | input | 1 | low aborts the search at once, as rst_n does; the search starts again when it rises |
-| ready | input | 1 | the macro's READY; low acts as en low |
-| trim | output | 6 | the code for TRIM5..TRIM0; 32 while the search starts |
+| rst_n | input | 1 | asynchronous reset, active low, released through a synchroniser in each domain. The only input that resets trim (to 32) |
+| en | input | 1 | low stops the search at once and clears done and busy, and trim keeps its code. The search starts again when en rises |
+| ready | input | 1 | the macro's READY. Low voids the step in progress, which is repeated once READY is high again. Ignored once done is high |
+| trim | output | 6 | the code for TRIM5..TRIM0. A search loads 32 as it starts |
 | done | output | 1 | high once the code is final |
 | busy | output | 1 | high while the search runs |
 
 | register | domain | bits | function |
 |---|---|---|---|
 | count | CLK | 12 | saturating count of CLK edges inside the synchronised window |
-| ack | CLK | 1 | toggles on the edge that sees the window shut, once the count is static |
+| window_last, ack | CLK | 1, 1 | the window's last value, and a toggle on the edge that sees the window shut, once the count is static |
 | window | REFCLK | 1 | open for REF_CYCLES periods |
-| state | REFCLK | 2 | settle, open, shut (waits for ack), finish |
+| state | REFCLK | 3 | binary: start, settle, open, shut (waits for ack), void, finish |
 | step | REFCLK | 3 | trials 0 to 5, then 6 (count code 0) and 7 (count k+1) |
-| code, trim | REFCLK | 6 | kept bits, and the code under trial |
-| count_k | REFCLK | 12 | count of code k, for the seventh step |
-| done_sync | CLK, gated | 2 | done brought into the CLK domain; high closes the clock gate |
+| periods | REFCLK | 4 | periods of the settling time, the window and the wait for ack |
+| trim | REFCLK | 6 | the code under trial. Code k, the best so far, follows from trim and step, so it has no register of its own |
+| count_k, have_k | REFCLK | 12, 1 | count of code k for the seventh step, and whether a trial was kept |
+| ack_seen | REFCLK | 1 | the last ack taken |
+| ready_ref | REFCLK | 1 | READY one period behind its synchroniser |
+| flush | REFCLK | 1 | holds the CLK domain in reset after a void window |
+| done, busy | REFCLK | 1, 1 | the flags. done high closes the REFCLK gate |
+| synchronisers | both | 7 x 2 | READY (cleared at once by READY low), window into CLK, ack into REFCLK, the CLK domain's reset into REFCLK, done into CLK (closes the CLK gate), and the reset release of each domain |
 
 Connect EN to the macro and to the logic together, the macro's READY to ready, and drive
-TRIM5..TRIM0 from trim. The window
-is brought into the CLK domain through two flops, and the count is read in the REFCLK domain only
-after the ack toggle has come back through two flops, so a count that changes while it is read
-can never be taken (a torn count). Each step spends one REFCLK period for the rail to settle after
-the code changes, eight counting and about three for the handshake. The first window opens at
-least 61 us after EN rises, past the macro's start-up. The boot run (`signoff sim
-signoff/sylrosc.toml boot`, every corner) took 2.66 ms from reset to DONE and ended on the model's
-best code at every corner (tt 32, ss_cold 55, ff_hot 7, sf_cold 48, fs_cold 28). A search that
-ends on code 0 spends one window more, on code 0 itself (3.03 ms in an earlier run at ff_hot).
+TRIM5..TRIM0 from trim. The window is brought into the CLK domain through two flops, and the count
+is read in the REFCLK domain only after the ack toggle has come back through two flops, so a count
+that changes while it is read can never be taken (a torn count). Each step spends one REFCLK
+period for the rail to settle after the code changes, eight counting and about three for the
+handshake. The first window opens at least 61 us after EN rises, past the macro's start-up.
+
+| boot run | tt | ss_cold | ff_hot | sf_cold | fs_cold |
+|---|---|---|---|---|---|
+| code kept (the model's best code) | 32 (32) | 55 (55) | 7 (7) | 48 (48) | 28 (28) |
+| codes from the best code, and from those the search can keep | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| READY falls in the search | 3 | 3 | 2 | 3 | 2 |
+| DONE after the start (ms) | 3.365 | 3.365 | 3.151 | 3.365 | 3.151 |
+
+The boot bench runs the logic through d_cosim against the Verilog-A model, with the model's READY
+on ready (`signoff sim signoff/sylrosc.toml boot --corner C`, one run at each corner on commit
+5d48c9e). READY fell at the largest code steps, and each of those steps was voided and repeated.
+A search that ends on code 0 spends one step more, on code 0 itself.
 
 The count has a resolution of one CLK period in 977 and the window edge adds up to one more, so
 where 4.00 MHz lies almost halfway between two codes (their errors differ by less than about
 0.25% of f) the search can keep the farther one. The boot bench checks the code against every
 code that the search can keep from the model's own counts: at fs_cold codes 27 and 28 count
 968.3 and 981.3 against 977, so only 28 may be kept, and a search without the seventh step
-(27) fails. An earlier boot run at ss_cold, with the
-one-mean-Co model, kept code 52 (+0.89%) where code 51 (-0.66%) was nearer. REF_CYCLES = 16
-halves this and doubles the boot time.
+(27) fails. An earlier boot run at ss_cold, with the one-mean-Co model, kept code 52 (+0.89%)
+where code 51 (-0.66%) was nearer. REF_CYCLES = 16 halves this and doubles the boot time.
 
-The search waits for CLK before it opens a window. If CLK stops while EN is high, the search waits
-with busy high and done low, and the code does not move, until CLK returns or EN falls. A window
-that CLK left early is counted short, so drop EN after such a stop to search again. READY falls
-when VDD dips below the macro's power-on threshold, and the search then restarts from the MSB
-after the same wait as from EN.
+The macro's READY falls when VDD dips below its power-on threshold, and the model's READY also
+falls at a large code step (see Behavioural model). While DONE is low, READY low voids the step in progress: trim holds,
+a window already opened is dropped (the CLK domain is held in reset, which clears its count and
+handshake), and the step starts again from its settling period once READY is high and CLK runs.
+READY low clears its synchroniser at once, so a dip shorter than a REFCLK period is still caught,
+and the void reaches the search one period before the ack of the window it spoiled. The search
+waits for CLK before it opens a window. If CLK stops inside a window, its ack does not come, and a
+step whose ack has not come by the fifth REFCLK period after the window shut is voided in the
+same way. While CLK stays stopped, the search waits with busy high and done low, and trim holds.
+Note that a CLK that stops and starts again before that bound still gives a short count, which
+can decide a bit wrongly. Once DONE is high, READY is ignored and the code holds. To search
+again, take EN low and high, and the new search starts from 32.
 
 Two CLK cycles after DONE rises, an integrated clock-gating cell (sky130_fd_sc_hd__dlclkp_1)
-stops CLK inside the logic, so that only the gate's own clock pin and the REFCLK domain still
-toggle. Any reset (RST_N, EN or READY low) opens the gate again. The gate's enable comes from a
-flop on the gated clock and is timed against CLK at the gate.
+stops CLK inside the logic, and a second one stops REFCLK from the next REFCLK period, so that
+only the two gates' own clock pins still toggle. RST_N or EN low clears DONE, which opens both
+gates again. The REFCLK domain's reset synchroniser sits behind its gate for this reason. The CLK
+gate's enable comes from a flop on the gated clock and is timed against CLK at the gate.
 
 | logic figure | value | from |
 |---|---|---|
-| cells (sky130hd) | 649 instances, 4850 um2 | `signoff sim signoff/sylrosc.toml flow`, 2026-12-26 |
+| RTL bench | 0 failures in 2877 checks (seed 1), 0 with seeds 2-9, 29 windows spoilt by READY or a stopped CLK and voided | `signoff sim signoff/sylrosc.toml rtl` on commit 5d48c9e |
+| reset test, outputs unknown after reset | 0 | same run |
+| cells (sky130hd) | 557, with 63 flops and 2 clock-gating cells | `signoff sim signoff/sylrosc.toml flow` on commit 5d48c9e |
 | clocks as constrained | CLK 125 ns (8 MHz covers code 63 at ff_hot, 7.67 MHz), REFCLK 30.5 us, asynchronous | flow/constraint.sdc |
-| clocks on ports, unclocked register pins, unconstrained endpoints | 2, 0, 0 | same run |
-| drivers without extracted parasitics | 8 (at most the 13 ports) | same run, SPEF written and read back |
-| worst setup slack, ss_100C_1v60 Liberty, 5% derate | 118.7 ns | same run |
-| worst hold slack, ff_n40C_1v95 Liberty, 5% derate | 0.143 ns | same run |
-| clock gate enable, setup and hold slack | 123.1 ns, 0.556 ns | same run |
-| supply current after DONE, CLK at 4.00 MHz, tt_025C_1v80 Liberty | 0.161 uA (0.290 uW) | same run |
+| clocks on ports, unclocked register pins, unconstrained endpoints | 2, 0, 0 | same flow run |
+| drivers without extracted parasitics | 10 (at most the 13 ports) | same flow run, SPEF written and read back |
+| worst setup slack, ss_100C_1v60 Liberty, 5% derate | 120.18 ns | same flow run |
+| worst hold slack, ff_n40C_1v95 Liberty, 5% derate | 0.0927 ns | same flow run |
+| CLK gate enable, setup and hold slack | 123.1 ns, 0.558 ns | same flow run |
+| routing and rule violations | 0 | same flow run |
+| supply current after DONE, CLK at 4.00 MHz, tt_025C_1v80 Liberty | 0.1568 uA (0.282 uW) | same flow run |
 
 The kit's fastest standard-cell Liberty is at 1.95 V, 30 mV below the top of the supply range.
 The 5% derate is taken to cover it.
@@ -298,33 +321,42 @@ The 5% derate is taken to cover it.
 ## Behavioural model
 
 `model/sylrosc.va` (module sylrosc_model) is a continuous-time Verilog-A model for OpenVAF with the
-macro's own pins in the macro's order, so it can stand in for the macro in a deck. `make model`
-compiles it into build/model/sylrosc.osdi, which a deck loads with `pre_osdi` in its `.control`
-block.
+macro's own 13 pins in the macro's order, READY last, so it can stand in for the macro in a deck.
+`make model` compiles it into build/model/sylrosc.osdi, which a deck loads with `pre_osdi` in its
+`.control` block.
 
 | parameter | meaning | set from |
 |---|---|---|
 | code | -1 reads TRIM5..TRIM0 (thresholds at VDD/2); 0-63 overrides the pins; any other value stops the simulator | the user |
 | beta0 .. beta63 | the ladder's ratio V(fb)/V(rail) at each code, so rail = VREF/beta | operating points of the ladder cell at the corner |
-| tau | the rail's first-order time constant (0.77 us at ff_hot to 0.89 us at ss_cold) | a code step 32 to 33 of the LDO and ladder, loaded by the corner's own ring current at code 32 (C.rail.f from the fit) |
-| lnf0 .. lnf3, rail_mid, rail_lo, rail_hi | ln f as a cubic in the rail, held inside the fitted range | the quasi-static ring of the listed ring at five rails, slowed by the level shifter's share of the period |
+| tau | the rail's first-order time constant (0.77 us at ff_hot to 0.90 us at ss_cold) | a code step 32 to 33 of the LDO and ladder, loaded by the corner's own ring current at code 32 (C.rail.f from the fit) |
+| lnf0 .. lnf3, rail_mid, rail_lo, rail_hi | ln f as a cubic in the rail, held inside the fitted range | the quasi-static ring of the listed ring at five rails, slowed by the level shifter's share of the period (one characterisation of the stage serves both) |
+| window_half | half width of READY's window on fb (default 12 mV) | the default, not fitted |
+| tau_window | time constant of the slow copy of fb that the window is centred on (default 10 us) | the default, not fitted |
 
 The oscillator is a quadrature pair with amplitude control, and CLK = VDD (1 + tanh(x/0.05))/2
-through 1 kohm. EN low takes the rail and the oscillation to zero. The `model` bench sets every
-parameter from its own runs at the corner and compares the model with the transistors at code
-32. The model is 1.5-2.9% fast. Its rail agrees with the transistors' within 0.6 mV, so the error is
-the characterisation's: the quasi-static prediction of f(rail) runs 1-3.6% fast of the ring.
+through 1 kohm. EN low takes the rail and the oscillation to zero. READY is high while EN is high
+and fb (beta times the rail) lies within window_half of its slow copy. The copy rests at VREF
+while EN is low and holds while fb is out of the window, so READY first rises about 2 us after EN,
+once fb is within 12 mV of VREF. A 16-code step (fb about 50 mV off) takes READY low for about
+0.6 us, and a one-code step (about 3 mV) leaves it high. Note that the model's CLK runs while its
+READY is low, where the macro holds CLK low until READY.
+
+The `model` bench sets every fitted parameter from its own runs at the corner and compares the
+model with the transistors at code 32. The model is 1.3-2.7% fast. Its rail agrees with the
+transistors' within 0.8 mV, so the error is the characterisation's: at the transistors' own rail
+the model's f(rail) runs 1.1-2.8% fast of the ring.
 
 | corner | model (MHz) | transistors (MHz) | error |
 |---|---|---|---|
-| tt | 4.005 | 3.912 | 2.4% |
-| ss_cold | 2.774 | 2.696 | 2.9% |
-| ff_hot | 5.369 | 5.279 | 1.7% |
-| sf_cold | 3.046 | 2.968 | 2.6% |
-| fs_cold | 4.232 | 4.168 | 1.5% |
+| tt | 3.9999 | 3.9134 | 2.21% |
+| ss_cold | 2.7722 | 2.6980 | 2.75% |
+| ff_hot | 5.3572 | 5.2817 | 1.43% |
+| sf_cold | 3.0420 | 2.9705 | 2.41% |
+| fs_cold | 4.2232 | 4.1681 | 1.32% |
 
-From `signoff sim signoff/sylrosc.toml model --corner C --samples 0`, 2026-12-25, at code 32,
-27 C and 1.8 V.
+From `signoff sim signoff/sylrosc.toml model --corner C`, one run at each corner on commit
+5d48c9e, at code 32, 27 C and 1.8 V.
 
 ## Layout
 
