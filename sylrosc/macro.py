@@ -28,8 +28,11 @@ MAXSTEP = "1n"
 # estimate I = C.rail.f (the loop bench's load_pf, 0.29-0.43 pF over the corners). A sink 0.6 uA
 # too large still left the rail 3 mV high after 3 us (f +0.43%, sf_cold, code 63).
 C_RING = 0.34e-12
-# Stop times tried in turn: enough for 10 cycles above 3 MHz, then above 1 MHz (a count).
+# Stop times tried in turn: enough for the cycles above 3 MHz, then above 1 MHz (a count). With a
+# nearby run's frequency the first stop is sized from 0.9 of it instead, which cut a hold run's
+# iterations by 7% and moved no figure (tt, in a copy of the deck).
 LOWEST_MHZ = (3.0, 1.0)
+NEAR_MARGIN = 0.9
 
 # EN and TRIM pins are driven as a logic output drives them: two minimum VDD inverters after the
 # bench's source. They have a supply of their own, so i(Vdd) stays the macro's current.
@@ -171,17 +174,18 @@ def simulate(code: int, temp: float, vdd: float, rail_ic: float, folder: Path,
              settle_us: float = SETTLE_US) -> Run:
     """Run the macro at one code; every measure is checked, a failed one fails the run.
 
-    A run too short for 10 cycles (a code below 3 MHz: the last CLK measure finds no edge) is run
-    once more with a longer stop time; any other failure fails at once.
+    A run too short for its cycles (the last CLK measure finds no edge) is run once more with a
+    stop time for 1 MHz; any other failure fails at once.
     """
     name = f"code{code:02d}_t{temp:g}_v{vdd:g}"
-    for i, lowest in enumerate(LOWEST_MHZ):
+    stops = ([NEAR_MARGIN * f_near_mhz] if f_near_mhz else [LOWEST_MHZ[0]]) + [LOWEST_MHZ[-1]]
+    for i, lowest in enumerate(stops):
         text = deck(code, temp, vdd, rail_ic, corner, lowest, sink_guess(code, f_near_mhz), settle_us)
         log = spice.execute(text, Path(folder), name)
         # too short: ngspice's own line for the last-edge measure 'tb' failing; the rerun's log is
         # checked in full, so a run that fails for another reason as well still fails
         too_short = re.search(r"^\s*meas tran tb when .* failed!", log, re.MULTILINE) is not None
-        if too_short and i < len(LOWEST_MHZ) - 1:
+        if too_short and i < len(stops) - 1:
             continue
         spice.check(log, str(Path(folder) / f"{name}.sp"))
         break

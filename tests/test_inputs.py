@@ -1,4 +1,5 @@
 """Bad input to the benches and the ladder generator: a clear message, a non-zero exit, nothing written."""
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -122,6 +123,23 @@ def test_short_run_is_rerun_longer(monkeypatch, tmp_path):
     r = macro.simulate(0, 27.0, 1.8, 0.75, tmp_path, "tt")
     assert len(stops) == 2 and stops[0] != stops[1]
     assert abs(r.f_mhz - macro.CYCLES / 2.5) < 1e-9      # CYCLES cycles in 2.5 us
+
+
+def test_nearby_frequency_sizes_the_first_stop(monkeypatch, tmp_path):
+    """With a nearby run at 4.5 MHz the first stop holds the cycles at 0.9 of it, then 1 MHz."""
+    from sylrosc import macro
+    stops = []
+
+    def fake(deck, folder, name):
+        stops.append(float(re.search(r"^tran \S+ (\S+)$", deck, re.MULTILINE).group(1)))
+        return SHORT_LOG if len(stops) == 1 else GOOD_LOG
+    monkeypatch.setattr(macro, "ring_loop", lambda: ["y"] + [f"n{i}" for i in range(1, 13)])
+    monkeypatch.setattr(spice, "preamble", lambda *args, **kwargs: "* models and cells\n")
+    monkeypatch.setattr(spice, "execute", fake)
+    macro.simulate(34, 27.0, 1.8, 0.9, tmp_path, "tt", f_near_mhz=4.5)
+    settle = macro.SETTLE_US * 1e-6
+    assert stops[0] == pytest.approx(settle + (macro.CYCLES + 1.5) / (0.9 * 4.5e6), rel=1e-3)
+    assert stops[1] == pytest.approx(settle + (macro.CYCLES + 1.5) / 1e6, rel=1e-3)
 
 
 def test_settled_start_with_ready_low_fails(monkeypatch, tmp_path):
