@@ -62,7 +62,7 @@ IBIAS2 0 ibias2 100n
 XLADT  railt 0 vdd trim5 trim4 trim3 trim2 trim1 trim0 fbt sylrosc_ladder
 VLOAD  railt railr 0
 XRINGT railr 0 rdyt yt sylrosc_ring
-XLST   yt railr vdd 0 ent vdd readyt clkt gatet sylrosc_ls
+XLST   yt railr vdd 0 ent vdd readyt rdyvt clkt gatet sylrosc_ls
 CCLKT  clkt 0 20f
 
 * Rail settled at the start: a sink of the load's expected current (0.34 pF x rail x f,

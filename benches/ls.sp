@@ -31,7 +31,7 @@ XBE enp en    vddb 0 bench_buf
 XBR rdp ready vddb 0 bench_buf
 
 * device under test
-XDUT a rail vdd 0 en vdd ready clk gate sylrosc_ls
+XDUT a rail vdd 0 en vdd ready vdd clk gate sylrosc_ls
 CCLK clk 0 20f
 
 * Eight copies drop EN at eighths of a period from tstop. Each copy's input follows the source
@@ -44,7 +44,7 @@ BIN ai 0 V = v(in) + ({vrail} - v(in))*(1 - min(max(v(en), v(gate))/{vdd}, 1))
 XS1 ai ab vrail 0 sylrosc_stage
 XS2 ab a  vrail 0 sylrosc_stage
 XS3 a  al vrail 0 sylrosc_stage
-XLS a vrail vdd 0 en vdd ready clk gate sylrosc_ls
+XLS a vrail vdd 0 en vdd ready vdd clk gate sylrosc_ls
 CCLK clk 0 20f
 .ends bench_stop
 XST0 in raild vddb vddb ready clk0 gate0 bench_stop tdrop={tstop}
@@ -60,7 +60,7 @@ XST7 in raild vddb vddb ready clk7 gate7 bench_stop tdrop={tstop+7*tper/8}
 VDDS vdds  0 {vdd}
 VRS  rails 0 {vrail}
 VAS  as    0 {vrail}
-XDC as rails vdds 0 vdds vdds vdds clks gates sylrosc_ls
+XDC as rails vdds 0 vdds vdds vdds vdds clks gates sylrosc_ls
 VFX  xdc.x  0 {vdd/2}
 VFX2 xdc.x2 0 0
 

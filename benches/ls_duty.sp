@@ -31,14 +31,14 @@ XBE enp en    vddb 0 bench_buf
 XBR rdp ready vddb 0 bench_buf
 
 * device under test
-XDUT a rail vdd 0 en vdd ready clk gate sylrosc_ls
+XDUT a rail vdd 0 en vdd ready vdd clk gate sylrosc_ls
 CCLK clk 0 20f
 
 * static copy for the pull-down against load ratio: x at VDD/2, x2 held low (XMP1 fully on)
 VDDS vdds  0 {vdd}
 VRS  rails 0 {vrail}
 VAS  as    0 {vrail}
-XDC as rails vdds 0 vdds vdds vdds clks gates sylrosc_ls
+XDC as rails vdds 0 vdds vdds vdds vdds clks gates sylrosc_ls
 VFX  xdc.x  0 {vdd/2}
 VFX2 xdc.x2 0 0
 

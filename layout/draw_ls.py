@@ -11,7 +11,8 @@ from draw_core import CUT, ENDCAP, box, label, implant, well, lvt, licons, poly_
 
 # Rows: ptap and vss, NMOS, met1 tracks (one a net, a at the bottom), PMOS, ntaps (rail, vdd)
 # Nets that switch in opposite senses (x and x2, x and xb, h1 and h2) are not neighbours.
-TRACKS = ["a", "x2", "en", "ab", "x", "ready", "xb", "pok", "h1", "qb", "h2", "gate", "clk", "lp"]
+TRACKS = ["a", "x2", "en", "ab", "x", "ready", "xd", "pok", "xb", "h1", "qb", "rdyv", "h2", "gate", "clk",
+          "lp"]
 Y_NMOS = 0.76
 Y_TRACK = 3.15
 PITCH = 0.5
@@ -28,23 +29,24 @@ MARGIN = 0.2
 # gate, None where a row has no device. A net that is on no track stays inside its strip.
 BLOCKS = [
     # rail inverter XMIN, XMIP, in the rail well
-    dict(n=["vss", "a", "ab"], p=["rail", "a", "ab"], wn=0.42, wp=0.84, ln=0.35, lp=0.35),
+    dict(n=["vss", "a", "ab"], p=["rail", "a", "ab"], wn=0.42, wp=0.84, ln=0.35, lp=1.0),
     # pull-down XMN1 under XMP1, and the clamp XMCL
-    dict(n=["vss", "a", "x", None, None], p=["h1", "x2", "x", "ready", "vdd"], wn=2.0, wp=0.42,
+    dict(n=["vss", "a", "x", None, None], p=["h1", "x2", "x", "rdyv", "vdd"], wn=2.0, wp=0.42,
          ln=0.35, lp=1.0),
     # pull-down XMN2 under XMP2, in the same orientation
     dict(n=["vss", "ab", "x2"], p=["h2", "x", "x2"], wn=2.0, wp=0.42, ln=0.35, lp=1.0),
-    # inverters xb (XMBN, XMBP) and gate (XMGN, XMGP)
-    dict(n=["xb", "x", "vss", "qb", "gate"], p=["xb", "x", "vdd", "qb", "gate"], wn=0.42, wp=0.42,
-         ln=0.35, lp=2.0),
-    # clk = NOR(x, qb): XMO3, XMO4 under XMO1, XMO2
-    dict(n=["vss", "x", "clk", "qb", "vss"], p=["vdd", "x", "o1", "qb", "clk"], wn=0.42, wp=0.42,
+    # buffer of x: xb (XMBN, XMBP) and xd (XMDN, XMDP)
+    dict(n=["xb", "x", "vss", "xb", "xd"], p=["xb", "x", "vdd", "xb", "xd"], wn=0.42, wp=0.42,
+         ln=0.35, lp=[2.0, 1.0]),
+    # inverter gate (XMGN, XMGP)
+    dict(n=["vss", "qb", "gate"], p=["vdd", "qb", "gate"], wn=0.42, wp=0.42, ln=0.35, lp=2.0),
+    # clk = NOR(xd, qb): XMO3, XMO4 under XMO1, XMO2
+    dict(n=["vss", "xd", "clk", "qb", "vss"], p=["vdd", "xd", "o1", "qb", "clk"], wn=0.42, wp=0.42,
          ln=0.35, lp=1.0),
-    # gate latch: XMNC-XMNP under XMLC-XMLP, keeper XMKN-XMKR under XMKP, XMKC and XMRS
-    dict(n=["qb", "x", "ln1", "en", "ln2", "ready", "ln3", "pok", "vss", "gate", "kn1", "x2", "kn2",
-            "pok", "qb"],
-         p=["qb", "xb", "lp", "en", "vdd", "ready", "lp", "pok", "vdd", "gate", "kp", "x", "qb",
-            "pok", "vdd"], wn=0.42, wp=0.42, ln=0.35, lp=[0.35, 1, 1, 1, 1, 0.35, 1]),
+    # gate latch: XMNC-XMNP under XMLC-XMLP, keeper XMKN, XMKB under XMKP, XMKC
+    dict(n=["qb", "xd", "ln1", "en", "ln2", "ready", "ln3", "pok", "vss", "gate", "kn1", "x2", "qb"],
+         p=["qb", "xb", "lp", "en", "vdd", "ready", "lp", "pok", "vdd", "gate", "kp", "xd", "qb"],
+         wn=0.42, wp=0.42, ln=0.35, lp=[0.35, 1, 1, 1, 1, 0.35]),
 ]
 
 # Headers XMH1, XMH2: 8 um long, drawn upright after the pull-down pairs with one poly gate on vss
@@ -216,7 +218,7 @@ def draw(cell):
     lvt(cell, 0, Y_NMOS - 0.18, width, Y_PMOS + 0.84 + 0.18)
 
     # Label the ports on met1
-    for net in ("a", "en", "pok", "ready", "clk", "gate"):
+    for net in ("a", "en", "pok", "ready", "rdyv", "clk", "gate"):
         label(cell, "met1", net, min(pins[net]), track(net))
     label(cell, "met1", "vss", width / 2, 0.2)
     label(cell, "met1", "rail", rail_well / 2, Y_NTAP + 0.2)
