@@ -30,7 +30,7 @@ VRDY rdp 0 pwl(0 0 {tready} 0 {tready+2n} {vdd})
 XBE enp en    vddb 0 bench_buf
 XBR rdp ready vddb 0 bench_buf
 
-* device under test
+* device under test, rdyv high since the ring runs from the start
 XDUT a rail vdd 0 en vdd ready vdd clk gate sylrosc_ls
 CCLK clk 0 20f
 

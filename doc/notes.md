@@ -712,3 +712,86 @@ level shifter's VDD side unpowered, sf_cold and fs_cold passed and tt failed (2 
 Newton iterations (`itl1=500`) did not help. Fix: READY and pok low (clamp on x, latch held
 closed), and 1 Gohm from x2 to vss in the characterisation deck alone. At every corner
 (`signoff sim signoff/sylrosc.toml model`): model_agreement 1.32-2.75%.
+
+## Level shifter and power-on reset for the supply events (design review R49-R53, R66)
+
+Figures from plain ngspice decks in build/ls (the corner headers of `sylrosc.spice`, one thread),
+from `signoff run signoff/sylrosc_ls.toml` and from `signoff sim signoff/sylrosc.toml`, 2026-12-26.
+
+**pok cut a CLK phase** (R49). XMRS pulled the latch's output high at once on pok low, whatever
+CLK's phase. Fix: XMRS and the keeper's pok device are gone, so pok reaches the gate only through
+the NAND of the latch, which is transparent while CLK is low, as EN does. The ls deck with the
+eight copies dropping pok in place of EN (schematic, fs_cold) gave min_phase_ratio 0.983 and
+clk_end_v 0.5 uV, the same as for EN.
+
+**XMCL fought the pull-down while READY was low** (R51). Fix: its gate is the LDO's new rdyv,
+low only while the ring is parked, so x is left to the pair from rdy on. The benches tie rdyv
+high, since their ring runs from the start.
+
+**x carried 32 fF** (R52). Fix: x drives one inverter (xb, XMBP at L 2 as before) and XMP2's gate.
+A second inverter gives xd, which clocks the latch and the keeper's PMOS and drives the NOR. The
+extracted wiring on x fell from 11.5 to 5.6 fF, but the level shifter's deck at tt still draws
+0.773 uA (0.741 VDD, 0.032 rail) against 0.79 before, because xd is a new switched net of about
+15 fF. Split by supply device at tt: headers 0.19 and 0.16 uA (x and x2 with their crowbar),
+XMBP 0.12, XMDP 0.11, the NOR's XMO1 0.19 (CLK's 20 fF). XMBP at L 1 saved 9 nA and XMBN at L 0.7
+nothing, so both stay. In the macro (the settled deck of `sylrosc.macro` at code 34 with a 0 V
+source on each block's supply, extracted ring and level shifter) the level shifter draws 0.746 uA
+from VDD and 0.033 uA from the rail at tt (0.83 uA before) and 1.009 and 0.048 uA at fs_cold,
+70 C, 1.98 V (1.37 uA before). The aims of 0.68 and 0.97 uA are not met. The macro draws 2.963 and
+4.014 uA there, the power-on reset 35.3 and 32.9 nA of it.
+
+**XMIP leaked from the rail** (R53). At L 0.35 it took 288 nA from a 0.75 V rail at fs, 70 C with
+a high, and at L 1 (W 0.84) 6.4 nA. Duty at fs_cold on 0.75 V went from 48.1% to 50.9% (schematic).
+
+**Redrawn level shifter** (R66): two more tracks (xd, rdyv) and a block for the buffer, 28.46 x
+12.96 um, 368.8 um2, DRC clean, LVS matched. `signoff run signoff/sylrosc_ls.toml`: PASS, duty
+51.2-52.7% over tt, fs_cold, ff_hot and 51.6-53.7% over 20 mismatch samples at fs_cold on 0.75 V,
+strength 5.70 (5.17 worst sample), min_phase_ratio 0.946, clk_end_v 4.5 uV, extracted wiring
+53.7 fF. Beyond the specification (extracted, 0.75 V rail unless named): strength 4.2 at fs,
+-40 C and 9.8 at fs, 125 C. Duty is 53.2% (fs, -40 C), 51.1% (fs, 125 C), 55.3% (ss, -40 C), 57.8%
+(sf, -40 C, delay 50.6 ns), 53.5% (ss, 125 C), 51.2% (ff, 125 C, 1.1 V).
+
+**A brown-out was caught 15-21 us late** (R50, por_brownout). Three attempts at a fast path that
+costs almost no static current, since the EN-low row had 5 nA left at fs_cold (70 C, 1.98 V):
+- Attempt 1: a short NMOS copy XF of the stack diode (gate vdd, source s), its drain f read by a
+  PMOS from f to s. No trip: f can rise only to VDD, and VDD - s is what shrinks in a brown-out,
+  so f - s never reached a PMOS threshold.
+- Attempt 2: f read by a PMOS from vdd (XK) against a 7.3 nA sink, a latch, and an NMOS that
+  empties s. pok fell 0.9-2.4 us after VDD crossed 1.2 V on a fall to 1.0 V in 1 us (fs_cold
+  worst). Three faults on the way: XK's and XF's gates coupled f to VDD, so XK stayed on until
+  XFP had recharged f. Emptying s dumped XM's channel charge (about 0.1 pC) into x for about 1 us,
+  so x fell back and pok went high again for 3.5 us. The 1:4 PMOS mirror that paid for the
+  path raised XPU's current by 17-36% over the corners (thresholds up to 26 mV higher).
+- Attempt 3 (taken): 32 fF from f to vss, the latch held until x has been high for about 1.5 us,
+  pok pulled low directly from the latch, x pulled up by an NMOS follower and a PMOS of L 8 on a
+  buffered k, XPU as 3.5 copies of an L 16 diode at a quarter of the old reference, XD lengthened
+  to L 200 for its smaller share. Fall to 1.0 V in 1 us: 0.28-1.28 us over the five corners, 0 and
+  70 C, nominal and five mismatch seeds, pok never back high. Fall to 1.19 V: at most 1.43 us,
+  except fs_cold at 70 C (2.63 us) and ss_cold at 70 C (21.9 us, where 1.62 V to 1.19 V leaves
+  VDD - s above XK's threshold, so the path does not fire and the slow path decides).
+Faults found in attempt 3 and mended: XFX of L 2 leaked into x at fs, 125 C and raised the
+thresholds by 55-62 mV (L 8 on kk now). An L 1 pull-up of the release timer leaked enough at fs,
+125 C to hold the latch shut for good, with 7.4 uA drawn (a stack of two L 2 now). XFX of L 8 on k
+slowed the fall of k by 0.6-1 us (it hangs on kk now). por.sp: rising 1.325-1.523 V, falling
+1.251-1.459 V, hysteresis 56-86 mV (before 1.320-1.525, 1.237-1.459, 54-86), 24-49 nA at 1.8 V.
+At -40 and 125 C (nominal, five corners) rising 1.337-1.527 V, falling 1.297-1.461 V, within
+16 mV of the former cell, hysteresis 40-76 mV (sf at 125 C the least, 52 mV before). A dip to
+1.0 V and back leaves pok high again at fs, ss, sf and ff at both temperatures. No trip on 100 mV in 1 us in either direction at 1.62-1.98 V (five corners, 0 and
+70 C). A faster fall of more than about 0.3 V within the range can fire the path: 1.98 to 1.62 V
+in 1 us does at ss_cold and sf_cold (0 C), and pok then stays low for about 10 us while s
+recovers. Idle row (`signoff sim signoff/sylrosc.toml idle`): 94.8 nA at fs_cold, 63.3 nA at
+ff_hot (before 95.0, 64.8). At -40 C a fall to 1.0 V is caught in 0.18-0.62 us, at 125 C in
+0.94-2.89 us (fs the slowest), nominal, five corners.
+
+**In the macro** (`python3 -m sylrosc.poweron --code 63 --dip LOW,LENGTH` on the extracted ring
+and level shifter, with the LDO of this branch, whose READY does not yet fall with pok): at tt,
+VDD to 1.0 V for 20 us, READY fell 0.78 us after VDD crossed 1.2 V (15.4 us before), the last CLK
+edge came 45 ns before it, and no CLK phase after the first READY was shorter than 0.463 of the
+settled period, the low phase of CLK's own duty at code 63. At fs_cold, 1.98 V to 1.3 V for 50 us
+(R49's case), READY fell 1.85 us after VDD reached 1.3 V (20-27 us before), with the same shortest
+phase, 0.464. Both runs: no CLK edge while READY was low, READY back after the dip, shortest
+period 0.9989 and 0.9993, error 0.024% and 0.014%. In the 1.3 V dip the POR's x stood 107 mV
+above VDD at its highest, a node the enable rows do not reach (the LDO's t, pd and xr stood up to
+221 mV above VDD in the earlier dips). `signoff sim signoff/sylrosc.toml poweron --corner fs_cold
+--at code=63`: no early edge, shortest period 0.9996, error 0.015%, READY at 15.0 us, highest
+node 73.3 mV above VDD.
