@@ -9,14 +9,15 @@
 
 * Threshold: VDD = Vgs(XD) + Vgs(XM), both long NMOS at 3-7 uA per square, where the
 * lvt device's Vgs is nearly flat over 0-70 C (-0.3 mV/K); a PMOS or a low-density device in
-* the path doubled the spread. Rising 1.33-1.52 V, falling 1.25-1.46 V, hysteresis 56-86 mV,
-* 24-49 nA at 1.8 V, over the five corners at 0 and 70 C, nominal and five mismatch seeds
+* the path doubled the spread. Rising 1.34-1.52 V, falling 1.27-1.45 V, hysteresis 64-88 mV,
+* 28-56 nA at 1.8 V, over the five corners at 0 and 70 C, nominal and five mismatch seeds
 * (benches/por.sp). Both reference currents are copies of IBIAS, so IBIAS must be valid before
 * VDD reaches 1.2 V: the comparisons of MOS currents alone that were tried tripped at 0.3-0.7 V,
 * in proportion to absolute temperature.
 
-* Stack diode XD, L 200 (ten segments). The fast path's 3.6 nA enters s through XF, so XD
-* carries 7.4 nA and is longer than before (L 140 at 11 nA) to keep its current density.
+* Stack diode XD, L 200 (ten segments). The fast path's 8 nA enters s through XF and XR3 takes
+* 5 nA more, so XD carries 7.7 nA and is longer than before (L 140 at 11 nA) to keep its current
+* density.
 XD1  vdd  vdd  d1   vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XD2  d1   vdd  d2   vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XD3  d2   vdd  d3   vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -28,8 +29,9 @@ XD8  d7   vdd  d8   vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1
 XD9  d8   vdd  d9   vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XD10 d9   vdd  s    vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* sinks: 11 nA always, 8.6 nA more until pok (hysteresis 66-80 mV nominal)
+* sinks: 16 nA always, 8.6 nA more until pok
 XR1  s    ibias vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XR3  s    ibias vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XR2  s    ibias hs   vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=6.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRS  hs   x    vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -63,10 +65,10 @@ XIN  pok  x    vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0
 * density, so it stops conducting once VDD - s falls 0.1-0.2 V below XD's own Vgs, which a drop
 * faster than s can follow gives and a 100 mV step in 1 us does not. f then holds on XCF while
 * XFP pulls it up, XK turns off and XKS takes k low. The latch closes, XPK takes pok low, XFD
-* empties s and XFN, XFX take x high. On a fall to 1.0 V in 1 us pok falls 0.3-1.3 us after VDD
-* crosses 1.2 V (the corners as above). At rest the path draws XKS's 7.3 nA (tt), less than the
-* mirror gave up.
-XFP  f    pm   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* empties s and XFN, XFX take x high. XFP is 8 nA because at 3.6 nA f rose too slowly, and a
+* fall from 1.62 V to 1.19 V at 70 C was caught 2.6 us (fs) and 22 us (ss) late. At rest the path
+* draws XKS's 7.3 nA and XR3's 5 nA (tt), 12 nA, of which the mirror gave up 8 nA.
+XFP  f    pm   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XF   f    vdd  s    vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Hold f while VDD falls. Coupled to VDD through XK's and XF's gates alone, f followed it and
