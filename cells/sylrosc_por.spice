@@ -67,7 +67,8 @@ XIN  pok  x    vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0
 * XFP pulls it up, XK turns off and XKS takes k low. The latch closes, XPK takes pok low, XFD
 * empties s and XFN, XFX take x high. XFP is 8 nA because at 3.6 nA f rose too slowly, and a
 * fall from 1.62 V to 1.19 V at 70 C was caught 2.6 us (fs) and 22 us (ss) late. At rest the path
-* draws XKS's 7.3 nA and XR3's 5 nA (tt), 12 nA, of which the mirror gave up 8 nA.
+* draws XKS's 6 nA and XR3's 5 nA (tt), of which the mirror gave up 8 nA. Note that the EN-low
+* row is then met by less than 1 nA at fs_cold (99.2 nA).
 XFP  f    pm   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XF   f    vdd  s    vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -77,7 +78,7 @@ XCF  f    vss  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * reader, XK long against leakage since it is off while k falls
 XK   k    f    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XKS  k    ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKS  k    ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XKIP kb   k    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XKIN kb   k    vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XKKP kk   kb   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
