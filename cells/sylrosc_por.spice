@@ -85,7 +85,8 @@ XKKP kk   kb   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0
 XKKN kk   kb   vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Latch k low until x has been high for about 1.5 us. Emptying s dumps XM's channel charge into x
-* for about 1 us; released at once, x fell back and pok went high again for 3.5 us (tt, 1.0 V).
+* for about 1 us, and with the latch released at once x fell back and pok went high again for
+* 3.5 us (tt, 1.0 V).
 XKF  k    kb   kr   vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XKR  kr   pd   vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -97,9 +98,9 @@ XQP2 qp   x    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2    ad=0.1218 as=0
 XQN  pd   x    qs   vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XQS  qs   ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Actions. x is pulled up at once by XFN (to a threshold below VDD) and fully by XFX, which is
-* L 8 because at L 2 its leakage into x raised the thresholds by 55-62 mV at fs, 125 C; it hangs
-* on kk, as on k its gate slowed the fall of k by 0.6-1 us.
+* Actions. x is pulled up at once by XFN (to a threshold below VDD) and fully by XFX. XFX is L 8
+* because at L 2 its leakage into x raised the thresholds by 55-62 mV at fs, 125 C, and it hangs
+* on kk because on k its gate slowed the fall of k by 0.6-1 us.
 XFD  s    kb   vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPK  pok  kb   vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XFN  vdd  kb   x    vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -751,47 +751,63 @@ strength 5.70 (5.17 worst sample), min_phase_ratio 0.946, clk_end_v 4.5 uV, extr
 -40 C and 9.8 at fs, 125 C. Duty is 53.2% (fs, -40 C), 51.1% (fs, 125 C), 55.3% (ss, -40 C), 57.8%
 (sf, -40 C, delay 50.6 ns), 53.5% (ss, 125 C), 51.2% (ff, 125 C, 1.1 V).
 
-**A brown-out was caught 15-21 us late** (R50, por_brownout). Three attempts at a fast path that
-costs almost no static current, since the EN-low row had 5 nA left at fs_cold (70 C, 1.98 V):
+**A brown-out was caught 15-21 us late** (R50, por_brownout). The fast path had to cost almost
+no static current, since the EN-low row had 5 nA left at fs_cold (70 C, 1.98 V). Four attempts:
 - Attempt 1: a short NMOS copy XF of the stack diode (gate vdd, source s), its drain f read by a
   PMOS from f to s. No trip: f can rise only to VDD, and VDD - s is what shrinks in a brown-out,
   so f - s never reached a PMOS threshold.
 - Attempt 2: f read by a PMOS from vdd (XK) against a 7.3 nA sink, a latch, and an NMOS that
   empties s. pok fell 0.9-2.4 us after VDD crossed 1.2 V on a fall to 1.0 V in 1 us (fs_cold
-  worst). Three faults on the way: XK's and XF's gates coupled f to VDD, so XK stayed on until
+  worst). Three faults on the way. XK's and XF's gates coupled f to VDD, so XK stayed on until
   XFP had recharged f. Emptying s dumped XM's channel charge (about 0.1 pC) into x for about 1 us,
-  so x fell back and pok went high again for 3.5 us. The 1:4 PMOS mirror that paid for the
-  path raised XPU's current by 17-36% over the corners (thresholds up to 26 mV higher).
-- Attempt 3 (taken): 32 fF from f to vss, the latch held until x has been high for about 1.5 us,
-  pok pulled low directly from the latch, x pulled up by an NMOS follower and a PMOS of L 8 on a
+  so x fell back and pok went high again for 3.5 us. The 1:4 PMOS mirror that paid for the path
+  raised XPU's current by 17-36% over the corners (thresholds up to 26 mV higher).
+- Attempt 3: 32 fF from f to vss, the latch held until x has been high for about 1.5 us, pok
+  pulled low directly from the latch, x pulled up by an NMOS follower and a PMOS of L 8 on a
   buffered k, XPU as 3.5 copies of an L 16 diode at a quarter of the old reference, XD lengthened
-  to L 200 for its smaller share. Fall to 1.0 V in 1 us: 0.28-1.28 us over the five corners, 0 and
-  70 C, nominal and five mismatch seeds, pok never back high. Fall to 1.19 V: at most 1.43 us,
-  except fs_cold at 70 C (2.63 us) and ss_cold at 70 C (21.9 us, where 1.62 V to 1.19 V leaves
-  VDD - s above XK's threshold, so the path does not fire and the slow path decides).
-Faults found in attempt 3 and mended: XFX of L 2 leaked into x at fs, 125 C and raised the
-thresholds by 55-62 mV (L 8 on kk now). An L 1 pull-up of the release timer leaked enough at fs,
-125 C to hold the latch shut for good, with 7.4 uA drawn (a stack of two L 2 now). XFX of L 8 on k
-slowed the fall of k by 0.6-1 us (it hangs on kk now). por.sp: rising 1.325-1.523 V, falling
-1.251-1.459 V, hysteresis 56-86 mV (before 1.320-1.525, 1.237-1.459, 54-86), 24-49 nA at 1.8 V.
-At -40 and 125 C (nominal, five corners) rising 1.337-1.527 V, falling 1.297-1.461 V, within
-16 mV of the former cell, hysteresis 40-76 mV (sf at 125 C the least, 52 mV before). A dip to
-1.0 V and back leaves pok high again at fs, ss, sf and ff at both temperatures. No trip on 100 mV in 1 us in either direction at 1.62-1.98 V (five corners, 0 and
-70 C). A faster fall of more than about 0.3 V within the range can fire the path: 1.98 to 1.62 V
-in 1 us does at ss_cold and sf_cold (0 C), and pok then stays low for about 10 us while s
-recovers. Idle row (`signoff sim signoff/sylrosc.toml idle`): 94.8 nA at fs_cold, 63.3 nA at
-ff_hot (before 95.0, 64.8). At -40 C a fall to 1.0 V is caught in 0.18-0.62 us, at 125 C in
-0.94-2.89 us (fs the slowest), nominal, five corners.
+  to L 200 for its smaller share. Fall to 1.0 V: 0.28-1.28 us over the five corners, 0 and 70 C,
+  nominal and five mismatch seeds. Fall from the corner's VDD to 1.19 V: at most 1.43 us, except
+  fs_cold at 70 C (2.63 us) and ss_cold at 70 C (21.9 us), where XF still carried its 3.6 nA at
+  the lower VDD, f did not rise and XK stayed on. Faults found and mended on the way: XFX of L 2
+  leaked into x at fs, 125 C and raised the thresholds by 55-62 mV (L 8 on kk now). An L 1
+  pull-up of the release timer leaked enough at fs, 125 C to hold the latch shut for good, with
+  7.4 uA drawn (a stack of two L 2 now). XFX of L 8 on k slowed the fall of k by 0.6-1 us (it
+  hangs on kk now).
+- Attempt 4 (taken): XFP at 8 nA, with 5 nA more sink on s (XR3) so that XD keeps its share. XF
+  now stops conducting at a smaller drop, and f rises twice as fast. With XKS at 7.3 nA, a fall to
+  1.0 V was caught in 0.36-0.94 us (five corners, 0 and 70 C, nominal and five seeds) and a fall
+  to 1.19 V in 0.25-1.47 us (nominal), but the EN-low row missed (below). XKS is 6 nA (L 10) in
+  the end: 0.49-1.08 us to 1.0 V, 0.40-1.77 us to 1.19 V (ss_cold, 70 C the slowest), nominal,
+  five corners, 0 and 70 C, pok never back high.
+
+The POR now draws 39.3 nA at tt (35.7 before) and 36.4 nA at fs_cold, 70 C, 1.98 V (32.5 before).
+por.sp (XKS does not move these): rising 1.337-1.521 V, falling 1.273-1.447 V, hysteresis
+64-88 mV (before 1.320-1.525, 1.237-1.459, 54-86), 28-56 nA at 1.8 V. At -40 and 125 C (nominal,
+five corners, XKS at 7.3 nA) rising 1.345-1.527 V, falling 1.305-1.459 V, hysteresis 40-74 mV (sf
+at 125 C the least, 52 mV before), a fall to 1.0 V caught in 0.20-0.60 us at -40 C and 0.85-1.55
+us at 125 C, and a dip to 1.0 V and back leaves pok high again at every corner and temperature
+tried. No trip on 100 mV in 1 us in either direction at 1.62-1.98 V (five corners, 0 and 70 C),
+nor on 200 mV (1.82 to 1.62 V) at ss_cold and sf_cold. A faster fall of more than about 0.25 V
+within the range can fire the path: 1.98 to 1.72 V in 1 us does at sf_cold (0 C), and pok then
+stays low until s has recovered.
 
 **In the macro** (`python3 -m sylrosc.poweron --code 63 --dip LOW,LENGTH` on the extracted ring
 and level shifter, with the LDO of this branch, whose READY does not yet fall with pok): at tt,
-VDD to 1.0 V for 20 us, READY fell 0.78 us after VDD crossed 1.2 V (15.4 us before), the last CLK
-edge came 45 ns before it, and no CLK phase after the first READY was shorter than 0.463 of the
+VDD to 1.0 V for 20 us, READY fell 0.81 us after VDD crossed 1.2 V (15.4 us before), the last CLK
+edge came 0.17 us before it, and no CLK phase after the first READY was shorter than 0.463 of the
 settled period, the low phase of CLK's own duty at code 63. At fs_cold, 1.98 V to 1.3 V for 50 us
-(R49's case), READY fell 1.85 us after VDD reached 1.3 V (20-27 us before), with the same shortest
+(R49's case), READY fell 1.13 us after VDD reached 1.3 V (20-27 us before), with the same shortest
 phase, 0.464. Both runs: no CLK edge while READY was low, READY back after the dip, shortest
-period 0.9989 and 0.9993, error 0.024% and 0.014%. In the 1.3 V dip the POR's x stood 107 mV
-above VDD at its highest, a node the enable rows do not reach (the LDO's t, pd and xr stood up to
-221 mV above VDD in the earlier dips). `signoff sim signoff/sylrosc.toml poweron --corner fs_cold
---at code=63`: no early edge, shortest period 0.9996, error 0.015%, READY at 15.0 us, highest
-node 73.3 mV above VDD.
+period 0.9987 and 0.9989, error 0.024% and 0.013%. In the 1.3 V dip the POR's x stood 108 mV
+above VDD at its highest, as the latch released, a node the enable rows do not reach (the LDO's
+t, pd and xr stood up to 221 mV above VDD in the earlier dips). The EN-low row (`signoff sim
+signoff/sylrosc.toml idle`) gave 100.3 nA at fs_cold with XKS at 7.3 nA, and 99.17 nA with XKS
+at 6 nA (before 95.0), so it is met by 0.8 nA. XKS at 4.5 nA would leave about 1.6 nA, with a
+fall to 1.19 V at ss_cold, 70 C caught in 2.04 us.
+
+**A dying VDD and the gate.** The gate closes only in a CLK low phase, so a ring that stalls in a
+high phase keeps it open, and the LDO on. At ss_cold, code 0, with VDD taken to 0.7 V (attempt 3's
+reset), the rail sagged to 0.45 V, CLK stayed high for 5.8 us with the gate open, then the ring
+moved, the gate closed and the rail went to 0 V; after the dip the macro started again. With VDD
+lower still the ring may stall for longer. Nothing is then clocked, and on VDD's return the ring
+runs again and the gate closes in its first low phase while pok is still low.
