@@ -735,10 +735,13 @@ extracted wiring on x fell from 11.5 to 5.6 fF, but the level shifter's deck at 
 15 fF. Split by supply device at tt: headers 0.19 and 0.16 uA (x and x2 with their crowbar),
 XMBP 0.12, XMDP 0.11, the NOR's XMO1 0.19 (CLK's 20 fF). XMBP at L 1 saved 9 nA and XMBN at L 0.7
 nothing, so both stay. In the macro (the settled deck of `sylrosc.macro` at code 34 with a 0 V
-source on each block's supply, extracted ring and level shifter) the level shifter draws 0.746 uA
-from VDD and 0.033 uA from the rail at tt (0.83 uA before) and 1.009 and 0.048 uA at fs_cold,
-70 C, 1.98 V (1.37 uA before). The aims of 0.68 and 0.97 uA are not met. The macro draws 2.963 and
-4.014 uA there, the power-on reset 35.3 and 32.9 nA of it.
+source on each block's supply, extracted ring and level shifter, final cells) the level shifter
+draws 0.743 uA from VDD and 0.033 uA from the rail at tt (0.83 uA before) and 1.011 and 0.048 uA
+at fs_cold, 70 C, 1.98 V (1.37 uA before). The aims of 0.68 and 0.97 uA are not met. The macro
+draws 2.963 and 4.019 uA there, the ring 1.492 and 2.237 uA, the power-on reset 39.3 and 36.4 nA.
+The EN-low state of the level shifter leaks 3.5 nA at fs, 70 C, 1.98 V: XMBP 1.0, XMGP 1.0 and
+the NOR's PMOS pair 1.4 nA. XMGP at L 4 saves 0.6 nA but makes the cell 394.7 um2, so it was not
+taken.
 
 **XMIP leaked from the rail** (R53). At L 0.35 it took 288 nA from a 0.75 V rail at fs, 70 C with
 a high, and at L 1 (W 0.84) 6.4 nA. Duty at fs_cold on 0.75 V went from 48.1% to 50.9% (schematic).
@@ -811,3 +814,9 @@ reset), the rail sagged to 0.45 V, CLK stayed high for 5.8 us with the gate open
 moved, the gate closed and the rail went to 0 V; after the dip the macro started again. With VDD
 lower still the ring may stall for longer. Nothing is then clocked, and on VDD's return the ring
 runs again and the gate closes in its first low phase while pok is still low.
+
+**Rows kept, final cells** (`signoff sim signoff/sylrosc.toml BENCH --corner C --samples 0`):
+startup at fs_cold, code 0: clk_before_ready 0, startup_overshoot 73.7 mV, shortest period
+0.99999, rail minimum -3.7 mV; at tt, code 63 (attempt 3's reset): 0 edges, 62.1 mV. poweron at
+fs_cold, code 63: no early edge, shortest period 0.9990, error 0.013%, READY at 15.1 us. idle
+99.17 nA at fs_cold. The hold bench (hold_current) was not run.
