@@ -234,7 +234,7 @@ def rail_table(pre: str, folder: Path, rails: list[float]) -> dict[float, float]
     text = (f".subckt {plain} a y rail vss\nX1 a y rail vss sylrosc_stage\n"
             f"Cwire y vss {wire:.5e}\n.ends {plain}\n"
             f".subckt {shifted} a y rail vss\nX1 a y rail vss {plain}\n"
-            f"Vsupply vdd vss {V_MODEL}\nXls y rail vdd vss vdd vss vss clk gate sylrosc_ls\n"
+            f"Vsupply vdd vss {V_MODEL}\nXls y rail vdd vss vdd vss vss vss clk gate sylrosc_ls\n"
             "Rx2 xls.x2 vss 1G\n"
             f"Cload clk vss {macro.CLOAD}\n.ends {shifted}\n")
     # The stage that drives y holds about a thirteenth of the period, so its grid is refined
