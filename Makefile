@@ -117,7 +117,7 @@ events-all: venv
 	@rm -rf build/events; mkdir -p build/events; \
 	for c in $(EVENTS_CORNERS); do for k in 0 63; do \
 	  echo "$$c $$k 1.62 $(EVENTS_LOW) low"; echo "$$c $$k 1.98 $(EVENTS_HIGH) high"; done; done | \
-	xargs -P 3 -L 1 sh -c 'python3 -m sylrosc.startup --corner $$0 --code $$1 --vdd $$2 --events $$3 \
+	xargs -P 3 -L 1 sh -c 'python3 -m sylrosc.startup --corner $$0 --code $$1 --vdd $$2 --events $$3 --recover-us 30 \
 	  --out build/events/$$0_code$$1_$$4 > build/events/$$0_code$$1_$$4.log 2>&1 || \
 	  echo "make events-all: $$0 code $$1 from $$2 V failed (build/events/$$0_code$$1_$$4.log)" >&2'; \
 	grep -H -E "^(step_dev_pct|events_min_period|events_min_phase|ready_delay_us|edges_ready_low) " build/events/*.log; \

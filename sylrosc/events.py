@@ -9,7 +9,9 @@ from . import spice
 
 EDGE_US = 1.0         # every VDD edge of the sequence
 STEP_HOLD_US = 5.0    # time at each level of a step
-RECOVER_US = 14.0     # after a dip: the power-on reset, the LDO's start and READY (about 10 us), then periods
+# After a dip: the power-on reset's rise, the LDO's start, READY's timer and the rail window's, then
+# a few periods. READY came back 16 us after VDD at tt and fs_cold, code 63.
+RECOVER_US = 20.0
 STEP_MV = 100.0       # the sequence's step below the corner's VDD
 # READY must fall within 2 us of VDD crossing this on its way down: under every corner's falling
 # threshold of the power-on reset (1.24-1.46 V).
@@ -62,13 +64,13 @@ def parse(text: str, vdd: float) -> list[Event]:
     return events
 
 
-def supply(vdd: float, start: float, events: list[Event]) -> tuple[str, list[Window], float]:
+def supply(vdd: float, start: float, events: list[Event], recover_us: float = RECOVER_US) -> tuple[str, list[Window], float]:
     """VDD's PWL from `start` on, each event's window, and the end of the sequence."""
     edge = EDGE_US * 1e-6
     points, windows, t = [(0.0, vdd)], [], start
     for ev in events:
         hold = ev.length_us * 1e-6
-        after = hold if ev.kind == "step" else RECOVER_US * 1e-6
+        after = hold if ev.kind == "step" else recover_us * 1e-6
         points += [(t, vdd), (t + edge, ev.level), (t + edge + hold, ev.level), (t + 2 * edge + hold, vdd)]
         stop = t + 2 * edge + hold + after
         windows.append(Window(ev, t, stop))
@@ -145,6 +147,6 @@ def measure(wave: dict[str, np.ndarray], f_ref: float, windows: list[Window]) ->
     out["edges_ready_low"] = int(np.count_nonzero(np.interp(rises, t, ready) < LEVEL))
     for w in windows:
         if np.interp(w.stop - 1e-9, t, ready) < LEVEL:
-            raise spice.SimError(f"READY is still low {RECOVER_US:g} us after the {w.event.kind} to "
-                                 f"{w.event.level} V ended")
+            raise spice.SimError(f"READY is still low at {w.stop * 1e6:.4g} us, the end of the "
+                                 f"{w.event.kind} to {w.event.level} V")
     return out

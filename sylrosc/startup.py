@@ -173,7 +173,8 @@ def supplied(text: str, wave: str) -> str:
 
 
 def deck(code: int, temp: float, vdd: float, f_ref_hz: float, seed: int, corner: str | None,
-         sequence: list[events.Event] | None = None) -> tuple[str, float, float, list[events.Window]]:
+         sequence: list[events.Event] | None = None,
+         recover_us: float = events.RECOVER_US) -> tuple[str, float, float, list[events.Window]]:
     t_fall = T_EN + AFTER + (PERIODS + 1.5) / f_ref_hz
     t_en2 = t_fall + OFF
     stop = t_en2 + AFTER + (PERIODS + 2) / f_ref_hz
@@ -187,7 +188,8 @@ def deck(code: int, temp: float, vdd: float, f_ref_hz: float, seed: int, corner:
     # supply events from the settled end of the re-enable, if any
     sources, windows, enabled = macro.sources(code, vdd, en), [], stop
     if sequence:
-        wave, windows, stop = events.supply(vdd, enabled + 1e-6, sequence)
+        wave, windows, stop = events.supply(vdd, enabled + 1e-6, sequence, recover_us)
+        stop += 0.2e-6
         sources = supplied(sources, wave)
     stress_save, stress_meas = stress_control(stress_nodes(), enabled)
     text = f"""sylrosc start-up: code {code}, {temp} C, VDD {vdd} V, seed {seed}
@@ -199,7 +201,7 @@ def deck(code: int, temp: float, vdd: float, f_ref_hz: float, seed: int, corner:
 set num_threads=1
 option temp={temp}
 save v(clk) v(ready) v(xdut.rail) v(xdut.rdy) v(vdd) {stress_save}
-tran {macro.MAXSTEP} {stop:.4e}
+tran {macro.MAXSTEP} {stop:.6e}
 set wr_singlescale
 set wr_vecnames
 wrdata {WAVE} v(clk) v(xdut.rdy) v(ready) v(vdd)
@@ -246,11 +248,11 @@ def read_wave(path: Path) -> dict[str, np.ndarray]:
 
 
 def run(code: int, corner: str | None, temp: float, vdd: float, seed: int, folder: Path,
-        sequence: list[events.Event] | None = None) -> dict[str, float]:
+        sequence: list[events.Event] | None = None, recover_us: float = events.RECOVER_US) -> dict[str, float]:
     ref = macro.simulate(code, temp, vdd, macro.rail_guess(code), folder, corner, settle_us=REF_SETTLE_US)
     f_ref = ref.f_mhz * 1e6
     print(f"# reference: code {code}, f_ref = {ref.f_mhz:.4f} MHz", flush=True)
-    text, t_fall, t_en2, windows = deck(code, temp, vdd, f_ref, seed, corner, sequence)
+    text, t_fall, t_en2, windows = deck(code, temp, vdd, f_ref, seed, corner, sequence, recover_us)
     names = [f"{p}{k}" for p in "abpq" for k in range(1, PERIODS + 2)]
     names += ["rail_min", "t_rdy", "t_rdy2", "rail_at_rdy", "c1", "c2", "c3", "c4"]
     name = f"startup_code{code:02d}_seed{seed}"
@@ -310,6 +312,8 @@ def main(argv: list[str] | None = None) -> int:
                     help="supply events after the re-enable: 'none', 'ci' (the sequence run at "
                          f"{' and '.join(EVENTS_CORNERS)}, code {EVENTS_CODE}, the default there), "
                          "or items step:LEVEL and dip:LEVEL:LENGTH_US, comma separated")
+    ap.add_argument("--recover-us", default=str(events.RECOVER_US),
+                    help="time after each dip for READY to come back and CLK to run")
     ap.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", ""))
     a = ap.parse_args(argv)
 
@@ -333,10 +337,16 @@ def main(argv: list[str] | None = None) -> int:
             raise spice.InputError(f"VDD {vdd} V is outside the supply range 1.62-1.98 V")
         choice = a.events or ("ci" if a.corner in EVENTS_CORNERS and code == EVENTS_CODE else "none")
         sequence = None if choice == "none" else events.sequence(vdd) if choice == "ci" else events.parse(choice, vdd)
+        try:
+            recover_us = float(a.recover_us)
+        except ValueError:
+            recover_us = -1.0
+        if not 0 < recover_us <= 200:
+            raise spice.InputError(f"recovery time '{a.recover_us}' us is outside 0-200 us")
         out = Path(a.out or spice.ROOT / "build" / "startup" / f"{a.corner}_code{code}")
         print(f"# start-up bench: corner {a.corner}, code {code}, {temp} C, {vdd} V, seed {seed}, supply "
               f"events {choice}; runs in {out}", flush=True)
-        return run(code, a.corner, temp, vdd, seed, out, sequence)
+        return run(code, a.corner, temp, vdd, seed, out, sequence, recover_us)
 
     return spice.cli("startup", work)
 

@@ -44,9 +44,9 @@ def test_sequence_is_a_step_and_two_dips():
                                                              ("dip", 1.3, 5.0)]
     pwl, windows, stop = events.supply(1.8, 50e-6, seq)
     assert pwl.startswith("PWL(0.00000e+00 1.8 5.00000e-05 1.8 5.10000e-05 1.7")
-    # step: 1 + 5 + 1 + 5 us; dips: 1 + length + 1 + 14 us of recovery
+    # step: 1 + 5 + 1 + 5 us; dips: 1 + length + 1 + 20 us of recovery
     assert windows[1].start == pytest.approx(50e-6 + 12e-6)
-    assert stop == pytest.approx(50e-6 + 12e-6 + 26e-6 + 21e-6)
+    assert stop == pytest.approx(50e-6 + 12e-6 + 32e-6 + 27e-6)
 
 
 def test_step_deviation_in_percent():
