@@ -21,7 +21,7 @@ XN2 out mid vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.121
 .ends pin_driver
 
 * supplies and references; the drivers have their own supply
-VDD   vdd   0 {vdd}
+VDD   vdd   0 dc {vdd} ac 0
 VDRV  vdrv  0 {vdd}
 VREF  vref  0 0.6
 IBIAS 0 ibias 100n
@@ -76,6 +76,12 @@ CCLKT  clkt 0 20f
 .param tstop = {2u + 5/(1.2e6*pow(2.75, code/63))}
 .csparam tstop = {tstop}
 ISINKT railt 0 PWL(0 {isk} 5n 0)
+* Ready chain latched and READY high from the start (the operating point alone may leave the
+* bistable chain clear, as in design review R68); the window's slow copy fs at VREF.
+.ic v(xldot.n1)=0 v(rdyvt)={vdd} v(xldot.n1x)=0 v(xldot.n1b)={vdd} v(xldot.sn)={vdd} v(xldot.snb)=0
++ v(xldot.c1o)={vdd} v(xldot.cl)=0 v(xldot.c1b)={vdd} v(xldot.t2)=0 v(xldot.r1)={vdd} v(xldot.tb)=0
++ v(xldot.t3)=0 v(xldot.w1)={vdd} v(xldot.r2)=0 v(readyt)={vdd} v(xldot.ou)={vdd} v(xldot.ol)={vdd}
++ v(xldot.oub)=0 v(xldot.olb)=0 v(xldot.inw)={vdd} v(xldot.fs)=0.6 v(rdyt)={rl}
 .ic v(yt)={rl} v(xringt.n1)=0 v(xringt.n2)={rl} v(xringt.n3)=0 v(xringt.n4)={rl} v(xringt.n5)=0 v(xringt.n6)={rl} v(xringt.n7)=0 v(xringt.n8)={rl} v(xringt.n9)=0 v(xringt.n10)={rl} v(xringt.n11)=0 v(xringt.n12)={rl}
 
 .control
@@ -141,5 +147,13 @@ echo gain_db = $&gain_db
 set wr_singlescale
 set wr_vecnames
 wrdata loop_gain.txt tdb tph
+
+* supply rejection at the same operating point: rail/VDD, worst from 1 kHz to 10 MHz
+alter @iinj[acmag] = 0
+alter @vdd[acmag] = 1
+ac dec 20 1k 10meg
+let rej = db(v(rail))
+meas ac psrr_db max rej
+echo psrr_db = $&psrr_db
 .endc
 .end

@@ -712,3 +712,118 @@ level shifter's VDD side unpowered, sf_cold and fs_cold passed and tt failed (2 
 Newton iterations (`itl1=500`) did not help. Fix: READY and pok low (clamp on x, latch held
 closed), and 1 Gohm from x2 to vss in the characterisation deck alone. At every corner
 (`signoff sim signoff/sylrosc.toml model`): model_agreement 1.32-2.75%.
+
+## Supply rejection, rail window and READY (design review R30, R46-R51, R55, R64)
+
+Figures below come from `signoff sim signoff/sylrosc.toml loop` at one corner and code each, and
+from scratch decks that were not committed: the LDO with its ladder and a fixed load of the loop
+bench's mean current and capacitance (operating point, Middlebrook loop gain and rail/VDD), the
+macro from a settled start with a PWL on VDD (extracted ring and level shifter), the LDO with its
+ladder and a resistive stand-in for the ring (window timing), and the two window comparators
+alone (thresholds, `MC_MM_SWITCH=1`, seeds 1-10); 2026-12-26.
+
+**The pass gate was tied to the rail, not to VDD (R30): rail/VDD +0.2 to +0.8 dB near 500 kHz.**
+Cause: the Miller capacitor holds pg to the rail, so every step of VDD lands on the pass
+device's Vsg until the 0.2 uA OTA slews it back. Attempts, each with its worst rail/VDD over
+1 kHz-10 MHz at tt and sf_cold, codes 0 and 63, from the fixed-load scratch deck:
+
+| attempt | rail/VDD | phase margin | note |
+|---|---|---|---|
+| Miller Cc kept, 0.1-1.8 pF from pg to VDD | -0.4 to +2.4 dB | 67 down to 32 deg | the capacitor undoes the pole split |
+| Cc into the source of a PMOS cascode on the mirror | +11 dB | 87 deg | that node follows VDD, so Cc carries VDD's ripple into pg |
+| feed-forward, 1.3 pF from the mirror diode to vss | -3.4 dB | 59 deg | the 0.1 uA diode has too little bandwidth |
+| NMOS cascodes on the pair, gates on VREF, Cc into n2c, 0.2 pF pg to VDD | -16.6 dB | 57 deg | larger cascodes gave -6 to -13 dB |
+| the same with Cc 2.6 pF, 0.81 pF pg to VDD, PMOS self-cascode mirror | -16.3 dB at ff_hot, -19.9 to -23.8 dB elsewhere (ten cases) | 66-80 deg | taken |
+
+The last is cascode compensation: Cc feeds the rail back into a low-impedance node of the OTA's
+output branch, so pg sees only VDD through XCV and keeps the pass device's Vsg still. It works
+best with the cascodes small (W 7 L 0.5), which leave the pair 25-60 mV of Vds. That costs loop
+gain (56.3 dB at ss_cold, code 0) and systematic offset (up to 1.2 mV, ff_hot). No current was
+added. With the window on fb, the fixed-load scratch deck gives -20.3 to -23.3 dB at tt,
+sf_cold, ss_cold and fs_cold, codes 0 and 63, and -17.8 dB (code 0) and -18.1 dB (code 63) at
+ff_hot, where the row stays missed; phase margin 59.1-73.3 deg, UGF 0.07-0.12 MHz. The loop
+bench gives psrr_db -20.3 dB, phase margin 65.9 deg and offset 0.09 mV at tt, code 0, and
+-20.7 dB, 70.1 deg and -1.03 mV at tt, code 63. At 1.62 V and code 63 the rail stays in
+regulation (sf_cold 1.0671 V, ss_cold 1.0673 V against 1.0674 V).
+
+**VDD events (R47, R48).** On the macro from a settled start (tt, code 63), with the old LDO a
+step of VDD 1.80-1.70-1.80 V in 1 us moved the period by up to 11.6% and the return from a 10 us
+dip to 1.0 V gave periods down to 0.433 of the settled one (rail 1.69 V) with READY high
+throughout. With the cascode-compensated loop alone the step moved no period by more than 0.6%
+and a 5 us dip to 1.3 V by at most 2.8%, but the return from 1.0 V still gave 0.447 (rail
+1.65 V): in the dip the loop pulls pg to about 0.2 V, and XCV carries that 0.8 V deficit up
+with VDD. A pull-up on pg driven by the window's upper comparator (XPGU) was tried for the slew
+on a large error and dropped: the comparators need 1-2 us, so it turned the pass device off
+for too long and the rail fell to 0.49 V (scratch deck, tt, code 63). The window now takes READY
+low instead, and CLK stops, while the rail recovers.
+
+**Rail window (R47, R64).** Two comparators hold READY low while fb is more than about 14 mV
+from fs, a slow copy of fb taken while the rail settles at each enable. The first cut set each
+comparator's offset with a 1.45:1 pair in weak inversion: 12.0-23.9 mV over the corners at 0 and
+70 C, because the offset is the slope factor times kT/q. A half tail through a res_high_po in the
+degenerated source gave 13.6-21.3 mV, then 12.0-18.6 mV with tails of L 4 (the L 2 ones, at
+W 0.84, did not follow IBIAS), and 13.1-15.8 mV nominal over the five corners with tails of L 8,
+pairs of 14/8 and a mirror of 0.42/40 (mismatch, ten seeds: 12.1-17.9 mV at tt, 15.0-19.2 mV at
+fs, 70 C). The spread is about 1.5 mV a sigma, so 5 sigma reaches 6-21 mV, not inside 8-20 mV.
+The comparators' mirror nodes carry about 0.3 pF at 12 nA, so with the tails switched on at the
+latch they tripped falsely for 2-3 us after READY rose; they now run from eni and have settled
+by then. A mirror of 0.42/40 in strong inversion (for offset) left too little swing on ou and
+ol, and READY rose once with fb 64 mV out of the window: the mirror is 1/20 again. At each
+enable ou and ol rose up to 409 mV above VDD about 1 us after EN at fs_cold, with the rail's rise
+on the inputs and also with the inputs held at VREF (the cause was not found); 50 fF to vdd on
+ou and ol held them to 130 mV, and 100 fF is now fitted. The switch XWS1 that ends the tracking
+was first L 4, and its channel charge left fs about 10 mV below fb; it is now L 0.35 (fs within
+4 mV of fb at READY, the rail still settling), and XWS2 too (wm went to -0.49 V at EN's fall
+with L 4). After the tracking, fs is held by XWT (gate on VREF), a leakage-class path that the
+simulator puts at 7-8 Gohm (gmin-limited) and 0.6 Gohm at fs, 125 C; the value of fs over
+seconds in silicon rests on that leakage balance and was not simulated. fs also follows large
+excursions of fb by a third, through the comparators' gate capacitance, and returns with them.
+Final window (mirror 1/20, 100 fF on ou and ol, 50 fF on du and dl, all to vss): thresholds
+14.1-17.2 mV nominal over the five corners, 10.3-17.0 mV over eight mismatch seeds at tt (about
+1.8 mV a sigma, so 5 sigma spans 5-24 mV and the 8-20 mV band is not held). Its current is
+71-81 nA at the five corners with the tails on, against an aim of 0.1 uA, and none with EN low.
+
+With the window, on the macro (settled start, code 63): the step moved no period by more than
+1.0% at tt and 0.9% at fs_cold, and READY stayed high; the dip to 1.3 V for 5 us gave periods of 0.969-1.026 of the
+settled one with READY high (the rail moved -1.0% to +1.7%); the dip to 1.0 V for 10 us took
+READY low 1.45 us (tt) and 1.15 us (fs_cold) after VDD reached 1.0 V (the rail 8% low, periods
+longer), CLK stopped with no edge while READY was low, the rail rose to 1.65 V (tt) and 1.86 V
+(fs_cold) on VDD's return, and READY came back 10.0 us and 13.3 us after VDD had (the window
+timer's 2.3 us included). These runs predate the 50-100 fF on the comparators' nodes, which slow the window: on the
+resistive-load deck (tt, code 63, 50 fF) READY then fell 5.1 us after VDD reached 1.0 V and came
+back 12 us after VDD's return. The pok-low path was not exercised:
+the reset did not trip in these dips. CLK's shortest phase, 0.36-0.40 of the settled period,
+came during VDD's fall and at 1.3 V with the rail steady, where the level shifter's duty moves
+(its settled low phase is 0.455).
+
+**READY after EN at 125 C (R51).** At fs, 125 C, 1.8 V, code 34 the chain never latched in 30 us:
+n1x stayed at 1.75 V although the timer node t had reached VDD. Cause: the comparator's 10 nA
+tail (XC2S) against the leakage of the L 1 switch XMPE that holds n1x high while eni is low. The
+same leakage on pg (switch XMEP) left fb 16 mV low, and on t2 (XQR) it held READY 15 us behind
+rdy against the 10.5 nA sink. Fixes: XC2S at 40 nA, a second switch in series with XMEP and with
+XMPE, two devices in series for XQR, and 40 nA into 105 fF for t2 (and for the window timer t3),
+so that READY still follows rdy by about 2.7 us at 27 C. After them (macro, EN at 10 ns): fs,
+125 C, 1.8 V, code 34: rdy at 10.1 us, READY at 14.4 us, CLK at 14.5 us, the rail 1.3% low
+(0.8958 V against 0.9079 V); ss, -40 C, 1.8 V, code 32: rdy at 15.6 us, READY at 20.5 us, CLK at
+20.8 us. Both runs predate the last three changes (vcg, XWT through XWS2, the window's caps).
+
+**rdy below VSS (R55).** 150 fF from rdy to vss (XCRD) hold n1's kick through XMRN and XMRP:
+rdy's lowest value over both enables is -23.6 mV at fs_cold, code 0 and -22.2 mV at tt, code 63
+(start-up bench), against -0.30 V before.
+
+**EN-low current rose with the new OTA** (idle bench, fs_cold, 70 C, 1.98 V): 115.7 nA against
+95 nA before. Cause: with the cascodes' gates on VREF, the pass gate's pull-up fed 8.5 nA through
+XM2C into the off tail, and the window's NOR stacks of L 1 leaked about 3 nA each. The cascodes'
+gate vcg is now switched to vss while eni is low: 106.3 nA, so the row (100 nA) is missed by
+6.3 nA. NOR PMOS of L 2 gave 102.0 nA but put lbq 145 mV above VDD at EN's fall, and were not
+kept. Switching vcg costs a kick at EN's fall: n2c, tail and the boost's stack nodes bb2 and bb3
+went to -0.42 V (fs_cold, code 0). Neither is mended here.
+
+**Nodes beyond the rails at an enable** (scratch deck, fs_cold, code 0, enable and re-enable, every
+internal net of the LDO and the reset, final cells). Above VDD the highest are ou 98 mV, cl 72 mV,
+dl 71 mV and n1x 68 mV (n1x went 105 mV above VDD with the second switch in series with XMPE;
+20 fF on n1x holds it), so the start-up row's 100 mV is met with little margin. Below VSS, at
+EN's fall: n2c -428 mV, tail, bb2 and bb3 -424 mV (the vcg switch above), and the tail nodes of
+the detector and timer switched by eni, c2e -189 mV, xr -184 mV, c2s -172 mV, sk2 -127 mV
+(not measured on the former LDO). A start-up row that counts both rails will fail on them until
+they are mended.
