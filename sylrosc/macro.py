@@ -97,14 +97,19 @@ def single_edge_ic(prefix: str, rail: float) -> str:
 # The ready chain's latches in their running state, set by .ic in every settled start: the
 # operating point alone left them clear in one mismatch draw (ss_cold, sample seed 70010, code
 # 55), and the run then went through the whole start-up and ended before CLK (design review R68).
-# Values are "vdd" or 0 V.
+# Values are "vdd", "rail" or volts. The rail window's slow copy fs floats at DC (the operating
+# point put it at 0.41 V), so it starts at VREF, where fb settles.
 READY_LATCHES = {"xldo.n1": 0.0, "xldo.n1x": 0.0, "xldo.n1b": "vdd", "rdyv": "vdd", "xldo.t2": 0.0,
-                 "xldo.sn": "vdd", "xldo.snb": 0.0}
+                 "xldo.r1": "vdd", "xldo.tb": 0.0, "xldo.t3": 0.0, "xldo.w1": "vdd", "xldo.r2": 0.0,
+                 "xldo.ou": "vdd", "xldo.ol": "vdd", "xldo.oub": 0.0, "xldo.olb": 0.0, "xldo.inw": "vdd",
+                 "xldo.sn": "vdd", "xldo.snb": 0.0, "xldo.c1o": "vdd", "xldo.cl": 0.0, "xldo.c1b": "vdd",
+                 "xldo.fs": VREF, "rdy": "rail"}
 
 
-def ready_ic(prefix: str, vdd: float) -> str:
+def ready_ic(prefix: str, vdd: float, rail: float) -> str:
     """.ic line that sets the ready chain's latches as a running macro holds them."""
-    parts = [f"v({prefix}.{n})={vdd if v == 'vdd' else v:.4f}" for n, v in READY_LATCHES.items()]
+    level = {"vdd": vdd, "rail": rail}
+    parts = [f"v({prefix}.{n})={level.get(v, v):.4f}" for n, v in READY_LATCHES.items()]
     return ".ic " + " ".join(parts)
 
 
@@ -141,7 +146,7 @@ def deck(code: int, temp: float, vdd: float, rail_ic: float, corner: str | None,
 * ({vdd} V, the VDD source), over the header's; rprobe_kohm shows the temperature took effect.
 {spice.preamble(corner)}{OPTIONS}
 {sources(code, vdd)}{single_edge_ic('xdut', rail_ic)}
-{ready_ic('xdut', vdd)}
+{ready_ic('xdut', vdd, rail_ic)}
 * the ring's expected running current, drawn from the rail until t = 0 (the rail starts settled)
 Isink xdut.rail 0 PWL(0 {sink:.4e} 5n 0)
 * temperature probe: a res_high_po of 100 squares (kohm printed)
