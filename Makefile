@@ -175,6 +175,12 @@ plots: venv
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib==3.10.3
 	$(PYTHON) -m sylrosc.plots --sheet build/datasheet/sheet --loop build/datasheet/loop --hold $(HOLD_RUN) --out doc
 
+# the supply-event plot alone, from a sign-off run's start-up at tt, code 63
+.PHONY: plot-events
+plot-events: venv
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib==3.10.3
+	$(PYTHON) -m sylrosc.plots --hold $(HOLD_RUN) --events-only --out doc
+
 # pytest's exit 5 (no test collected) is a failure here too: the suite must run
 pytest: venv
 	@$(PYTHON) -m pytest -q tests; rc=$$?; \

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import sheet, spice, startup
+from . import events, sheet, spice, startup
 
 CORNERS = ("tt", "ss_cold", "ff_hot", "sf_cold", "fs_cold")
 COLOURS = {"tt": "k", "ss_cold": "tab:blue", "ff_hot": "tab:red", "sf_cold": "tab:green", "fs_cold": "tab:orange"}
@@ -89,6 +89,41 @@ def plot_wave(plt, wave: Path, t0: float, keys: list[tuple[str, str]], title: st
     plt.close(fig)
 
 
+def plot_events(plt, run: Path, out: Path) -> None:
+    """VDD, the rail, READY and CLK's period through the dip to 1.0 V of a start-up run at tt, code 63."""
+    folder = command_log(run, "startup", "tt_code_63").parent
+    log = (folder / "command.log").read_text()
+    m = re.search(r"^# event: dip to 1 V \(10 us\) from ([0-9.]+) us to ([0-9.]+) us", log, re.MULTILINE)
+    f = re.search(r"^# reference: code 63, f_ref = ([0-9.]+) MHz", log, re.MULTILINE)
+    if not (m and f):
+        raise spice.SimError(f"{folder / 'command.log'} names no dip to 1.0 V or no reference frequency")
+    start, stop, f_ref = float(m.group(1)) * 1e-6, float(m.group(2)) * 1e-6, float(f.group(1)) * 1e6
+    w = startup.read_wave(folder / startup.WAVE)
+    for key in ("v(vdd)", "v(xdut.rail)", "v(ready)", "v(clk)"):
+        if key not in w:
+            raise spice.SimError(f"{folder / startup.WAVE} has no column {key}")
+    t0 = start - 2e-6
+    sel = (w["time"] >= t0) & (w["time"] <= stop)
+    t = (w["time"][sel] - t0) * 1e6
+    rises = events.crossings(w["time"], w["v(clk)"] / w["v(vdd)"], True)
+    rises = rises[(rises >= t0) & (rises <= stop)]
+    fig, axes = plt.subplots(4, 1, figsize=(5.6, 5.4), sharex=True)
+    for ax, key, label in zip(axes, ("v(vdd)", "v(xdut.rail)", "v(ready)"), ("VDD (V)", "rail (V)", "READY (V)")):
+        ax.plot(t, w[key][sel], lw=0.7, color="k")
+        ax.set_ylabel(label, fontsize=8)
+    axes[3].plot((rises[1:] - t0) * 1e6, np.diff(rises) * f_ref, "k.", ms=2)
+    axes[3].axhline(0.9, color="tab:red", lw=0.6)
+    axes[3].set_ylim(0.8, 1.3)
+    axes[3].set_ylabel("CLK period\n(settled = 1)", fontsize=8)
+    for ax in axes:
+        ax.grid(alpha=0.3)
+    axes[-1].set_xlabel("time (us)")
+    axes[0].set_title("VDD dip to 1.0 V for 10 us, tt, code 63", fontsize=10)
+    fig.tight_layout()
+    fig.savefig(out, dpi=110)
+    plt.close(fig)
+
+
 def plot_loop(plt, loop_run: Path, out: Path) -> None:
     files = sorted((loop_run / "spec" / "loop").glob("*/loop_gain.txt"))
     if not files:
@@ -113,9 +148,12 @@ def plot_loop(plt, loop_run: Path, out: Path) -> None:
 
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python3 -m sylrosc.plots", description=__doc__.splitlines()[0])
-    ap.add_argument("--sheet", required=True, help="a `signoff sim ... sheet` run folder (make datasheet)")
-    ap.add_argument("--hold", required=True, help="a sign-off run folder holding hold at every corner")
-    ap.add_argument("--loop", required=True, help="a `signoff sim ... loop` run folder")
+    ap.add_argument("--sheet", help="a `signoff sim ... sheet` run folder (make datasheet)")
+    ap.add_argument("--hold", required=True,
+                    help="a sign-off run folder holding hold at every corner and startup at tt, code 63")
+    ap.add_argument("--loop", help="a `signoff sim ... loop` run folder")
+    ap.add_argument("--events-only", action="store_true",
+                    help="only the supply-event plot, from the sign-off run folder")
     ap.add_argument("--out", default=str(spice.ROOT / "doc"))
     a = ap.parse_args(argv)
     try:
@@ -128,11 +166,17 @@ def main(argv: list[str] | None = None) -> int:
 
     def work() -> list[str]:
         out = Path(a.out)
+        print("# supply events", flush=True)
+        plot_events(plt, Path(a.hold), out / "plot_events.png")
+        if a.events_only:
+            return [f"wrote {out / 'plot_events.png'}"]
+        if not (a.sheet and a.loop):
+            raise spice.InputError("give --sheet and --loop, or --events-only")
         sheet_root = Path(a.sheet)
         runs = {c: sheet_root for c in CORNERS if list((sheet_root / "spec" / "sheet").glob(f"{c}*/command.log"))}
         if "tt" not in runs:
             raise spice.InputError(f"no sheet run at tt under {sheet_root}")
-        made = []
+        made = ["plot_events.png"]
         print("# frequency against code", flush=True)
         plot_code(plt, runs, out / "plot_code.png")
         made.append("plot_code.png")

@@ -204,7 +204,7 @@ save v(clk) v(ready) v(xdut.rail) v(xdut.rdy) v(vdd) {stress_save}
 tran {macro.MAXSTEP} {stop:.6e}
 set wr_singlescale
 set wr_vecnames
-wrdata {WAVE} v(clk) v(xdut.rdy) v(ready) v(vdd)
+wrdata {WAVE} v(clk) v(xdut.rdy) v(ready) v(vdd) v(xdut.rail)
 let clkn = v(clk) / {vdd}
 {chr(10).join(meas)}
 meas tran railmin min v(xdut.rail) to={enabled:.4e}
