@@ -134,7 +134,7 @@ extremes: venv
 	for c in $(EXTREMES_CORNERS); do for t in -40 125; do echo "$$c $$t"; done; done | \
 	xargs -P 3 -L 1 sh -c 'python3 -m sylrosc.extremes --corner $$0 --temp $$1 --out build/extremes/$$0_t$$1 \
 	  > build/extremes/$$0_t$$1.log 2>&1 || echo "make extremes: $$0 at $$1 C failed (build/extremes/$$0_t$$1.log)" >&2; \
-	  signoff sim signoff/sylrosc.toml idle --corner $$0 --at temp=$$1,vdd=1.98 --samples 0 \
+	  signoff sim signoff/sylrosc.toml idle --corner $$0 --at temp=$$1 --at vdd=1.98 --samples 0 \
 	  --out build/extremes/idle_$$0_t$$1 > build/extremes/idle_$$0_t$$1.log 2>&1 || \
 	  echo "make extremes: EN-low current of $$0 at $$1 C failed (build/extremes/idle_$$0_t$$1.log)" >&2'; \
 	grep -H -E "^(ready_us|f_mhz|idd_ua) " build/extremes/*_t*.log; grep -H -E "en_low_na" build/extremes/idle_*.log

@@ -30,6 +30,11 @@ XM4C  pg    d1    p4   vdd sky130_fd_pr__pfet_01v8_lvt w=8  l=0.5 ad=2.32 as=2.3
 * the pass gate's pull-up fed 8.5 nA through XM2C into the off tail (fs_cold, 70 C, EN low).
 XCGS  vcg   eni   vref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCGR  vcg   enb   vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* n2c and n1c to vss while EN is low. Floating, n2c followed the rail's discharge through Cc to
+* -0.42 V, and at an enable 2 us later XM2C pulled pg to vss at once: the rail rose to 1.62 V and
+* the ready chain latched on its way back down (tt, code 63, re-enable of the start-up bench).
+XN2R  n2c   enb   vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN1R  n1c   enb   vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM1C  d1    vcg   n1c  vss sky130_fd_pr__nfet_01v8_lvt w=7  l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
 XM2C  pg    vcg   n2c  vss sky130_fd_pr__nfet_01v8_lvt w=7  l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
