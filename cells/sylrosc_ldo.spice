@@ -32,6 +32,11 @@ XCGS  vcg   eni   vref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 a
 XCGR  vcg   enb   vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM1C  d1    vcg   n1c  vss sky130_fd_pr__nfet_01v8_lvt w=7  l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
 XM2C  pg    vcg   n2c  vss sky130_fd_pr__nfet_01v8_lvt w=7  l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* n1c and n2c to vss while enb is high. With vcg at vss both float, and the rail's discharge
+* at EN's fall (through Cc, and through fb on XM1's gate) took them, the tail and the boost's
+* stack to -0.44 V (fs_cold).
+XN1Z  n1c   enb   vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN2Z  n2c   enb   vss  vss sky130_fd_pr__nfet_01v8_lvt w=2  l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * pass device: L 1 for ro (loop gain); W 8 for > 5 uA at 0.52 V Vsd (1.62 V, 1.10 V rail)
 XMP   rail  pg    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=8  l=1   ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -47,7 +52,11 @@ XCO   rail  vss   sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
 
 * Internal enable eni = (EN and pok) or gate: the LDO keeps the ring running after EN falls
 * until the level shifter's gate has closed. enb = AOI21, PMOS at L 1 against leakage.
-XEP3  ea    gate  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* enb rises in about 0.15 us through an always-on L 20 header (XEPH), so that the switches it
+* turns off (XUBQ, XLBQ) hand their channel charge back to vdd, and n1c and n2c are held
+* before the rail starts to fall.
+XEPH  eph   vss   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XEP3  ea    gate  eph  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XEP1  enb   en    ea   vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XEP2  enb   pok   ea   vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XEN1  enb   en    eb   vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -55,17 +64,23 @@ XEN2  eb    pok   vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 a
 XEN3  enb   gate  vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * eni rises in about 0.1 us through an always-on L 20 header, so that the switches it turns off
 * below hand their channel charge back to vdd while still conducting (n1x, c1o and their headers
-* rose 100-160 mV above VDD with a 3 ns edge); it falls at once. The L 20 device has its gate on
-* vss: as the switch, its gate charge coupled enb's rise onto eni (0.46 V above VDD at EN's fall).
+* rose 100-160 mV above VDD with a 3 ns edge). The L 20 device has its gate on vss: as the
+* switch, its gate charge coupled enb's rise onto eni (0.46 V above VDD at EN's fall).
+* eni falls in about 40 ns through an always-on L 20 footer (XEIF): with a 2 ns fall the tail
+* switches it turns off kicked c2e, c2s and sk2 to -0.13 to -0.19 V.
 XEIH  eih   vss   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XEIP  eni   enb   eih  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XEIN  eni   enb   vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XEIF  eif   vdd   vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XEIN  eni   enb   eif  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * EN's fast edge couples through XEP1 and XEN1 onto enb and ea, which rose 161 mV and 160 mV
 * above VDD at an enable (fs_cold); 53 fF on each holds the kick at about a tenth of that.
 * ea's goes to vdd, because ea floats while EN, pok and gate are high: to vss it held ea 267 mV
 * above VDD after a fall of VDD from 1.8 V to 1.0 V in 1 us. MIM: 2 fF/um2 x (5.15)^2.
 XCEN  enb   vss   sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCEA  ea    vdd   sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* 20 fF on gate: the level shifter's inverter kicked it 119-127 mV above VDD through its
+* Miller capacitance as the gate closed (fs_cold). MIM: 2 fF/um2 x (3.15)^2.
+XCGA  gate  vss   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * Pass gate to vdd while eni is low. A switch of L 1 next to pg, behind an always-on L 4 device
 * that sets the pull-up: a 0.42/4 switch put its channel charge on pg at each enable (pg 2.07 V
@@ -90,8 +105,10 @@ XSR   sn    enb   vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 a
 XSKP  sn    snb   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSIP  snb   sn    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSIN  snb   sn    vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* rail to vss while EN is low and during the hold; W 1 keeps the rail within -5 mV of vss
-XMRD  rail  snb   vss  vss sky130_fd_pr__nfet_01v8_lvt w=1    l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* rail to vss while EN is low and during the hold; W 1 keeps the rail within -5 mV of vss.
+* L 4 stretches the discharge at EN's fall to about 0.2 us, so that Cc's current through XN2Z
+* stays small (n2c -0.11 V with L 0.35).
+XMRD  rail  snb   vss  vss sky130_fd_pr__nfet_01v8_lvt w=1    l=4    ad=0.29 as=0.29 pd=2.58 ps=2.58
 * pass gate pull-down during the hold, 1 uA
 XZB   zb    ibias vss  vss sky130_fd_pr__nfet_01v8_lvt w=20   l=2    ad=5.8 as=5.8 pd=40.58 ps=40.58
 XZE   zb2   eni   zb   vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -141,6 +158,8 @@ XMPT  t     pd    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4    ad=0.1218 a
 XCT   t     vss   sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XRT1  t     c1b   xr   vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRT2  xr    n1    vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 20 fF: n1's fall at the latch kicked xr to -0.18 V. MIM: 2 fF/um2 x (3.15)^2.
+XCXR  xr    vss   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * timer against VREF, on from eni until latched; n1x high while t < VREF
 * 40 nA tail: at fs, 125 C the PMOS leakage on n1x outweighed the former 10 nA, and the chain
@@ -166,13 +185,16 @@ XMPE  n1x   eni   n1q  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.1218 a
 * detector, timer and comparator can be switched off and a later dip of fb never clamps the
 * ring again; eni low clears it.
 XN1K  n1x   rdyv   vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* inverter, skewed to trip early in n1x's fall; PMOS L 1 against leakage, so less skew
-XN1P  n1b   n1x   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* inverter, skewed to trip early in n1x's fall; PMOS L 2 against leakage (4.3 nA at L 1, fs,
+* 70 C, 1.98 V), so less skew
+XN1P  n1b   n1x   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XN1N  n1b   n1x   vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XN2P  n1    eni   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XN3P  n1    n1b   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XN2N  n1    eni   nx   vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XN3N  nx    n1b   vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 20 fF: n1b's fall at EN's fall kicked nx to -0.12 V
+XCNX  nx    vss   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * rdy in the rail domain (a gate above the rail keeps the PMOS off); L 2 for small crossover
 XMRP  rdy   n1    rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMRN  rdy   n1    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -194,13 +216,16 @@ XQR   t2    rdyv   t2q  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.1218
 XQE   t2    rdyv   q1   vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 40 nA, not 10.5 nA: at fs, 125 C leakage held READY 15 us behind rdy with 10.5 nA
 XQS   q1    ibias vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.05 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 20 fF: rdyv's fall at EN's fall kicked q1 to -80 mV. MIM: 2 fF/um2 x (3.15)^2.
+XCQ1  q1    vss   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * MIM: 2 fF/um2 x (7.25)^2 = 105 fF. It goes to vdd, so that t2 follows VDD up from 0: to vss
 * it held t2 low and READY high from VDD 0.5 V to 0.74 V on a 10 us ramp (ss_cold).
 XCQ   t2    vdd   sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1
 * ready = NOT t2 through three inverters: gates CLK in the level shifter and is the macro's
 * READY pin. With one, the slow fall of t2 on a rising VDD (100 us ramp, tt) gave READY a
-* 10 ns glitch low just after its rise.
-XR1P  r1    t2    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 10 ns glitch low just after its rise. XR1P and XRYP are off with VDD across them while EN is
+* low: L 2 against leakage.
+XR1P  r1    t2    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XR1N  r1    t2    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * Window timer: t3 is charged while the rail is out of its window and falls at 40 nA once it is
 * back, so READY returns about 2.3 us after the rail (from VDD to VDD/2 on 105 fF).
@@ -221,7 +246,7 @@ XR2R  r2    w1    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.1218 
 XR2N  r2    r1    ra   vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XR2M  ra    pok   rb   vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XR2S  rb    w1    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRYP  ready r2    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRYP  ready r2    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRYN  ready r2    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Rail window: inw low while fb is more than about 14 mV from fs, a slow copy of fb, so the OTA's
@@ -256,23 +281,27 @@ XRL   sl    tl    vss  sky130_fd_pr__res_high_po w=0.35 l=567
 XL3   dl    dl    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=20   ad=0.29 as=0.29 pd=2.58 ps=2.58
 XL4   ol    dl    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=20   ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ou, ol and the mirror nodes rose up to 0.41 V above VDD about 1 us after each enable
-* (fs_cold) with nothing on them but the devices: 100 fF on ou and ol (130 mV with 50 fF), 50 fF
-* on du and dl. They go to vss: to vdd they carried VDD's ripple onto fb (rail/VDD -18.6 dB
-* against -20.3 dB, tt, code 0). MIM: 2 fF/um2 x (7.05)^2 and (5.15)^2.
-XCOU  ou    vss   sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
-XCOL  ol    vss   sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+* (fs_cold) with nothing on them but the devices: 120 fF on ou and ol (130 mV with 50 fF, 104 mV
+* with 100 fF once the rail's discharge was slowed), 50 fF on du and dl. They go to vss: to vdd
+* they carried VDD's ripple onto fb (rail/VDD -18.6 dB against -20.3 dB, tt, code 0). MIM: 2 fF/um2 x (7.75)^2 and (5.15)^2.
+XCOU  ou    vss   sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
+XCOL  ol    vss   sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
 XCDU  du    vss   sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCDL  dl    vss   sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-* oub = NOR(ou, enb), olb = NOR(ol, enb): low while eni is low, when ou and ol float. PMOS of
-* L 2 here put lbq 145 mV above VDD at EN's fall (fs_cold), so they stay L 1.
-XUBQ  ubq   enb   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* oub = NOR(ou, enb), olb = NOR(ol, enb): low while eni is low, when ou and ol float.
+* XUBQ and XLBQ at L 4 against leakage (2.9 nA each at L 1, fs, 70 C). Their channel charge
+* at enb's rise put lbq 200 mV above VDD with 20 fF on it and a fast enb: 53 fF to vdd and
+* the slow enb hold it under 60 mV. MIM: 2 fF/um2 x (5.15)^2.
+XUBQ  ubq   enb   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XUBP  oub   ou    ubq  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XUBN  oub   ou    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XUBR  oub   enb   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLBQ  lbq   enb   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLBQ  lbq   enb   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XLBP  olb   ol    lbq  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XLBN  olb   ol    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XLBR  olb   enb   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCUB  ubq   vdd   sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCLB  lbq   vdd   sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * inw = AND(NOT oub, NOT olb)
 XIWP  iw    oub   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIWQ  inw   olb   iw   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -310,6 +339,8 @@ CWenb  enb  vss {wire0 + 10*wireum}
 CWeni  eni  vss {wire0 + 60*wireum}
 CWea   ea   vss {wire0 + 5*wireum}
 CWeb   eb   vss {wire0 + 5*wireum}
+CWeph  eph  vss {wire0 + 5*wireum}
+CWeif  eif  vss {wire0 + 5*wireum}
 CWpgh  pgh  vss {wire0 + 5*wireum}
 CWpgq  pgq  vss {wire0 + 5*wireum}
 CWc1h  c1h  vss {wire0 + 5*wireum}

@@ -1037,3 +1037,84 @@ EN's fall: n2c -428 mV, tail, bb2 and bb3 -424 mV (the vcg switch above), and th
 the detector and timer switched by eni, c2e -189 mV, xr -184 mV, c2s -172 mV, sk2 -127 mV
 (not measured on the former LDO). A start-up row that counts both rails will fail on them until
 they are mended.
+
+## EN-low leakage and kicks at EN's edges (design review R27, R31, R55)
+
+Idle figures come from `signoff sim signoff/sylrosc.toml idle` (fs_cold unless named, 70 C,
+1.98 V). Kicks come from the start-up bench at fs_cold, code 0, and from a shortened copy of its
+deck (enable, EN low at 13 us, before READY, re-enable at 15 us), which was not committed.
+Device currents come from a copy of the idle deck with a 0 V source on each block's VDD pin.
+
+**EN-low current.** On the cells of 41bea3d the bench gave 110.1 nA: LDO 60.2 nA, reset 39.6 nA,
+ladder 6.8 nA, level shifter 3.5 nA. The LDO's share with EN low:
+
+| devices | state | current |
+|---|---|---|
+| XMP (pass device) | pg at VDD, rail held at vss | 17.8 nA |
+| XSN, XRYP, XR1P, XN1P, XC1IP (L 1) | off, VDD across | 4.3 nA each |
+| XEIP, XLAP behind their L 20 headers | off, VDD across | 4.1 nA each |
+| XUBQ + XUBP, XLBQ + XLBP | stack, ou and ol drift to 1.0 V | 3.0 nA each |
+| XU3, XU4, XL3, XL4 (window mirrors) | diodes, the sinks are leakage | 4.2 nA in all |
+| XW3Q + XW3R | stack of two L 1 | 1.4 nA |
+
+This was the untraced part of the earlier figure: the window's mirrors and NOR stacks. An off
+W 0.42 pfet_01v8_lvt at fs, 70 C, 1.98 V leaks 4.3 nA at L 1, 2.4 nA at L 1.5, 1.0 nA at L 2,
+0.40 nA at L 4, and 1.4 nA as two L 1 devices in series.
+
+| change | idle | note |
+|---|---|---|
+| none (41bea3d) | 110.1 nA | |
+| XN1P, XC1IP, XR1P at L 2; XUBP, XLBP at L 2 | 100.2 nA | the NOR's ou-side devices gave nothing |
+| XUBQ, XLBQ at L 4 with 20 fF on ubq, lbq; XRYP at L 2 | 91.2 nA | lbq 200 mV and cl 117 mV above VDD |
+| XC1IP back to L 1, a header off with EN low on the window mirrors | 91.9 nA | ff_hot 67.5 nA |
+| header removed, kicks mended (below) | 94.6 nA | ff_hot 70.6 nA, tt 45.0 nA |
+
+XC1IP at L 2 was dropped because it slowed cl at the loop's close, so the boost ended later and
+the rail overshot more. The header on the window mirrors was dropped because du, ou, dl and ol
+then start an enable near vss at 27 C, and the window stays open until its 12 nA mirrors have
+recharged 100 fF. XSN (the pass device's replica) and the pass device keep L 1.
+
+**Kicks at EN's edges.** The -0.44 V on n2c, n1c, tail and the boost's stack came from the rail's
+discharge at EN's fall, not from vcg's own edge: with vcg at vss and the tail off, n2c floats
+and follows the rail through Cc (2.6 pF), and n1c follows fb through XM1's gate. Worst excursion
+on the shortened deck:
+
+| cells | above VDD | below VSS |
+|---|---|---|
+| 41bea3d | ou 97 mV | n2c -443 mV, c2e -189 mV, xr -179 mV |
+| idle changes only | lbq 200 mV, cl 117 mV | n2c -442 mV |
+| enb's rise slowed (L 20 header on the AOI), eni's fall slowed (L 20 footer), XN2Z on n2c, 53 fF on cl, 20 fF on xr | ou 102 mV, lbq 84 mV | n1c -206 mV, nx -120 mV, n2c -108 mV |
+| XMRD at L 4 (rail's discharge 21 ns to 0.23 us), XN1Z on n1c, 20 fF on nx, 53 fF on ubq and lbq | ou 106 mV | bb2 -52 mV |
+| XC1IP at L 1 with 20 fF on cl again, header on the window mirrors | cl 66 mV | bb2 -45 mV |
+
+The start-up bench (fs_cold, code 0) then found gate 119 mV above VDD, the level shifter's
+inverter kicking its output through its Miller capacitance as the gate closes (127 mV on the
+idle changes alone, so it was there before), and q1 at -80 mV. 20 fF on each holds them
+(gate 63 mV). Without the mirror header ou went to 104 mV, and 120 fF on ou and ol (100 fF
+before) was fitted. Start-up bench, fs_cold, code 0:
+
+| cells | overshoot | err | first ratio | early edges | min period | rail min |
+|---|---|---|---|---|---|---|
+| idle changes only | 428 mV (n2c) | 0.059% | 1.001 | 0 | 1.000 | +0.07 mV |
+| with the mirror header | 119 mV (gate) | 0.059% | 1.009 | 0 | 1.000 | -0.68 mV |
+| without it, 20 fF on gate and q1 | 104 mV (ou) | 0.085% | 1.013 | 0 | 1.000 | -0.70 mV |
+| the same, 120 fF on ou and ol | 83 mV (ou) | 0.059% | 1.013 | 0 | 1.000 | -0.70 mV |
+
+Below VSS the worst is now bb2 and bb3 at -43 mV, then c2e and c2s at -38 mV. The loop bench at
+sf_cold, code 0, with XN1Z and XN2Z on the OTA's nodes gives a phase margin of 63.1 deg, psrr_db
+-20.7 dB and an offset of 0.35 mV. enb now rises in 0.15 us and eni falls in 43 ns (7.6 ns and
+2.2 ns before), and the rail falls to a tenth in 0.23 us (21 ns). With EN low XMRD still holds
+the rail at 0.4 mV (fs, 70 C). Note that the bench's seeded ring state now holds the rail at
+0.10 V at the first enable (0.013 V with XMRD at L 0.35), and the rail then peaks at 1.16 V
+against 1.08 V before READY. The re-enable's rdy comes 11.1 us after EN (5.5 us before), as at
+the first enable, because the re-enable no longer starts from nodes left below vss.
+
+Not run: the start-up bench at code 63 and at the other corners, the supply events (tt and
+fs_cold, code 63) and the loop at the other corners.
+
+**READY never rises at tt, code 0 (found here, not mended).** On the start-up bench at tt,
+code 0, the first enable gives no CLK edge before EN falls, on the cells of 41bea3d and on these
+alike, so the bench exits with "0 CLK edges". rdy rises at 4.7 us with the rail at 0.54 V, in
+the undershoot that follows the start-up overshoot (1.18 V at 2 us). fs tracks fb down to
+0.456 V until READY would rise, and is then held, while fb returns to 0.600 V. The upper
+comparator stays tripped (ou 0.15 V), so inw stays low and READY never rises.
