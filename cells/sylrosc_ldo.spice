@@ -283,7 +283,8 @@ XL4   ol    dl    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=20   ad=0.29 as
 * ou, ol and the mirror nodes rose up to 0.41 V above VDD about 1 us after each enable
 * (fs_cold) with nothing on them but the devices: 120 fF on ou and ol (130 mV with 50 fF, 104 mV
 * with 100 fF once the rail's discharge was slowed), 50 fF on du and dl. They go to vss: to vdd
-* they carried VDD's ripple onto fb (rail/VDD -18.6 dB against -20.3 dB, tt, code 0). MIM: 2 fF/um2 x (7.75)^2 and (5.15)^2.
+* they carried VDD's ripple onto fb (rail/VDD -18.6 dB against -20.3 dB, tt, code 0).
+* MIM: 2 fF/um2 x (7.75)^2 and (5.15)^2.
 XCOU  ou    vss   sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
 XCOL  ol    vss   sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
 XCDU  du    vss   sky130_fd_pr__cap_mim_m3_1 w=5 l=5
