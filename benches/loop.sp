@@ -77,11 +77,11 @@ CCLKT  clkt 0 20f
 .csparam tstop = {tstop}
 ISINKT railt 0 PWL(0 {isk} 5n 0)
 * Ready chain latched and READY high from the start (the operating point alone may leave the
-* bistable chain clear, as in design review R68); the window's slow copy fs at VREF.
+* bistable chain clear, as in design review R68).
 .ic v(xldot.n1)=0 v(rdyvt)={vdd} v(xldot.n1x)=0 v(xldot.n1b)={vdd} v(xldot.sn)={vdd} v(xldot.snb)=0
-+ v(xldot.c1o)={vdd} v(xldot.cl)=0 v(xldot.c1b)={vdd} v(xldot.t2)=0 v(xldot.r1)={vdd} v(xldot.tb)=0
++ v(xldot.c1o)={vdd} v(xldot.cl)=0 v(xldot.c1b)={vdd} v(xldot.t2)=0 v(xldot.r1)={vdd}
 + v(xldot.t3)=0 v(xldot.w1)={vdd} v(xldot.r2)=0 v(readyt)={vdd} v(xldot.ou)={vdd} v(xldot.ol)={vdd}
-+ v(xldot.oub)=0 v(xldot.olb)=0 v(xldot.inw)={vdd} v(xldot.fs)=0.6 v(rdyt)={rl}
++ v(xldot.oub)=0 v(xldot.olb)=0 v(xldot.inw)={vdd} v(rdyt)={rl}
 .ic v(yt)={rl} v(xringt.n1)=0 v(xringt.n2)={rl} v(xringt.n3)=0 v(xringt.n4)={rl} v(xringt.n5)=0 v(xringt.n6)={rl} v(xringt.n7)=0 v(xringt.n8)={rl} v(xringt.n9)=0 v(xringt.n10)={rl} v(xringt.n11)=0 v(xringt.n12)={rl}
 
 .control

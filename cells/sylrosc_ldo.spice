@@ -30,16 +30,12 @@ XM4C  pg    d1    p4   vdd sky130_fd_pr__pfet_01v8_lvt w=8  l=0.5 ad=2.32 as=2.3
 * the pass gate's pull-up fed 8.5 nA through XM2C into the off tail (fs_cold, 70 C, EN low).
 XCGS  vcg   eni   vref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCGR  vcg   enb   vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* n2c and n1c to vss while EN is low. Floating, n2c followed the rail's discharge through Cc to
-* -0.42 V, and at an enable 2 us later XM2C pulled pg to vss at once: the rail rose to 1.62 V and
-* the ready chain latched on its way back down (tt, code 63, re-enable of the start-up bench).
-XN2R  n2c   enb   vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN1R  n1c   enb   vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM1C  d1    vcg   n1c  vss sky130_fd_pr__nfet_01v8_lvt w=7  l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
 XM2C  pg    vcg   n2c  vss sky130_fd_pr__nfet_01v8_lvt w=7  l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
 * n1c and n2c to vss while enb is high. With vcg at vss both float, and the rail's discharge
 * at EN's fall (through Cc, and through fb on XM1's gate) took them, the tail and the boost's
-* stack to -0.44 V (fs_cold).
+* stack to -0.44 V (fs_cold). At an enable 2 us later XM2C then pulled pg to vss at once, and
+* the rail rose to 1.62 V (tt, code 63, the start-up bench's re-enable).
 XN1Z  n1c   enb   vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XN2Z  n2c   enb   vss  vss sky130_fd_pr__nfet_01v8_lvt w=2  l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -254,8 +250,11 @@ XR2S  rb    w1    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 
 XRYP  ready r2    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRYN  ready r2    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Rail window: inw low while fb is more than about 14 mV from fs, a slow copy of fb, so the OTA's
-* offset drops out. Each comparator's own offset is the half tail of its degenerated side (24 nA
+* Rail window: inw low while fb is more than about 14 mV from VREF. A slow copy of fb, taken at
+* each enable and held from READY's first rise, was tried as the reference so that the OTA's
+* offset would drop out: whenever the ready chain latched on an unsettled rail (the dip after the
+* start-up's overshoot at tt, code 0; a re-enable at tt, code 63) the copy was taken there and
+* held READY low for good. Each comparator's own offset is the half tail of its degenerated side (24 nA
 * from IBIAS at tt) times 566 kohm: 14.1-17.2 mV over the corners, 10.3-17.0 mV over eight
 * mismatch samples at tt. A weak-inversion pair of unequal widths gave 12-24 mV over the
 * corners (PTAT times the slope factor). The tails run from eni, so that the comparators
@@ -273,15 +272,15 @@ XFB1  fbw   cl    fb   vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 
 XFB2  fbw   rdyv  fb   vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XFR1  fbw   c1b   fr   vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XFR2  fr    n1    vref vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* upper edge: ou low when fb > fs + 14 mV
+* upper edge: ou low when fb > VREF + 14 mV
 XU1   ou    fbw   su   vss  sky130_fd_pr__nfet_01v8_lvt w=14 l=8 ad=4.06 as=4.06 pd=28.58 ps=28.58
 XRU   su    tu    vss  sky130_fd_pr__res_high_po w=0.35 l=567
-XU2   du    fs    tu   vss  sky130_fd_pr__nfet_01v8_lvt w=14 l=8 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XU2   du    vref  tu   vss  sky130_fd_pr__nfet_01v8_lvt w=14 l=8 ad=4.06 as=4.06 pd=28.58 ps=28.58
 XU3   du    du    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=20   ad=0.29 as=0.29 pd=2.58 ps=2.58
 XU4   ou    du    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=20   ad=0.29 as=0.29 pd=2.58 ps=2.58
-* lower edge: ol low when fb < fs - 14 mV
+* lower edge: ol low when fb < VREF - 14 mV
 XL1   dl    fbw   tl   vss  sky130_fd_pr__nfet_01v8_lvt w=14 l=8 ad=4.06 as=4.06 pd=28.58 ps=28.58
-XL2   ol    fs    sl   vss  sky130_fd_pr__nfet_01v8_lvt w=14 l=8 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XL2   ol    vref  sl   vss  sky130_fd_pr__nfet_01v8_lvt w=14 l=8 ad=4.06 as=4.06 pd=28.58 ps=28.58
 XRL   sl    tl    vss  sky130_fd_pr__res_high_po w=0.35 l=567
 XL3   dl    dl    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=20   ad=0.29 as=0.29 pd=2.58 ps=2.58
 XL4   ol    dl    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=20   ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -313,23 +312,6 @@ XIWP  iw    oub   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.1218 
 XIWQ  inw   olb   iw   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIWN  inw   oub   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIWM  inw   olb   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* Slow copy fs, held on the gates of XU2 and XL2 (about 0.4 pF) and XCFS. It sits at VREF until
-* the latch, follows fb through XWS1-2 until READY first rises (tb high), and afterwards only
-* through XWT, whose gate on VREF leaves it at Vgs ~ 0: gigaohms, a time constant of
-* milliseconds. XWT goes through XWS2, so it is open until the latch: with fb at 0 and fs at
-* VREF it carried 93 nA from VREF into fb while EN was low. XWS1, next to fs, is short so that
-* its channel charge moves fs by about 1 mV as it opens (an L 4 switch moved it 10 mV), and
-* XWS2 too (wm went to -0.49 V at EN's fall with L 4).
-XWR   fs    n1    vref vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XWS1  fs    tb    wm   vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XWS2  wm    rdyv  fb   vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XWT   fs    vref  wm   vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* MIM: 2 fF/um2 x (10.15)^2 = 0.21 pF
-XCFS  fs    vss   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* tb = NOT r1, high until READY first rises
-XTBP  tb    r1    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTBN  tb    r1    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wire loads (route in um)
 CWts   ts   vss {wire0 + 5*wireum}
@@ -414,8 +396,5 @@ CWq3   q3   vss {wire0 + 5*wireum}
 CWw1   w1   vss {wire0 + 5*wireum}
 CWfbw  fbw  vss {wire0 + 30*wireum}
 CWfr   fr   vss {wire0 + 5*wireum}
-CWfs   fs   vss {wire0 + 20*wireum}
-CWwm   wm   vss {wire0 + 5*wireum}
-CWtb   tb   vss {wire0 + 20*wireum}
 
 .ends sylrosc_ldo

@@ -97,13 +97,12 @@ def single_edge_ic(prefix: str, rail: float) -> str:
 # The ready chain's latches in their running state, set by .ic in every settled start: the
 # operating point alone left them clear in one mismatch draw (ss_cold, sample seed 70010, code
 # 55), and the run then went through the whole start-up and ended before CLK (design review R68).
-# Values are "vdd", "rail" or volts. The rail window's slow copy fs floats at DC (the operating
-# point put it at 0.41 V), so it starts at VREF, where fb settles.
+# Values are "vdd", "rail" or volts.
 READY_LATCHES = {"xldo.n1": 0.0, "xldo.n1x": 0.0, "xldo.n1b": "vdd", "rdyv": "vdd", "xldo.t2": 0.0,
-                 "xldo.r1": "vdd", "xldo.tb": 0.0, "xldo.t3": 0.0, "xldo.w1": "vdd", "xldo.r2": 0.0,
+                 "xldo.r1": "vdd", "xldo.t3": 0.0, "xldo.w1": "vdd", "xldo.r2": 0.0,
                  "xldo.ou": "vdd", "xldo.ol": "vdd", "xldo.oub": 0.0, "xldo.olb": 0.0, "xldo.inw": "vdd",
                  "xldo.sn": "vdd", "xldo.snb": 0.0, "xldo.c1o": "vdd", "xldo.cl": 0.0, "xldo.c1b": "vdd",
-                 "xldo.fs": VREF, "rdy": "rail"}
+                 "rdy": "rail"}
 
 
 def ready_ic(prefix: str, vdd: float, rail: float) -> str:

@@ -1118,3 +1118,81 @@ alike, so the bench exits with "0 CLK edges". rdy rises at 4.7 us with the rail 
 the undershoot that follows the start-up overshoot (1.18 V at 2 us). fs tracks fb down to
 0.456 V until READY would rise, and is then held, while fb returns to 0.600 V. The upper
 comparator stays tripped (ou 0.15 V), so inw stays low and READY never rises.
+
+## Supply events, temperature extremes and the settled start (design review R47-R55, R67, R68)
+
+**The events bench.** The supply events run on from the settled end of the start-up bench's
+re-enable at tt and fs_cold, code 63 (`sylrosc/events.py`, `python3 -m sylrosc.startup
+--events ci`): VDD 100 mV down in 1 us and back with 5 us at each level, a dip to 1.0 V for
+10 us and one to 1.3 V for 5 us, each with 1 us edges and 20 us after each dip. VDD and the pin
+drivers' supply move together. The step follows the corner's own VDD (1.8 to 1.7 V at tt, 1.98
+to 1.88 V at fs_cold). CLK and READY are read against the moving VDD (half of it). The
+excursion rows of the start-up (above VDD, below VSS) and its rail minimum stop where the
+events begin, because a node that holds its charge while VDD falls is no stress. On the cells
+before this issue's repairs (tt, code 63) the sequence gave a shortest period of 0.433 of the
+settled one and a shortest phase of 0.162, and READY never fell in the dip to 1.0 V. The 14 us
+first allowed after each dip was too short: READY came back 16 us after VDD at tt and fs_cold,
+so the recovery is 20 us. A run ending 4 ns before the sequence did (the stop time printed to
+four digits) was refused by the bench's own check, and the stop now has 0.2 us to spare.
+
+**The extremes bench.** `python3 -m sylrosc.extremes` starts the macro from EN at code 32 from a
+seeded random ring state at a temperature beyond 0-70 C and prints READY's delay, CLK's
+frequency and the supply current over the last five cycles before 26 us. The rows are the two
+worst cases (fs at 125 C, ss at -40 C). On the cells before this issue's repairs, ss at -40 C
+gave READY 12.8 us after EN, 2.40 MHz and 1.93 uA.
+
+**The settled start (design review R68).** Every settled run (trim, hold, the model's
+transistor run, the references of the start-up and power-on benches) now sets the LDO's ready
+chain, its rail window's comparators and slow copy, rdyv and rdy by `.ic`, and prints READY at
+20 ns; it fails where READY is not high. The mismatch draw of the finding (ss_cold, sample seed
+70010, code 55) was not rerun: it needs the 20-sample trim run at ss_cold, about 30
+core-minutes.
+
+**Current by block.** `make budget CORNER=C CODE=K` runs the macro with a 0 V source in each
+block's supply pins. On the cells before this issue (tt, code 34): ring 1.492 uA, level
+shifter 0.794 + 0.043 uA, ladder string 0.454 uA, LDO's own 0.202 uA, reset 0.036 uA, IBIAS
+0.1 uA, 3.121 uA in all, as the sign-off notes had it.
+
+**Settled runs sized from a nearby run.** A settled run with a nearby run's frequency stops at
+the cycles it needs at 0.9 of that frequency instead of at 3 MHz: 7% fewer iterations a hold
+run, no figure moved (a survey of the hold, power-on and trim benches at tt, in copies of their
+decks). Three measured cycles (about 18%) and shorter settling (17-26%) moved the line figure
+by 15-150% of itself and were not taken.
+
+**The power-on reset's DC sweeps.** On the reset with its fast path, `benches/por.sp`'s DC
+sweeps flip between the two states from point to point between 1.37 and 1.43 V (tt), because the
+fast path's latch has two DC solutions there, so its rise and fall figures (and a negative
+hysteresis) are not thresholds. The brown-out copy in the same deck is a transient and holds.
+The thresholds quoted for the new reset come from its designer's transient ramps. A bench that
+ramps VDD for the thresholds is left to do.
+
+**A 4 Mohm ladder string (design review R54), one attempt, not taken.** The generator's string
+went from 2 to 4 Mohm with the same taps (drawn ratios within 6e-6). The loop at code 0, the
+least load (`signoff sim signoff/sylrosc.toml loop --corner sf_cold,ss_cold --at code=0`), lost
+its margin: 47.6 deg at ss_cold (59.1 deg with 2 Mohm) and 51.0 deg at sf_cold, and the supply
+rejection fell to -18.5 dB at sf_cold. The fb node's pole moves down with the string's
+resistance, onto the cascode-compensated loop's crossover. The string stays at 2 Mohm, and the
+0.23 uA it would have saved is still spent, so the stretch row stays missed (3.136 uA at tt).
+
+**The re-enable threw the rail to 1.62 V (tt, code 63).** In the first run of the supply events
+on the merged cells, the start-up bench's re-enable (2 us after EN fell) sent the rail to 1.62 V
+within 0.4 us; the ready chain latched on the rail's way back down (0.65 V), READY rose with the
+rail at 0.77 V, the rail window then held READY low for good (its slow copy had been taken on
+that wrong rail), and every start-up row at tt, code 63 went unmeasured. The first enable, from
+the operating point, was clean. Cause: with the cascodes' gate on vss while EN is low, n2c
+floats, and the rail's discharge pulled it through Cc to -0.42 V; at the next enable XM2C,
+with its gate back on VREF, pulled pg to vss at once. Fix: n2c and n1c held at vss while EN is
+low (XN2R, XN1R). The same run then gave t_rdy2 10.7 us, an error of 0.09% at 20 us and a
+first period of 1.01 (`python3 -m sylrosc.startup --corner tt --code 63 --events none`). n2c
+still went 233 mV under VSS at EN's fall.
+
+**The rail window's slow copy held READY low for good, and was taken out.** The window first
+compared fb with fs, a copy of fb taken at each enable and held from READY's first rise, so that
+the OTA's offset would drop out. Whenever the ready chain latched on an unsettled rail, the copy
+was taken there: at the start-up bench's re-enable (tt, code 63, before the fix above) and at
+the first enable at tt, code 0 (rdy at 4.7 us with the rail at 0.54 V in the dip after an
+overshoot to 1.18 V; fs followed fb to 0.456 V and held there while fb went back to 0.600 V).
+READY then never rose, and the bench measured nothing. The window is now referenced to VREF:
+READY waits for fb within about 14 mV of VREF however the ready chain latched, and a held copy
+can no longer be wrong. The OTA's offset (within 1.2 mV systematic, about 2 mV a sigma) now adds
+to the window's own spread, which already missed the 8-20 mV band at 5 sigma.
