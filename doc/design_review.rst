@@ -2,8 +2,9 @@ sylrosc design review
 =====================
 
 The plan was reviewed before any circuit existed (findings R1 to R12, and cases 1 to 3 of a second
-reading), after the first landing (R13 to R20) and once more after the plan was restated (R21 to
-R26). Each finding came with a failing case. The table gives the fix, or the reason for none, and
+reading), after the first landing (R13 to R20), once more after the plan was restated (R21 to
+R26), after every row was met (R27 to R46) and after the macro's ordinary life was built (R47 to
+R68). Each finding came with a failing case. The table gives the fix, or the reason for none, and
 the test or run that covers it. A row named in the last column is in ``signoff/sylrosc.toml``
 unless another configuration is named, and runs in CI. Items still open stand in
 ``signoff/pending``.
@@ -342,3 +343,185 @@ faults in the plan restated after them (R41 to R46).
      - low
      - The row stays at -20 dB and its consequence is stated. -24 dB would hold 1.5%.
      - ``signoff/pending`` (``supply_rejection``), with R30
+
+Review of the macro's ordinary life
+-----------------------------------
+
+Findings R47 to R61 came from a review of the macro with its power-on reset, READY and CLK gate
+(commit 84c1d01), R62 to R67 from a review of the plan restated after it, and R68 from a mismatch
+draw that no CI run uses. R56 to R61 and the CLK32 parts of R63 belong to the trim logic's repairs
+and the divided output, which come later: they are listed as open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 32 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R47
+     - VDD back up from a 10 us dip to 1.0 V with 1 us edges (tt, code 63): the rail goes from
+       1.07 to 1.69 V and CLK's periods fall to 0.43 of the settled one for about 7 us while
+       READY stays high.
+     - high
+     - A capacitor from the pass gate to VDD (0.81 pF) makes the gate follow VDD's edges, and the
+       loop is cascode-compensated (Cc into the input pair's cascode) so that the gate is no longer
+       tied to the rail. A window on fb takes READY low while fb is more than about 14 mV from
+       VREF, and CLK stops through the phase-aligned gate until the rail is back in it. A slow copy
+       of fb as the window's reference was tried and taken out (notes).
+     - ``events_min_period`` (at least 0.9), ``events_ready_low_edges`` (0), tt and fs_cold,
+       code 63; ``make events-all`` for the rest of the set
+   * - R48
+     - A step of VDD from 1.8 to 1.62 V and back, inside the supply range, moves CLK's period by
+       +30% and -21%.
+     - high
+     - As R47, with the rejection of R30. A 100 mV step in 1 us moves no period by more than 1%
+       at tt and fs_cold, code 63.
+     - ``events_step`` (at most 5% around a 100 mV step in 1 us)
+   * - R49
+     - pok low closes the CLK gate at once, whatever CLK's phase: a 7.2 ns high phase at
+       fs_cold, VDD to 1.3 V for 50 us.
+     - high
+     - pok reaches the gate only through the latch that is transparent while CLK is low, as EN
+       does. READY falls with pok and closes the gate the same way.
+     - ``events_min_phase`` (at least 0.45 of the settled period)
+   * - R50
+     - A brown-out is caught 15-27 us late: the reset's detector node discharges at 10.5 nA.
+     - high
+     - A fast path in the reset: a short copy of its stack diode stops conducting when VDD falls
+       faster than the detector follows, and a latch pulls pok low for about 1.5 us. pok falls
+       0.4-1.8 us after VDD crosses 1.2 V at every corner, 0 and 70 C.
+     - ``por_brownout_0c``, ``por_brownout_70c`` (at most 2 us, every corner),
+       ``events_ready_delay`` (at most 2 us, tt and fs_cold)
+   * - R51
+     - At the fs process and 125 C READY never rises, and with READY low the clamp XMCL fights
+       the shifter's pull-down (15 uA).
+     - medium
+     - The ready chain's sinks are 40 nA, and its pull-ups two in series, against the PMOS
+       leakage at fs, 125 C: READY 15.7 us after EN there. XMCL holds x only while rdyv, the
+       ready latch's VDD-domain copy, is low.
+     - ``extremes_hot`` (fs_cold's process, 125 C) and ``extremes_cold`` (ss_cold's, -40 C),
+       at most 20 us; ``make extremes`` for every corner
+   * - R52
+     - The level shifter's crowbar through its slow node x keeps the 3 uA stretch row missed
+       (3.12 uA).
+     - low
+     - x drives one inverter and the cross-coupled pair; a second inverter drives the latch,
+       the keeper and the output NOR. The shifter draws 0.775 uA at tt (0.83 before), not the
+       0.68 uA aimed at.
+     - ``supply_current_3ua`` (stretch), the datasheet's current table
+   * - R53
+     - The rail-domain inverter's PMOS leaks 0.21 uA at fs_cold, 70 C, 1.98 V.
+     - medium
+     - XMIP at L 1 um: 6.4 nA there.
+     - ``hold_current``, the level shifter's configuration
+   * - R54
+     - The ladder's 2 Mohm string draws 0.45 uA at tt, 15% of the macro.
+     - low
+     - Open. A 4 Mohm string took the loop's margin from 59.1 to 47.6 deg at ss_cold, code 0,
+       and was not taken (notes).
+     - ``supply_current``, ``ldo_phase_margin``
+   * - R55
+     - rdy dips to -0.16 to -0.30 V at every enable, and the node-stress row counts only nodes
+       above VDD.
+     - medium
+     - 150 fF on rdy (-24 mV at worst). The LDO's switched nodes were held or slowed:
+       cascode sources to vss while EN is low, enb and eni through always-on L 20 devices,
+       capacitance on the tail and comparator nodes. The start-up row counts excursions beyond
+       either rail, on the LDO's and the reset's nets and on the nets between the blocks (rdy,
+       rdyv, pok, gate).
+     - ``startup_overshoot`` (at most 100 mV beyond either rail)
+   * - R56
+     - REFCLK 1% off doubles the final error to 1.84%.
+     - medium
+     - Open: the logic's repairs come later.
+     - ``signoff/pending``
+   * - R57
+     - CLK stopped for 500 us inside the first window ends the search at +19.7%.
+     - high
+     - The REFCLK domain counts its periods while it waits for the acknowledge. Past the fifth
+       the window is void and the step is repeated.
+     - ``logic_bench`` (CLK stopped for 500 us inside windows 1, 3 and 7)
+   * - R58
+     - A dead oscillator leaves BUSY high for good, with no error output.
+     - high
+     - Open: FAIL and its timeout come with the logic's repairs.
+     - ``signoff/pending``
+   * - R59
+     - The logic's bench compiles a synchroniser model, so a one-flop synchroniser passes.
+     - medium
+     - Open: comes with the logic's repairs.
+     - ``signoff/pending``
+   * - R60
+     - The count never saturates in the bench, so a counter that wraps passes.
+     - medium
+     - Open: comes with the logic's repairs.
+     - ``signoff/pending``
+   * - R61
+     - The logic's idle figure comes from a session holding three Liberty corners, and its hot
+       leakage is in no budget.
+     - medium
+     - Open: comes with the logic's repairs. The typical figure is now 0.157 uA with REFCLK
+       gated after DONE as well.
+     - ``signoff/pending``
+   * - R62
+     - With a window on fb READY falls at every trial code, the logic restarts from code 32
+       each time, and DONE never rises.
+     - high
+     - READY low, or an acknowledge later than five REFCLK periods, voids the window in
+       progress: the CLK domain's count and handshake are cleared, TRIM is held, and the step is
+       repeated once READY is back. After DONE READY is ignored. The model's READY follows a
+       +-12 mV window on fb against a slow copy, and the boot run wires it to the logic.
+     - ``logic_bench`` (READY low at each TRIM change, after DONE, never high);
+       ``boot_ready_voids`` (at least one voided step); ``boot_trim``, ``boot_search``
+   * - R63
+     - EN falling during a CLK32 high phase resets TRIM at once; EN falling while READY is low
+       never releases the macro.
+     - medium
+     - TRIM is kept while EN is low and loaded with 32 only when a search starts. The release of
+       the macro's EN by level belongs with CLK32, later: open.
+     - ``logic_bench`` (EN low inside windows 1, 4 and 7); the CLK32 part in ``signoff/pending``
+   * - R64
+     - At -20 dB a 100 mV step moves fb by 7.75 mV at sf_cold, code 0, while a period of 0.95
+       needs only 9.3 mV: a window referenced to VREF cannot sit in that band.
+     - high
+     - The events' shortest period is 0.9 of settled, so the window sits between 8 and about
+       20 mV on fb, referenced to a slow copy of fb so that the OTA's offset drops out. A window against a slow copy of fb (10.3-17.0 mV over eight mismatch samples at tt)
+       still missed the 5-sigma band, and a copy taken on an unsettled rail held READY low for
+       good, so the window is against VREF. Its offset at 5 sigma is open.
+     - ``events_min_period``, ``events_step``
+   * - R65
+     - The current sums leave the window, the brown-out path and the logic's hot leakage in no
+       budget.
+     - medium
+     - The datasheet's current table lists every always-on item at tt and at fs_cold, 70 C,
+       1.98 V. The window draws 71-81 nA and the reset's fast path about 8 nA. The macro draws
+       3.14 uA at tt, so the stretch row is still missed (open).
+     - ``supply_current_3ua`` (stretch), ``hold_current``, the datasheet's current table
+   * - R66
+     - The supply-event work changes the level shifter, which has been drawn since the second
+       issue.
+     - medium
+     - The level shifter was redrawn (369 um2), clean in DRC and matched in LVS; its
+       configuration was rerun with the duty and strength rows and their mismatch samples at
+       fs_cold on 0.75 V.
+     - ``signoff/sylrosc_ls.toml``
+   * - R67
+     - CI: about 181.6 core-minutes with the new benches.
+     - medium
+     - The level-shifter characterisation of the model and boot benches now takes its static
+       table from the plain stage's (the two agreed to 1e-12 A): 185.6 to 92.2 s and 193.3 to
+       106.1 s at tt. The events run on from the start-ups at tt and fs_cold. Settled runs size
+       their first stop from a nearby run. The CI run's total is in the README's table; where it is over 170 core-minutes, the
+       pending list says so.
+     - README run-time table, from the last CI run
+   * - R68
+     - ss_cold, sample seed 70010, code 55: the operating point leaves the ready chain
+       unlatched, and the trim run ends with no CLK edge.
+     - high
+     - Every settled start sets the ready chain's latches by ``.ic`` and prints READY's state at
+       its start, and fails where READY is not high. The draw of the finding itself was not
+       rerun.
+     - the trim, hold, model and start-up reference runs (``sylrosc/macro.py``); pytest

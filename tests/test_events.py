@@ -37,6 +37,15 @@ def step_case(period_in_step):
     return wave(vdd, windows, edges), windows
 
 
+def dip_case(clk_gap, ready_low):
+    """VDD from 1.8 to 1.0 V in 1 us at 2 us for 10 us; CLK at 250 ns but in the gap; READY low as given."""
+    ev = [events.Event("dip", 1.0, 10.0)]
+    pwl, windows, stop = events.supply(1.8, 2e-6, ev)
+    vdd = lambda t: np.interp(t, [0, 2e-6, 3e-6, 13e-6, 14e-6], [1.8, 1.8, 1.0, 1.0, 1.8])
+    edges = [e for e in np.arange(0.1e-6, stop, 250e-9) if not clk_gap[0] < e < clk_gap[1]]
+    return wave(vdd, windows, edges, ready_low=ready_low), windows, stop
+
+
 def test_sequence_is_a_step_and_two_dips():
     print("the CI sequence at 1.8 V: 1.7 V step, 1.0 V for 10 us, 1.3 V for 5 us")
     seq = events.sequence(1.8)
@@ -84,11 +93,7 @@ def test_short_phase_and_edges_while_ready_low():
 
 def test_ready_delay_after_vdd_crosses_1v2():
     print("VDD 1.8 -> 1.0 V in 1 us from 2 us crosses 1.2 V at 2.75 us; READY falls at 3.75 us: 1.0 us")
-    ev = [events.Event("dip", 1.0, 10.0)]
-    pwl, windows, stop = events.supply(1.8, 2e-6, ev)
-    vdd = lambda t: np.interp(t, [0, 2e-6, 3e-6, 13e-6, 14e-6], [1.8, 1.8, 1.0, 1.0, 1.8])
-    edges = [e for e in np.arange(0.1e-6, stop, 250e-9) if not 3.5e-6 < e < 20e-6]
-    w = wave(vdd, windows, edges, ready_low=[(3.75e-6, 20e-6)])
+    w, windows, stop = dip_case((3.5e-6, 20e-6), [(3.75e-6, 20e-6)])
     out = events.measure(w, 4e6, windows)
     assert out["ready_delay_us"] == pytest.approx(1.0, abs=0.01)
     assert out["edges_ready_low"] == 0
@@ -96,19 +101,13 @@ def test_ready_delay_after_vdd_crosses_1v2():
 
 def test_ready_that_never_falls_gives_the_window_as_a_bound():
     print("READY high through the dip to 1.0 V: the delay is the rest of the window, 23.25 us")
-    ev = [events.Event("dip", 1.0, 10.0)]
-    pwl, windows, stop = events.supply(1.8, 2e-6, ev)
-    vdd = lambda t: np.interp(t, [0, 2e-6, 3e-6, 13e-6, 14e-6], [1.8, 1.8, 1.0, 1.0, 1.8])
-    w = wave(vdd, windows, list(np.arange(0.1e-6, stop, 250e-9)))
+    w, windows, stop = dip_case((0.0, 0.0), [])
     assert events.measure(w, 4e6, windows)["ready_delay_us"] == pytest.approx(stop * 1e6 - 2.75, abs=0.01)
 
 
 def test_ready_that_never_comes_back_fails():
     print("READY low from the dip to the end: an error, not a figure")
-    ev = [events.Event("dip", 1.0, 10.0)]
-    pwl, windows, stop = events.supply(1.8, 2e-6, ev)
-    vdd = lambda t: np.interp(t, [0, 2e-6, 3e-6, 13e-6, 14e-6], [1.8, 1.8, 1.0, 1.0, 1.8])
-    w = wave(vdd, windows, list(np.arange(0.1e-6, 3e-6, 250e-9)), ready_low=[(3.5e-6, 1.0)])
+    w, windows, stop = dip_case((3e-6, 1.0), [(3.5e-6, 1.0)])
     with pytest.raises(spice.SimError, match="still low"):
         events.measure(w, 4e6, windows)
 

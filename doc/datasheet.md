@@ -169,10 +169,14 @@ after VDD reaches 1.0 V, so CLK runs on during a short dip (`make poweron-ramps`
 
 ![LDO loop gain and phase](plot_loop.png)
 
-The loop is a five-transistor OTA driving a PMOS pass device, with Miller compensation and a
-nulling resistor across it and a 4 pF MIM capacitor on the rail. It is measured by Middlebrook's
-double injection at the feedback node, loaded by the ring's and level shifter's mean current and
-capacitance.
+The loop is an OTA with a cascoded NMOS input pair driving a PMOS pass device, with a 4 pF MIM
+capacitor on the rail. Its 2.6 pF compensation capacitor feeds the rail back into the pair's
+cascode node (cascode compensation), so the pass gate is not tied to the rail, and 0.81 pF from
+the pass gate to VDD makes the gate follow VDD's edges. It is measured by Middlebrook's double
+injection at the feedback node, loaded by the ring's and level shifter's mean current and
+capacitance, and the same operating point gives the rail's rejection of VDD.
+
+@LOOP_TABLE@
 
 ## CLK output
 
