@@ -213,11 +213,16 @@ every block on its first line (`# netlist: ...`). At tt it gives code 34, 4.0247
 | `make model` | compiles `model/sylrosc.va` with OpenVAF into `build/model/sylrosc.osdi` |
 | `make rtl` | the trim logic's testbench and reset test in Icarus |
 | `make flow` | the trim logic through the stock OpenROAD flow (sky130hd) in `build/flow/` |
+| `make events-all` | the whole set of supply events at tt, fs_cold and ss_cold, codes 0 and 63 (outside CI) |
+| `make extremes` | start-up, running current and EN-low current at every corner at -40 and 125 C (outside CI) |
+| `make budget CODE=34` | the running current of each block at a code (outside CI) |
+| `make plot-events HOLD_RUN=build/signoff/sylrosc` | the supply-event plot in `doc/`, from a sign-off run |
 | `make datasheet` | the datasheet's runs at every corner (outside CI, about 30 minutes on 5 cores) |
 | `make plots HOLD_RUN=build/signoff/sylrosc` | the datasheet's plots in `doc/`, from those runs and a sign-off run's hold bench |
 
 Bad input stops with a message and a non-zero exit, writing nothing: `make run CORNER=nokit` (an
-unknown corner), `python3 -m sylrosc.trim --code 64` (a code outside 0-63), any bench without
+unknown corner), `python3 -m sylrosc.startup --corner nokit --code 63` and a supply event with a dip
+above VDD or below 0 V (`--events dip:1.9:10`, `--events dip:-0.1:10`), `python3 -m sylrosc.trim --code 64` (a code outside 0-63), any bench without
 `PDK_ROOT`, `make predict` without an extraction, `make layout` without KLayout's Python, a model
 instance with `code=64` (the model stops ngspice), `make model` without OpenVAF, a model bench
 whose compiled model is missing or older than its source, `make rtl` without Icarus, and
@@ -295,10 +300,11 @@ must come with a cut of its own (design notes, "CI within 170 core-minutes").
 
 ## Release check
 
-No release check was run on this commit. `signoff/pending` holds rows (supply rejection, the
-late brown-out, the drawings of the LDO, the ladder and the power-on reset), and a release run
-allows nothing open. The last release check passed on commit b758064, before the power-on reset,
-the CLK gate and the leakage repairs.
+No release check was run on this commit. `signoff/pending` holds rows (the supply rejection at
+ff_hot, the shortest CLK phase in the supply events, the rail window's offset, the drawings of
+the LDO, the ladder and the power-on reset, and the later parts of the specification), and a
+release run allows nothing open. The last release check passed on commit b758064, before the
+power-on reset, the CLK gate and the leakage repairs.
 
 ## Files
 

@@ -24,8 +24,8 @@ noise analysis and its devices are silent in a transient.
 | IBIAS | input | 100 nA | bias current, sunk into the macro and counted in its supply current |
 | EN | input | VDD logic | high runs the macro. Low turns the LDO off, discharges the rail, clamps the ring and holds CLK low once its high phase has ended. Until VDD is valid the macro takes EN as low, so EN may be tied high |
 | TRIM5..TRIM0 | input | VDD logic | trim code, 0 the lowest rail (slowest), 63 the highest (fastest) |
-| CLK | output | VDD logic | the clock, low until READY, specified into 20 fF. No phase is ever cut short |
-| READY | output | VDD logic | high once the ring runs at its settled period; low while EN is low or VDD is below the power-on threshold. Connect it to the trim logic's ready |
+| CLK | output | VDD logic | the clock, low until READY, specified into 20 fF. It may stop, low, while READY is low, and no phase is cut short by the gate |
+| READY | output | VDD logic | high once the ring runs at its settled period; low while EN is low, VDD is below the power-on threshold, or the rail is out of its window. Connect it to the trim logic's ready |
 
 ## Operating conditions
 
@@ -156,14 +156,20 @@ as started when it and every later one lie within 2% of the settled period. The 
 already within 2%.
 
 You can tie EN high. A power-on reset (sylrosc_por) holds the macro as EN low holds it until VDD
-has passed its threshold, 1.32-1.53 V rising and 1.24-1.46 V falling over the five corners at 0
-and 70 C with five mismatch seeds (`benches/por.sp`). It draws 26-60 nA at 1.8 V. Its reference
-currents are copies of IBIAS, so IBIAS must be valid before VDD reaches 1.2 V. On a 1 us ramp with
+has passed its threshold, about 1.3-1.5 V. The DC sweeps of `benches/por.sp` gave 1.34-1.52 V
+rising and 1.27-1.45 V falling over the five corners at 0 and 70 C with five mismatch seeds in
+one set of runs, but the same deck through the sign-off tool gave the falling threshold above
+the rising one at tt, ss_cold and fs_cold, because its sweeps flip between two DC solutions near
+1.4 V. Take the thresholds as not yet measured (design notes). A fast
+path catches a falling VDD: pok falls 0.4-1.8 us after VDD passes 1.2 V on its way to 1.0 V or
+1.19 V in 1 us, at every corner at 0 and 70 C, and no 100 mV step in 1 us anywhere in 1.62-1.98 V
+trips it. It draws about 40 nA at 1.8 V. Its reference currents are copies of IBIAS, so IBIAS
+must be valid before VDD reaches 1.2 V. On a 1 us ramp with
 EN tied high (the poweron bench at tt, ff_hot and fs_cold, code 63) no CLK edge comes before
 READY, the shortest CLK period is 0.997 of the settled one or longer, and 20 us after VDD settles
 CLK is within 0.05%. The 10 us and 100 us ramps give the same at every corner but ss_cold, where
-READY comes 20.4 us after a 10 us ramp ends. A brown-out to 1.0 V is caught only 9.7-20.2 us
-after VDD reaches 1.0 V, so CLK runs on during a short dip (`make poweron-ramps`, design notes).
+READY comes 20.4 us after a 10 us ramp ends (`make poweron-ramps` on the cells before the
+supply-event repairs, design notes; not rerun since).
 
 ## LDO loop
 
