@@ -370,7 +370,8 @@ and the divided output, which come later: they are listed as open.
        loop is cascode-compensated (Cc into the input pair's cascode) so that the gate is no longer
        tied to the rail. A window on fb takes READY low while fb is more than about 14 mV from
        VREF, and CLK stops through the phase-aligned gate until the rail is back in it. A slow copy
-       of fb as the window's reference was tried and taken out (notes).
+       of fb as the window's reference was tried and taken out (notes). At sf_cold the window
+       trips on the new loop's slow start and the start-up fails there: open (pending).
      - ``events_min_period`` (at least 0.9), ``events_ready_low_edges`` (0), tt and fs_cold,
        code 63; ``make events-all`` for the rest of the set
    * - R48
@@ -514,8 +515,8 @@ and the divided output, which come later: they are listed as open.
      - The level-shifter characterisation of the model and boot benches now takes its static
        table from the plain stage's (the two agreed to 1e-12 A): 185.6 to 92.2 s and 193.3 to
        106.1 s at tt. The events run on from the start-ups at tt and fs_cold. Settled runs size
-       their first stop from a nearby run. The CI run's total is in the README's table; where it is over 170 core-minutes, the
-       pending list says so.
+       their first stop from a nearby run. Still open: the new LDO doubled every macro
+       transient, and the CI of ed0034f took 271.4 core-minutes (pending).
      - README run-time table, from the last CI run
    * - R68
      - ss_cold, sample seed 70010, code 55: the operating point leaves the ready chain

@@ -52,7 +52,7 @@ From the whole sign-off runs of every configuration in `signoff/`, on a clean cl
 
 ### sylrosc_ring
 
-`signoff run signoff/sylrosc_ring.toml` of commit f729b18, finished 2026-12-26 06:10 UTC: verdict PASS.
+`signoff run signoff/sylrosc_ring.toml` of commit ed0034f, finished 2026-12-26 12:56 UTC: verdict PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -68,71 +68,82 @@ Each corner's figures, with the netlist each was simulated on:
 
 ### sylrosc_ls
 
-`signoff run signoff/sylrosc_ls.toml` of commit f729b18, finished 2026-12-26 06:11 UTC: verdict PASS.
+`signoff run signoff/sylrosc_ls.toml` of commit ed0034f, finished 2026-12-26 12:57 UTC: verdict PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| CLK duty cycle over 8 cycles, driven by ring stages on the rail | at least 40, at most 60 | 52.498 | % | tt | 49.618 | 52.498 | met |
-| CLK duty cycle with fixed-seed mismatch samples at fs_cold | at least 40, at most 60 | 48.667 | % | fs_cold sample 2 | 48.667 | 50.813 | met |
+| CLK duty cycle over 8 cycles, driven by ring stages on the rail | at least 40, at most 60 | 52.708 | % | fs_cold | 51.165 | 52.708 | met |
+| CLK duty cycle with fixed-seed mismatch samples at fs_cold | at least 40, at most 60 | 53.693 | % | fs_cold sample 6 | 51.573 | 53.693 | met |
 | pull-down current over load current with x at VDD/2 and the load fully on | at least 3 | 5.6958 | x | fs_cold | 5.6958 | 59.958 | met |
-| pull-down over load with fixed-seed mismatch samples at fs_cold | at least 3 | 5.2155 | x | fs_cold sample 7 | 5.2155 | 6.3595 | met |
-| shortest CLK phase over half the period, EN falling at eight phases | at least 0.9 | 0.94989 | x | tt | 0.94989 | 0.98851 | met |
-| CLK after EN low and the gate closed, the ring stopped high | at most 0.1 | 4.4572e-06 | V | ff_hot | 2.4067e-08 | 4.4572e-06 | met |
-| drawn area of the level shifter | at most 400 | 327.03 | um2 | the bounding box of sylrosc_ls | 327.03 | 327.03 | met |
+| pull-down over load with fixed-seed mismatch samples at fs_cold | at least 3 | 5.1726 | x | fs_cold sample 12 | 5.1726 | 6.4599 | met |
+| shortest CLK phase over half the period, EN falling at eight phases | at least 0.9 | 0.94587 | x | fs_cold | 0.94587 | 0.97687 | met |
+| CLK after EN low and the gate closed, the ring stopped high | at most 0.1 | 4.4521e-06 | V | ff_hot | 2.6224e-08 | 4.4521e-06 | met |
+| drawn area of the level shifter | at most 400 | 368.76 | um2 | the bounding box of sylrosc_ls | 368.76 | 368.76 | met |
 
 Each corner's figures, with the netlist each was simulated on:
 
 | row | netlist | unit | tt | fs_cold | ff_hot |
 |---|---|---|---|---|---|
-| ls_duty | extracted | % | 52.5 | 49.62 | 51.71 |
-| ls_duty_mismatch | extracted | % | - | 48.67 to 50.81 (20 samples) | - |
+| ls_duty | extracted | % | 52.27 | 52.71 | 51.16 |
+| ls_duty_mismatch | extracted | % | - | 51.57 to 53.69 (20 samples) | - |
 | ls_strength | extracted | x | 38.05 | 5.696 | 59.96 |
-| ls_strength_mismatch | extracted | x | - | 5.215 to 6.36 (20 samples) | - |
-| ls_gate_phase | extracted | x | 0.9499 | 0.9885 | 0.9661 |
-| ls_gate_end | extracted | V | 2.407e-08 | 4.813e-07 | 4.457e-06 |
+| ls_strength_mismatch | extracted | x | - | 5.173 to 6.46 (20 samples) | - |
+| ls_gate_phase | extracted | x | 0.9546 | 0.9459 | 0.9769 |
+| ls_gate_end | extracted | V | 2.622e-08 | 4.927e-07 | 4.452e-06 |
 | ls_area | extracted | um2 | - | - | - |
 
 ### sylrosc
 
-`signoff run signoff/sylrosc.toml` of commit f729b18, finished 2026-12-26 06:39 UTC: verdict PASS.
+`signoff run signoff/sylrosc.toml` of commit ed0034f, finished 2026-12-26 13:38 UTC: verdict FAIL.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| 4.00 MHz within 1.5% at the best trim code, 27 C, 1.8 V | at least 3.94, at most 4.06 | 4.0275 | MHz | ss_cold temp=27 vdd=1.8 | 3.9747 | 4.0275 | met on the schematic |
-| frequency change over 1.62 to 1.98 V at the held code, worst of 0, 27 and 70 C | at most 1 | 0.20739 | % | ss_cold | 0.045899 | 0.20739 | met on the schematic |
-| largest departure from the 27 C frequency over 0 to 70 C at the held code, worst of 1.62, 1.8 and 1.98 V | at most 10 | 3.793 | % | sf_cold | 0.50455 | 3.793 | met on the schematic |
-| stretch: drift within 5% | at most 5 | 3.793 | % | sf_cold | 0.50455 | 3.793 | met on the schematic (stretch) |
-| mean VDD plus IBIAS current at the best code, running, CLK into its load | at most 5 | 3.1214 | uA | tt temp=27 vdd=1.8 | 3.1214 | 3.1214 | met on the schematic |
-| stretch: supply current at most 3 uA | at most 3 | 3.1214 | uA | tt temp=27 vdd=1.8 | 3.1214 | 3.1214 | missed on the schematic (stretch) |
-| LDO loop phase margin, loaded by the ring's mean current and capacitance, at both ends of the trim range | at least 45 | 63.294 | deg | ss_cold code=0 | 63.294 | 80.797 | met on the schematic |
-| worst of the first 8 periods starting at or after 20 us from EN rising, against the settled single-edge frequency, at both ends of the trim range | at most 2 | 0.080302 | % | sf_cold code=63 | 0.013183 | 0.080302 | met on the schematic |
-| Verilog-A model against the transistors at the mid code (32) | at most 15 | 2.7472 | % | ss_cold | 1.321 | 2.7472 | met on the schematic |
-| trim logic through d_cosim with the model: final code against the model's best code | at most 1 | 0 | codes | tt | 0 | 0 | met on the schematic |
-| 4.00 MHz within 1.5% at the best trim code, typical corner | at least 3.94, at most 4.06 | 4.0247 | MHz | tt temp=27 vdd=1.8 | 4.0247 | 4.0247 | met on the schematic |
+| 4.00 MHz within 1.5% at the best trim code, 27 C, 1.8 V | at least 3.94, at most 4.06 | 3.982 | MHz | fs_cold temp=27 vdd=1.8 | 3.982 | 4.0146 | met on the schematic |
+| frequency change over 1.62 to 1.98 V at the held code, worst of 0, 27 and 70 C | at most 1 | 0.31934 | % | ss_cold | 0.0047333 | 0.31934 | met on the schematic |
+| largest departure from the 27 C frequency over 0 to 70 C at the held code, worst of 1.62, 1.8 and 1.98 V | at most 10 | 3.5596 | % | sf_cold | 0.52911 | 3.5596 | met on the schematic |
+| stretch: drift within 5% | at most 5 | 3.5596 | % | sf_cold | 0.52911 | 3.5596 | met on the schematic (stretch) |
+| mean VDD plus IBIAS current at the best code, running, CLK into its load | at most 5 | 3.1316 | uA | tt temp=27 vdd=1.8 | 3.1316 | 3.1316 | met on the schematic |
+| stretch: supply current at most 3 uA | at most 3 | 3.1316 | uA | tt temp=27 vdd=1.8 | 3.1316 | 3.1316 | missed on the schematic (stretch) |
+| LDO loop phase margin, loaded by the ring's mean current and capacitance, at both ends of the trim range | at least 45 | 58.735 | deg | ss_cold code=0 | 58.735 | 72.891 | met on the schematic |
+| worst of the first 8 periods starting at or after 20 us from EN rising, against the settled single-edge frequency, at both ends of the trim range | at most 2 |  | % |  |  |  | not measured |
+| Verilog-A model against the transistors at the mid code (32) | at most 15 |  | % |  |  |  | not measured |
+| trim logic through d_cosim with the model: final code against the model's best code | at most 1 |  | codes |  |  |  | not measured |
+| 4.00 MHz within 1.5% at the best trim code, typical corner | at least 3.94, at most 4.06 | 3.9994 | MHz | tt temp=27 vdd=1.8 | 3.9994 | 3.9994 | met on the schematic |
 | self-checking bench of the trim logic around the model: failed checks | at most 0 | 0 | failures | tt | 0 | 0 | met |
 | reset test in Icarus: outputs unknown (x or z) after reset | at most 0 | 0 | outputs | tt | 0 | 0 | met |
-| worst setup slack of the routed trim logic at the slow corner, 5% derate | at least 0 | 118.7 | ns | tt | 118.7 | 118.7 | met |
-| worst hold slack of the routed trim logic at the fast corner, 5% derate | at least 0 | 0.143 | ns | tt | 0.143 | 0.143 | met |
+| worst setup slack of the routed trim logic at the slow corner, 5% derate | at least 0 | 118.52 | ns | tt | 118.52 | 118.52 | met |
+| worst hold slack of the routed trim logic at the fast corner, 5% derate | at least 0 | 0.083 | ns | tt | 0.083 | 0.083 | met |
 | routing and design-rule violations of the routed trim logic | at most 0 | 0 | violations | tt | 0 | 0 | met |
 | the best code lies at least 4 codes inside 0 and 63 (mismatch margin, design review R7) | at least 4 | 6 | codes | ss_cold temp=27 vdd=1.8 | 6 | 29 | met on the schematic |
-| the larger frequency step to either neighbour of the best code (design review R10) | at most 2 | 1.8426 | % | sf_cold temp=27 vdd=1.8 | 1.2668 | 1.8426 | met on the schematic |
-| first CLK period after each rdy rise against the settled period: one edge gives ~1, three edges ~0.33 | at least 0.6 | 0.99732 | x | ff_hot code=63 | 0.99732 | 1.0016 | met on the schematic |
-| systematic offset of the LDO, V(fb) - VREF with the ring and level shifter's mean load (design review R14) | at least -2, at most 2 | -1.0812 | mV | ff_hot code=63 | -1.0812 | 0.18378 | met on the schematic |
-| lowest rail voltage over both enables of the start-up run (design review R17, R21) | at least -30 | -4.1661 | mV | ss_cold code=63 | -4.1661 | -3.4547 | met on the schematic |
-| CLK rising edges between each EN rise and rdy, from a seeded random ring state (design review R16) | at most 0 | 0 | edges | tt code=0 | 0 | 0 | met on the schematic |
-| shortest CLK period after each rdy rise against the settled period (design review R41) | at least 0.95 | 0.9973 | x | ff_hot code=63 | 0.9973 | 1.0005 | met on the schematic |
-| highest internal node of the LDO and POR above VDD over both enables (design review R31) | at most 100 | 76.323 | mV | ff_hot code=63 | 62.999 | 76.323 | met on the schematic |
+| the larger frequency step to either neighbour of the best code (design review R10) | at most 2 | 1.8798 | % | ss_cold temp=27 vdd=1.8 | 1.2598 | 1.8798 | met on the schematic |
+| first CLK period after each rdy rise against the settled period: one edge gives ~1, three edges ~0.33 | at least 0.6 |  | x |  |  |  | not measured |
+| systematic offset of the LDO, V(fb) - VREF with the ring and level shifter's mean load (design review R14) | at least -2, at most 2 | -1.2246 | mV | ss_cold code=63 | -1.2246 | 0.58303 | met on the schematic |
+| largest rail/VDD gain from 1 kHz to 10 MHz at the loop bench's loaded operating point (design review R30, R46) | at most -20 | -18.369 | dB | ff_hot code=63 | -24.14 | -18.369 | missed on the schematic |
+| lowest rail voltage over both enables of the start-up run (design review R17, R21) | at least -30 |  | mV |  |  |  | not measured |
+| CLK rising edges between each EN rise and rdy, from a seeded random ring state (design review R16) | at most 0 |  | edges |  |  |  | not measured |
+| shortest CLK period after each rdy rise against the settled period (design review R41) | at least 0.95 |  | x |  |  |  | not measured |
+| largest excursion of an LDO or POR node, or a net between blocks, above VDD or below VSS over both enables (design review R31, R55) | at most 100 |  | mV |  |  |  | not measured |
+| largest CLK period deviation from the settled one around a 100 mV VDD step in 1 us, CLK not stopping (design review R48) | at most 5 | 0.53536 | % | tt code=63 | 0.51318 | 0.53536 | met on the schematic |
+| shortest CLK period over the settled one through the step and the dips to 1.0 and 1.3 V (design review R47, R64) | at least 0.9 | 0.96982 | x | fs_cold code=63 | 0.96982 | 0.97475 | met on the schematic |
+| shortest CLK phase over the settled period through the step and the dips; a stopped CLK counts no phase (design review R49) | at least 0.45 | 0.41436 | x | fs_cold code=63 | 0.41436 | 0.42321 | missed on the schematic |
+| READY low after VDD falls below 1.2 V in the dip to 1.0 V (design review R50) | at most 2 | 0.74784 | us | tt code=63 | 0.72742 | 0.74784 | met on the schematic |
+| CLK rising edges while READY is low through the step and the dips (design review R47) | at most 0 | 0 | edges | tt code=63 | 0 | 0 | met on the schematic |
 | CLK rising edges while READY is low, VDD ramped from 0 in 1 us with EN tied high (design review R28) | at most 0 | 0 | edges | tt code=63 | 0 | 0 | met on the schematic |
-| shortest CLK period over the settled one, VDD ramped from 0 in 1 us with EN tied high (design review R28) | at least 0.95 | 0.99691 | x | ff_hot code=63 | 0.99691 | 0.99908 | met on the schematic |
-| worst of 8 CLK periods from 20 us after VDD settles against the settled reference (design review R28) | at most 2 | 0.051046 | % | tt code=63 | 0.011582 | 0.051046 | met on the schematic |
-| 4.00 MHz within 1.5% at the best code with mismatch, fixed seeds | at least 3.94, at most 4.06 | 3.9664 | MHz | ss_cold temp=27 vdd=1.8 sample 2 | 3.9664 | 4.0272 | met on the schematic |
-| 4.00 MHz lies at least 4 codes inside 0 and 63 with mismatch, fixed seeds | at least 4 | 5.1364 | codes | ss_cold temp=27 vdd=1.8 sample 4 | 5.1364 | 9.8246 | met on the schematic |
-| worst of the first 8 periods after 20 us with mismatch, fixed seeds | at most 2 | 0.10025 | % | sf_cold code=63 sample 2 | 0.1002 | 0.10025 | met on the schematic |
-| supply current of the routed trim logic after DONE, CLK at 4.00 MHz (design review R42) | at most 0.2 | 0.16091 | uA | tt | 0.16091 | 0.16091 | met |
-| trim logic through d_cosim with the model: codes from the final code to those its search can keep (design review R34) | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
+| shortest CLK period over the settled one, VDD ramped from 0 in 1 us with EN tied high (design review R28) | at least 0.95 | 0.99974 | x | ff_hot code=63 | 0.99974 | 1.0009 | met on the schematic |
+| worst of 8 CLK periods from 20 us after VDD settles against the settled reference (design review R28) | at most 2 | 0.26587 | % | fs_cold code=63 | 0.075539 | 0.26587 | met on the schematic |
+| 4.00 MHz within 1.5% at the best code with mismatch, fixed seeds | at least 3.94, at most 4.06 | 3.9734 | MHz | ss_cold temp=27 vdd=1.8 sample 3 | 3.9734 | 4.0247 | met on the schematic |
+| 4.00 MHz lies at least 4 codes inside 0 and 63 with mismatch, fixed seeds | at least 4 | 3.0346 | codes | ss_cold temp=27 vdd=1.8 sample 2 | 3.0346 | 11.122 | missed on the schematic |
+| worst of the first 8 periods after 20 us with mismatch, fixed seeds | at most 2 |  | % |  |  |  | not measured |
+| supply current of the routed trim logic after DONE, CLK at 4.00 MHz (design review R42) | at most 0.2 | 0.14331 | uA | tt | 0.14331 | 0.14331 | met |
+| trim logic through d_cosim with the model: codes from the final code to those its search can keep (design review R34) | at most 0 |  | codes |  |  |  | not measured |
+| READY falls during the trim logic's search through d_cosim, each a step voided and repeated (design review R62) | at least 1 |  | falls |  |  |  | not measured |
 | predicted ring frequency against the ring's transient, 27 C, 0.9 V rail (design review R18) | at least -10, at most 10 | 3.1106 | % | ss_cold | 1.47 | 3.1106 | met on the schematic |
-| VDD current less IBIAS with EN low, discharged start, every trim bit set (design review R27) | at most 100 | 95.008 | nA | fs_cold temp=70 vdd=1.98 | 34.105 | 95.008 | met on the schematic |
-| largest VDD current over the hold bench's grid of temperature and supply (design review R27) | at most 5 | 4.2556 | uA | fs_cold | 3.4321 | 4.2556 | met on the schematic |
+| VDD current less IBIAS with EN low, discharged start, every trim bit set (design review R27) | at most 100 | 94.896 | nA | fs_cold temp=70 vdd=1.98 | 32.375 | 94.896 | met on the schematic |
+| pok low after VDD falls through 1.2 V on its way to 1.0 V in 1 us, 0 C (design review R50) | at most 2 | 0.88272 | us | ss_cold | 0.49646 | 0.88272 | met on the schematic |
+| pok low after VDD falls through 1.2 V on its way to 1.0 V in 1 us, 70 C (design review R50) | at most 2 | 1.0828 | us | ss_cold | 0.74436 | 1.0828 | met on the schematic |
+| READY after EN at 125 C, code 32, beyond the specification's temperature range | at most 20 | 15.658 | us | fs_cold temp=125 | 15.658 | 15.658 | met on the schematic |
+| READY after EN at -40 C, code 32, beyond the specification's temperature range | at most 20 | 19.005 | us | ss_cold temp=-40 | 19.005 | 19.005 | met on the schematic |
+| largest VDD current over the hold bench's grid of temperature and supply (design review R27) | at most 5 | 4.0114 | uA | fs_cold | 3.3498 | 4.0114 | met on the schematic |
 
 The tool's status reads "on the schematic" when any block is a schematic: here sylrosc_ls and sylrosc_ring ran as extracted and the other blocks as schematics.
 
@@ -140,41 +151,41 @@ Each corner's figures, with the netlist each was simulated on:
 
 | row | netlist | unit | tt | ss_cold | ff_hot | sf_cold | fs_cold |
 |---|---|---|---|---|---|---|---|
-| frequency | extracted sylrosc_ls and sylrosc_ring, the rest schematic | MHz | 4.025 | 4.028 | 4.024 | 3.975 | 4.01 |
-| line | extracted sylrosc_ls and sylrosc_ring, the rest schematic | % | 0.05471 | 0.2074 | 0.06026 | 0.0459 | 0.06175 |
-| drift | extracted sylrosc_ls and sylrosc_ring, the rest schematic | % | 0.5045 | 1.5 | 1.581 | 3.793 | 2.089 |
-| drift_5pct | extracted sylrosc_ls and sylrosc_ring, the rest schematic | % | 0.5045 | 1.5 | 1.581 | 3.793 | 2.089 |
-| supply_current | extracted sylrosc_ls and sylrosc_ring, the rest schematic | uA | 3.121 | - | - | - | - |
-| supply_current_3ua | extracted sylrosc_ls and sylrosc_ring, the rest schematic | uA | 3.121 | - | - | - | - |
-| ldo_phase_margin | extracted sylrosc_ls and sylrosc_ring, the rest schematic | deg | 66.96 (code=0); 76.22 (code=63) | 63.29 (code=0); 78.06 (code=63) | 69.23 (code=0); 74.36 (code=63) | 65.32 (code=0); 80.8 (code=63) | 66.55 (code=0); 75.28 (code=63) |
-| startup | extracted sylrosc_ls and sylrosc_ring, the rest schematic | % | 0.01318 (code=0); 0.0597 (code=63) | 0.021 (code=0); 0.06812 (code=63) | 0.02613 (code=0); 0.0435 (code=63) | 0.02725 (code=0); 0.0803 (code=63) | 0.01674 (code=0); 0.07073 (code=63) |
-| model_agreement | extracted sylrosc_ls and sylrosc_ring, the rest schematic | % | 2.211 | 2.747 | 1.43 | 2.406 | 1.321 |
-| boot_trim | extracted sylrosc_ls and sylrosc_ring, the rest schematic | codes | 0 | 0 | 0 | 0 | 0 |
-| frequency_tt | extracted sylrosc_ls and sylrosc_ring, the rest schematic | MHz | 4.025 | - | - | - | - |
+| frequency | extracted sylrosc_ls and sylrosc_ring, the rest schematic | MHz | 3.999 | 4.005 | 4.004 | 4.015 | 3.982 |
+| line | extracted sylrosc_ls and sylrosc_ring, the rest schematic | % | 0.07833 | 0.3193 | 0.004733 | 0.04815 | 0.1789 |
+| drift | extracted sylrosc_ls and sylrosc_ring, the rest schematic | % | 0.5291 | 1.623 | 1.601 | 3.56 | 2.153 |
+| drift_5pct | extracted sylrosc_ls and sylrosc_ring, the rest schematic | % | 0.5291 | 1.623 | 1.601 | 3.56 | 2.153 |
+| supply_current | extracted sylrosc_ls and sylrosc_ring, the rest schematic | uA | 3.132 | - | - | - | - |
+| supply_current_3ua | extracted sylrosc_ls and sylrosc_ring, the rest schematic | uA | 3.132 | - | - | - | - |
+| ldo_phase_margin | extracted sylrosc_ls and sylrosc_ring, the rest schematic | deg | 64.47 (code=0); 70.23 (code=63) | 58.73 (code=0); 68.09 (code=63) | 69.85 (code=0); 72.89 (code=63) | 61.81 (code=0); 70.8 (code=63) | 61.81 (code=0); 67.63 (code=63) |
+| frequency_tt | extracted sylrosc_ls and sylrosc_ring, the rest schematic | MHz | 3.999 | - | - | - | - |
 | logic_bench | configured | failures | 0 | - | - | - | - |
 | logic_reset | configured | outputs | 0 | - | - | - | - |
-| flow_setup_slack | configured | ns | 118.7 | - | - | - | - |
-| flow_hold_slack | configured | ns | 0.143 | - | - | - | - |
+| flow_setup_slack | configured | ns | 118.5 | - | - | - | - |
+| flow_hold_slack | configured | ns | 0.083 | - | - | - | - |
 | flow_violations | configured | violations | 0 | - | - | - | - |
-| trim_headroom | extracted sylrosc_ls and sylrosc_ring, the rest schematic | codes | 29 | 6 | 9 | 14 | 29 |
-| trim_step | extracted sylrosc_ls and sylrosc_ring, the rest schematic | % | 1.466 | 1.775 | 1.267 | 1.843 | 1.315 |
-| startup_one_edge | extracted sylrosc_ls and sylrosc_ring, the rest schematic | x | 1 (code=0); 0.9982 (code=63) | 1 (code=0); 1 (code=63) | 0.9989 (code=0); 0.9973 (code=63) | 1.002 (code=0); 1.001 (code=63) | 1 (code=0); 0.9994 (code=63) |
-| loop_offset | extracted sylrosc_ls and sylrosc_ring, the rest schematic | mV | 0.03659 (code=0); -0.5273 (code=63) | 0.1838 (code=0); -0.3955 (code=63) | -0.5043 (code=0); -1.081 (code=63) | 0.1527 (code=0); -0.4853 (code=63) | 0.05265 (code=0); -0.5191 (code=63) |
-| startup_rail_min | extracted sylrosc_ls and sylrosc_ring, the rest schematic | mV | -3.936 (code=0); -3.901 (code=63) | -4.165 (code=0); -4.166 (code=63) | -4 (code=0); -3.982 (code=63) | -3.462 (code=0); -3.455 (code=63) | -4.077 (code=0); -4.05 (code=63) |
-| clk_before_ready | extracted sylrosc_ls and sylrosc_ring, the rest schematic | edges | 0 (code=0); 0 (code=63) | 0 (code=0); 0 (code=63) | 0 (code=0); 0 (code=63) | 0 (code=0); 0 (code=63) | 0 (code=0); 0 (code=63) |
-| startup_min_period | extracted sylrosc_ls and sylrosc_ring, the rest schematic | x | 1 (code=0); 0.9986 (code=63) | 1 (code=0); 1 (code=63) | 0.9989 (code=0); 0.9973 (code=63) | 1 (code=0); 1 (code=63) | 1 (code=0); 0.9991 (code=63) |
-| startup_overshoot | extracted sylrosc_ls and sylrosc_ring, the rest schematic | mV | 63 (code=0); 63.12 (code=63) | 72.01 (code=0); 72.37 (code=63) | 76.32 (code=0); 76.32 (code=63) | 75.12 (code=0); 76.13 (code=63) | 74.58 (code=0); 74.22 (code=63) |
+| trim_headroom | extracted sylrosc_ls and sylrosc_ring, the rest schematic | codes | 29 | 6 | 9 | 13 | 29 |
+| trim_step | extracted sylrosc_ls and sylrosc_ring, the rest schematic | % | 1.483 | 1.88 | 1.26 | 1.684 | 1.326 |
+| loop_offset | extracted sylrosc_ls and sylrosc_ring, the rest schematic | mV | 0.08774 (code=0); -1.024 (code=63) | 0.583 (code=0); -1.225 (code=63) | -0.4229 (code=0); -1.091 (code=63) | 0.3481 (code=0); -1.008 (code=63) | 0.1816 (code=0); -1.214 (code=63) |
+| supply_rejection | extracted sylrosc_ls and sylrosc_ring, the rest schematic | dB | -21.53 to -21.1 (4 samples) | -24.14 to -23.29 (4 samples) | -18.42 to -18.37 (4 samples) | -22.27 to -21.6 (4 samples) | -23.23 to -22.24 (4 samples) |
+| events_step | extracted sylrosc_ls and sylrosc_ring, the rest schematic | % | 0.5354 (code=63) | - | - | - | 0.5132 (code=63) |
+| events_min_period | extracted sylrosc_ls and sylrosc_ring, the rest schematic | x | 0.9748 (code=63) | - | - | - | 0.9698 (code=63) |
+| events_min_phase | extracted sylrosc_ls and sylrosc_ring, the rest schematic | x | 0.4232 (code=63) | - | - | - | 0.4144 (code=63) |
+| events_ready_delay | extracted sylrosc_ls and sylrosc_ring, the rest schematic | us | 0.7478 (code=63) | - | - | - | 0.7274 (code=63) |
+| events_ready_low_edges | extracted sylrosc_ls and sylrosc_ring, the rest schematic | edges | 0 (code=63) | - | - | - | 0 (code=63) |
 | poweron_early_edges | extracted sylrosc_ls and sylrosc_ring, the rest schematic | edges | 0 (code=63) | - | 0 (code=63) | - | 0 (code=63) |
-| poweron_min_period | extracted sylrosc_ls and sylrosc_ring, the rest schematic | x | 0.9988 (code=63) | - | 0.9969 (code=63) | - | 0.9991 (code=63) |
-| poweron_error | extracted sylrosc_ls and sylrosc_ring, the rest schematic | % | 0.05105 (code=63) | - | 0.01158 (code=63) | - | 0.03017 (code=63) |
-| frequency_mismatch | extracted sylrosc_ls and sylrosc_ring, the rest schematic | MHz | - | 3.966 to 4.027 (5 samples) | 3.977 to 4.025 (5 samples) | - | - |
-| headroom_mismatch | extracted sylrosc_ls and sylrosc_ring, the rest schematic | codes | - | 5.136 to 6.548 (5 samples) | 8.547 to 9.825 (5 samples) | - | - |
-| startup_mismatch | extracted sylrosc_ls and sylrosc_ring, the rest schematic | % | - | - | - | 0.1002 (code=63); 0.1002 (code=63) | - |
-| flow_idle_current | configured | uA | 0.1609 | - | - | - | - |
-| boot_search | extracted sylrosc_ls and sylrosc_ring, the rest schematic | codes | 0 | 0 | 0 | 0 | 0 |
+| poweron_min_period | extracted sylrosc_ls and sylrosc_ring, the rest schematic | x | 1.001 (code=63) | - | 0.9997 (code=63) | - | 1 (code=63) |
+| poweron_error | extracted sylrosc_ls and sylrosc_ring, the rest schematic | % | 0.1964 (code=63) | - | 0.07554 (code=63) | - | 0.2659 (code=63) |
+| frequency_mismatch | extracted sylrosc_ls and sylrosc_ring, the rest schematic | MHz | - | 3.973 to 4.025 (5 samples) | 3.979 to 4.012 (5 samples) | - | - |
+| headroom_mismatch | extracted sylrosc_ls and sylrosc_ring, the rest schematic | codes | - | 3.035 to 9.388 (5 samples) | 6.228 to 11.12 (5 samples) | - | - |
+| flow_idle_current | configured | uA | 0.1433 | - | - | - | - |
 | prediction | extracted sylrosc_ls and sylrosc_ring, the rest schematic | % | 2.473 | 3.111 | 1.592 | 2.849 | 1.47 |
-| idle_current | extracted sylrosc_ls and sylrosc_ring, the rest schematic | nA | 41.6 | 34.11 | 64.77 | 44.17 | 95.01 |
-| hold_current | extracted sylrosc_ls and sylrosc_ring, the rest schematic | uA | 3.432 | 3.483 | 3.695 | 3.52 | 4.256 |
+| idle_current | extracted sylrosc_ls and sylrosc_ring, the rest schematic | nA | 45.22 | 32.37 | 70.78 | 42.46 | 94.9 |
+| por_brownout_0c | extracted sylrosc_ls and sylrosc_ring, the rest schematic | us | 0.6302 | 0.8827 | 0.4965 | 0.5426 | 0.7045 |
+| por_brownout_70c | extracted sylrosc_ls and sylrosc_ring, the rest schematic | us | 0.8625 | 1.083 | 0.7444 | 0.815 | 0.9685 |
+| extremes_hot | extracted sylrosc_ls and sylrosc_ring, the rest schematic | us | - | - | - | - | 15.66 |
+| extremes_cold | extracted sylrosc_ls and sylrosc_ring, the rest schematic | us | - | 19 | - | - | - |
+| hold_current | extracted sylrosc_ls and sylrosc_ring, the rest schematic | uA | 3.35 | 3.464 | 3.505 | 3.525 | 4.011 |
 <!-- /RESULTS -->
 
 ## Set up and run
@@ -196,8 +207,8 @@ make test           # what CI runs: pytest, then the sign-off run of every confi
 
 `make run` and every Python bench run outside the sign-off tool take the drawn blocks as Magic
 extracts them, as the sign-off run does, and the rest as schematics. Each prints the netlist of
-every block on its first line (`# netlist: ...`). At tt it gives code 34, 4.0247 MHz and
-3.121 uA, the figures of the sign-off runs of 3065b75 and f729b18 (`make run` on the same cells).
+every block on its first line (`# netlist: ...`). At tt the trim bench of the CI run of ed0034f
+gave code 34, 3.9994 MHz and 3.132 uA (`make run` was not run on these cells).
 
 | target | what it does |
 |---|---|
@@ -254,8 +265,8 @@ Core-minutes a run (one single-threaded ngspice at a time), per corner, from the
 
 | bench | ff_hot | ss_cold | tt | total |
 |---|---|---|---|---|
-| ring | 0.2 | 0.1 | 0.1 | 0.4 |
-| all |  |  |  | 0.4 |
+| ring | 0.2 | 0.1 | 0.1 | 0.5 |
+| all |  |  |  | 0.5 |
 
 ### sylrosc_ls
 
@@ -263,9 +274,9 @@ Core-minutes a run (one single-threaded ngspice at a time), per corner, from the
 
 | bench | ff_hot | fs_cold | tt | total |
 |---|---|---|---|---|
-| ls | 0.4 | 0.3 | 0.3 | 1.0 |
-| ls_duty | 0.1 | 1.0 (21 runs) | 0.1 | 1.1 |
-| all |  |  |  | 2.2 |
+| ls | 0.7 | 0.5 | 0.7 | 1.9 |
+| ls_duty | 0.1 | 1.3 (21 runs) | 0.1 | 1.4 |
+| all |  |  |  | 3.4 |
 
 ### sylrosc
 
@@ -273,36 +284,47 @@ Core-minutes a run (one single-threaded ngspice at a time), per corner, from the
 
 | bench | ff_hot | fs_cold | sf_cold | ss_cold | tt | total |
 |---|---|---|---|---|---|---|
-| boot | 3.6 | 3.4 | 3.2 | 3.1 | 3.2 | 16.5 |
-| char | 0.3 | 0.3 | 0.3 | 0.3 | 0.3 | 1.5 |
-| fault no_miller_cap: loop | 1.8 + 1.5 | 1.3 + 1.5 | 1.2 + 1.2 | 1.2 + 0.9 | 1.7 + 1.4 | 13.7 |
-| fault stage_short_nmos: trim | - | - | - | - | 1.5 | 1.5 |
+| boot | 1.9 | 1.9 | 1.8 | 0.8 | 1.9 | 8.2 |
+| char | 0.3 | 0.3 | 0.4 | 0.3 | 0.3 | 1.7 |
+| extremes | - | 2.7 | - | 2.5 | - | 5.2 |
+| fault no_miller_cap: loop | 1.8 + 1.7 | 1.9 + 1.8 | 1.5 + 1.5 | 1.4 + 1.3 | 1.8 + 1.7 | 16.3 |
+| fault stage_short_nmos: trim | - | - | - | - | 2.1 | 2.1 |
 | fault trim_no_ack_wait: rtl | - | - | - | - | 0.1 | 0.1 |
-| fault trim_no_nearer_step: rtl | - | - | - | - | 0.1 | 0.1 |
-| flow | - | - | - | - | 2.8 | 2.8 |
-| hold | 4.2 | 4.4 | 4.6 | 4.9 | 4.6 | 22.8 |
-| idle | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.4 |
-| loop | 1.0 + 1.1 | 1.0 + 0.9 | 0.8 + 0.7 | 1.1 + 0.9 | 1.0 + 1.1 | 9.7 |
-| model | 2.9 | 2.8 | 2.6 | 2.6 | 2.5 | 13.4 |
-| poweron | 3.5 | 3.2 | - | - | 3.0 | 9.6 |
+| fault trim_no_nearer_step: rtl | - | - | - | - | 0.2 | 0.2 |
+| flow | - | - | - | - | 2.7 | 2.7 |
+| hold | 8.3 | 7.6 | 7.4 | 8.1 | 8.3 | 39.7 |
+| idle | 0.2 | 0.2 | 0.1 | 0.2 | 0.2 | 0.9 |
+| loop | 2.3 + 2.1 | 2.3 + 2.2 | 1.8 + 2.1 | 2.3 + 1.8 | 1.9 + 2.0 | 20.8 |
+| model | 1.8 | 1.7 | 1.8 | 0.8 | 1.9 | 8.0 |
+| por | 0.7 | 0.9 | 0.7 | 0.7 | 0.8 | 3.9 |
+| poweron | 5.6 | 4.4 | - | - | 4.8 | 14.8 |
 | rtl | - | - | - | - | 0.1 | 0.1 |
-| startup | 4.0 + 5.6 | 4.3 + 4.8 | 17.3 (4 runs) | 4.8 + 4.1 | 3.7 + 5.0 | 53.7 |
-| trim | 8.6 (6 runs) | 1.3 | 1.4 | 8.7 (6 runs) | 1.3 | 21.3 |
-| all |  |  |  |  |  | 167.0 |
+| startup | 5.9 + 8.3 | 6.0 + 17.2 | 28.5 (4 runs) | 7.5 + 6.2 | 6.1 + 15.9 | 101.6 |
+| trim | 16.1 (6 runs) | 3.1 | 3.1 | 16.2 (6 runs) | 2.9 | 41.3 |
+| all |  |  |  |  |  | 267.5 |
 <!-- /RUNTIMES -->
 
-The CI run of f729b18 ran alone on this 8-core machine and took 29 minutes of wall clock (`make
-test`). Its benches sum to 169.6 core-minutes (0.4 + 2.2 + 167.0), within the 170 that keep CI
-inside its 120-minute stop on a 2-core machine (design review R43), with no margin to speak of.
-The largest shares are the start-up bench (10 runs and 2 mismatch samples), the trim and hold
-benches, and the boot and model benches, which each characterise the stage again. A new bench
-must come with a cut of its own (design notes, "CI within 170 core-minutes").
+The clean-clone CI run of ed0034f ran alone on this 8-core machine and took 43 minutes of wall
+clock (`make test`). Its benches sum to 271.4 core-minutes (0.5 + 3.4 + 267.5), far over the 170
+that keep CI inside its 120-minute stop on a 2-core machine (design review R43, R67), and
+`signoff/pending` says so. The LDO of the supply-event work roughly doubled the cost of every
+macro transient (hold 22.8 to 39.7, trim 21.3 to 41.3, start-up 53.7 to 101.6 core-minutes
+against the run of f729b18). The cuts taken (one characterisation for the model and boot
+benches, settled runs stopped from a nearby run's frequency) saved about 17.
+
+The run of ed0034f ended SIGNOFF FAIL for `signoff/sylrosc.toml`, because the rows it failed were
+not yet in `signoff/pending`. Every one of them is listed there now, with its figure and cause;
+the commits after ed0034f change only documents, tests and that list, and did not go through a
+further CI run. Several of those rows were met before this work and regressed with it: the
+start-up rows at sf_cold, the model and boot rows at ss_cold, and the headroom with mismatch.
 
 ## Release check
 
-No release check was run on this commit. `signoff/pending` holds rows (the supply rejection at
-ff_hot, the shortest CLK phase in the supply events, the rail window's offset, the drawings of
-the LDO, the ladder and the power-on reset, and the later parts of the specification), and a
+No release check was run on this commit. `signoff/pending` holds rows (the regressed start-up at
+sf_cold, model and boot rows at ss_cold and headroom with mismatch, the supply rejection at
+ff_hot, the shortest CLK phase in the supply events, the rail window's offset, the CI's cost, the
+drawings of the LDO, the ladder and the power-on reset, and the later parts of the
+specification), and a
 release run allows nothing open. The last release check passed on commit b758064, before the
 power-on reset, the CLK gate and the leakage repairs.
 

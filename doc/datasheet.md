@@ -1,8 +1,8 @@
 # sylrosc datasheet
 
 sylrosc is a trimmed 4.00 MHz clock macro for the always-on domain of a microcontroller on
-SKY130. It draws 3.12 uA at the typical corner and at most 3.42 uA at its best code at any
-corner. A 13-stage Schmitt-trigger ring oscillator runs
+SKY130. It draws 3.13 uA at the typical corner and at most 3.36 uA at its best code at any
+corner (clean-clone CI run of commit ed0034f). A 13-stage Schmitt-trigger ring oscillator runs
 from its own capless low-dropout regulator (LDO), and a 6-bit code picks the LDO's feedback tap,
 which sets the ring's rail and so its frequency. A level shifter gives CLK at VDD. The trim logic
 finds the code at boot by counting CLK cycles over a window of a 32.768 kHz reference clock. A
@@ -47,9 +47,11 @@ Line and drift hold that code over 1.62-1.98 V and 0-70 C.
 ## Results
 
 Each row of the specification and the project's own rows, with the worst figure over the corners,
-its margin to the limit and the netlist it comes from. Every figure comes from the whole sign-off
-run of every configuration of commit f729b18 on a clean clone (`.ci/run`, finished 2026-12-26
-06:39 UTC), which ended SIGNOFF PASS on all three. The README gives every corner's figure.
+its margin to the limit and the netlist it comes from. Unless a row names another run, its figure
+comes from the whole sign-off run of every configuration of commit f729b18 on a clean clone
+(`.ci/run`, finished 2026-12-26 06:39 UTC), which ended SIGNOFF PASS on all three, before the
+supply-event work. The README's results tables give every figure of the clean-clone CI run of
+commit ed0034f, after it, which ended SIGNOFF FAIL with the rows listed under "What is not met". The README gives every corner's figure.
 
 | row | limit | worst | where | margin | from |
 |---|---|---|---|---|---|
@@ -171,6 +173,53 @@ CLK is within 0.05%. The 10 us and 100 us ramps give the same at every corner bu
 READY comes 20.4 us after a 10 us ramp ends (`make poweron-ramps` on the cells before the
 supply-event repairs, design notes; not rerun since).
 
+## Temperature beyond the specification
+
+The specification holds the macro over 0-70 C. Beyond that range it still starts, less
+precisely, at the corners where it is slowest to do so:
+
+| process, temperature, VDD | READY after EN (us) | CLK at code 32 (MHz) | running current at code 32 (uA) |
+|---|---|---|---|
+| fs, 125 C, 1.98 V | 15.7 | 3.85 | 5.67 |
+| ss, -40 C, 1.62 V | 19.0 | 2.38 | 2.04 |
+
+From the extremes bench of the clean-clone CI run of commit ed0034f (rows `extremes_hot` and
+`extremes_cold`, at most 20 us). `make extremes` runs every corner at -40 and 125 C; it was run
+only on earlier cells of this work, where READY did not rise at tt, ss and ff at 125 C, so
+treat the other corners beyond 0-70 C as not characterised.
+
+## Supply events
+
+![VDD dip to 1.0 V for 10 us at tt, code 63](plot_events.png)
+
+The LDO's pass gate has 0.81 pF to VDD, so it follows a step of VDD instead of adding it to
+the pass device's gate drive, and the cascode-compensated loop keeps the gate free of the rail.
+A window on fb takes READY low while fb is more than about 14 mV from VREF (about 2.3% of the
+rail), and READY returns about 2.3 us after the rail is back inside it. READY low closes the CLK
+gate in CLK's next low phase, so CLK stops low and no phase is cut. When VDD falls below the
+power-on threshold, the reset's fast path takes pok and READY low within 2 us of VDD passing
+1.2 V, the LDO turns off, and the macro starts again from the top once VDD is back.
+
+| event (code 63) | tt | fs_cold | limit |
+|---|---|---|---|
+| largest period change around a 100 mV step in 1 us | 0.54% | 0.51% | 5% |
+| shortest CLK period over the settled one, step and both dips | 0.975 | 0.970 | 0.9 |
+| shortest CLK phase over the settled period | 0.423 | 0.414 | 0.45 (missed) |
+| READY low after VDD falls below 1.2 V (dip to 1.0 V) | 0.75 us | 0.73 us | 2 us |
+| CLK rising edges while READY is low | 0 | 0 | 0 |
+
+The figures come from the start-up bench of the clean-clone CI run of commit ed0034f, whose runs
+at code 63 go on from their settled end into the sequence: VDD 100 mV down in 1 us and back (1.8
+to 1.7 V at tt, 1.98 to 1.88 V at fs_cold), a dip to 1.0 V for 10 us and one to 1.3 V for 5 us,
+each with 1 us edges. Both dips take the power-on reset low, so the macro starts again from the
+top, and READY comes back about 16 us after VDD. The shortest phase is the level shifter's own:
+its settled low phase is 0.455 of the period, and a moving VDD shifts its duty. The rest of the
+set (full-range steps, longer dips, ss_cold, code 0) is `make events-all`, which was not run on
+these cells.
+
+Design your system so that the trim logic and anything timed by CLK look at READY: a window that
+READY interrupted is void, and the trim logic repeats it.
+
 ## LDO loop
 
 ![LDO loop gain and phase](plot_loop.png)
@@ -182,7 +231,17 @@ the pass gate to VDD makes the gate follow VDD's edges. It is measured by Middle
 injection at the feedback node, loaded by the ring's and level shifter's mean current and
 capacitance, and the same operating point gives the rail's rejection of VDD.
 
-@LOOP_TABLE@
+| corner | phase margin, code 0 / 63 (deg) | rail/VDD, worst of 1 kHz-10 MHz, code 0 / 63 (dB) | offset at fb, code 0 / 63 (mV) |
+|---|---|---|---|
+| tt | 64.5 / 70.2 | -21.5 / -21.1 | +0.09 / -1.02 |
+| ss_cold | 58.7 / 68.1 | -24.1 / -23.3 | +0.58 / -1.22 |
+| ff_hot | 69.9 / 72.9 | -18.4 / -18.4 | -0.42 / -1.09 |
+| sf_cold | 61.8 / 70.8 | -22.3 / -21.6 | +0.35 / -1.01 |
+| fs_cold | 61.8 / 67.6 | -23.2 / -22.2 | +0.18 / -1.21 |
+
+From the loop bench of the clean-clone CI run of commit ed0034f. The rejection misses its -20 dB
+at ff_hot, between 0.5 and 0.9 MHz, so a 50 mV step of VDD there moves the rail by about 6 mV
+and CLK by about 2% for a few microseconds.
 
 ## CLK output
 
@@ -400,21 +459,33 @@ from a harvester rail of 100 to 200 mV in a 180 nm process, with widths of 0.4-1
 
 ## What is not met
 
-The rows that are not met, and the parts not built yet, stand in `signoff/pending`. These points
-are not covered by a met row, and you should know them:
+The rows that are not met, and the parts not built yet, stand in `signoff/pending`. The supply-event
+work left the macro worse in places, and you should know these before you use it:
 
+- At sf_cold the start-up from EN fails: the rail window takes READY low about 2 us after it rises
+  at code 0, and at code 63 READY never rises and CLK gives one edge (clean-clone CI run of commit
+  ed0034f). The LDO's new loop overshoots at start-up (to 1.18 V at tt, code 0) and dips back
+  below the target, so the ready chain can latch on an unsettled rail, and the window, about
+  14 mV on fb, then trips on the slow recovery. The start-up is met at the four other corners.
+- At ss_cold the model and boot benches give no figure: one point of the level shifter's
+  characterisation needs gmin stepping there. At the other corners the model is within 2.5% and
+  the boot search ends on the model's best code or one from it.
+- With mismatch, the best code at ss_cold lies 3.03 codes inside the range in one sample of five
+  (4 asked).
+- The rail's rejection of VDD is -18.4 dB at ff_hot (-20 asked), and CLK's shortest phase in the
+  supply events is 0.41 of the settled period (0.45 asked).
+- The rail window's own offset spreads about 1.8 mV a sigma, and the OTA's offset adds to it, so
+  at 5 sigma the window does not sit inside the 8-20 mV band on fb that the supply events ask for.
+- An internal node of the window (its comparator output) rises 123 mV above VDD at an enable at
+  ff_hot, code 0, and during a power-on ramp a node of the LDO's enable stands 1.1 V above the
+  rising VDD (poweron bench, tt and fs_cold).
 - The LDO, the ladder and the power-on reset are schematics with estimated wire loads. Only the
   ring and the level shifter are drawn, so the macro has no layout of its own yet.
-- The LDO passes VDD ripple from about 300 kHz to 1 MHz at about 0 dB, so a 50 mV, 100 ns step
-  of VDD moves CLK by several percent for about a microsecond. Supply rejection has no row yet.
-- A brown-out is caught late: with VDD dipping to 1.0 V, READY falls 9.7-20.2 us after VDD gets
-  there, and CLK runs on until then. At ss_cold, on a 10 us ramp, READY comes 20.4 us after VDD
-  settles.
 - The power-on reset needs IBIAS before VDD reaches 1.2 V. Without IBIAS its output goes high at
-  any VDD.
-- With EN low the macro draws up to 95 nA at fs_cold, 70 C and 1.98 V, against the 100 nA
-  that its row allows.
+  any VDD. Its thresholds are not settled (see Start-up).
+- With EN low the macro draws up to 95 nA at fs_cold, 70 C and 1.98 V, against the 100 nA that
+  its row allows.
+- The supply current at tt is 3.13 uA, so the 3 uA stretch row is still missed.
 - The trim logic has no START input: EN rising, READY rising or RST_N released starts the search.
-  The logic's count can keep the farther of two codes that lie almost equally far from 4.00 MHz
-  (within about 0.25% of f), which still leaves CLK within 1.5%.
+  It has no FAIL output yet, so a CLK that never comes leaves BUSY high.
 - The noise figures are estimates from `.noise` on one stage and leave out the rail's noise.

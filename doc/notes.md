@@ -1196,3 +1196,26 @@ READY then never rose, and the bench measured nothing. The window is now referen
 READY waits for fb within about 14 mV of VREF however the ready chain latched, and a held copy
 can no longer be wrong. The OTA's offset (within 1.2 mV systematic, about 2 mV a sigma) now adds
 to the window's own spread, which already missed the 8-20 mV band at 5 sigma.
+
+**The clean-clone CI of ed0034f (43 minutes, 271.4 core-minutes) ended SIGNOFF FAIL.** The
+rows it failed were not yet in `signoff/pending`; they are listed there now, and the commits
+after it change only documents, tests and that list. What it showed:
+- sf_cold: the start-up bench gave no figure at codes 0 and 63 and in both mismatch samples. At
+  code 0 READY rose at 11.5 us, fell at 13.5 us (the rail window) and rose and fell twice more;
+  at code 63 READY never rose and CLK gave one edge. The new loop's start overshoots and dips
+  back (1.18 V then 0.62 V at tt, code 0, in the dip of the supply events too), the ready chain
+  can latch on that unsettled rail, and the window of about 14 mV on fb trips during the slow
+  recovery of the cascode-compensated loop at its least load. Not mended: the start-up's
+  overshoot and the window's width against the loop's settling are the next work on the LDO.
+- ss_cold: the model and boot benches failed, one point of the level shifter's phase sweep at
+  rail 0.754 V needing gmin stepping (the redrawn level shifter, with rdyv low in the
+  characterisation deck). Not traced.
+- ss_cold, mismatch sample 2: headroom 3.03 codes (4 asked; 5.14 before). Not traced.
+- ff_hot, code 0: the window comparator's output ou rose 123.4 mV above VDD at an enable.
+- The power-on bench printed eif, the node under the enable's new L 20 footer, 1.10-1.15 V above
+  the rising VDD at tt and fs_cold (no row reads it). Not traced.
+- The rest held: frequency 3.982-4.015 MHz, line 0.32% at most, drift 3.56% at most, supply
+  3.13 uA at tt, phase margin 58.7 deg at least, idle 94.9 nA at fs_cold, the events at tt and
+  fs_cold but the shortest phase, the extremes rows (15.7 and 19.0 us).
+- Cost: every macro transient roughly doubled against f729b18's run (hold 22.8 to 39.7, trim
+  21.3 to 41.3, start-up 53.7 to 101.6 core-minutes), so CI is at 271.4 core-minutes against 170.
