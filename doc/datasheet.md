@@ -243,6 +243,26 @@ From the loop bench of the clean-clone CI run of commit ed0034f. The rejection m
 at ff_hot, between 0.5 and 0.9 MHz, so a 50 mV step of VDD there moves the rail by about 6 mV
 and CLK by about 2% for a few microseconds.
 
+## Supply current
+
+| item | tt, 27 C, 1.8 V, code 34 (uA) | fs_cold, 70 C, 1.98 V, code 29 (uA) | plan at tt (uA) | plan at fs_cold, 70 C (uA) |
+|---|---|---|---|---|
+| ring, from the rail | 1.490 | 2.078 | 1.49 | 2.08 |
+| level shifter, VDD and rail | 0.773 | 0.995 | 0.68 | 0.97 |
+| ladder string | 0.454 | 0.437 | 0.15-0.25 | 0.15-0.25 |
+| LDO's own: OTA, ready chain and rail window | 0.276 | 0.362 | 0.54 with the two lines below | 0.57 with the two lines below |
+| power-on reset with its fast path | 0.039 | 0.036 | | |
+| IBIAS | 0.100 | 0.100 | | |
+| macro, the stretch row's figure | 3.133 | 4.009 | 2.9 at most | 3.9 at most |
+| trim logic after DONE (typical Liberty) | 0.157 | not computed | 0.126 | 0.15 |
+
+Each block's share comes from `make budget` on commit ed0034f's cells (a 0 V source in the block's
+supply pins, over five CLK cycles of a settled run at each corner's best code). The LDO's own share
+is its VDD current less what it passes to the rail. The trim logic's figure is the flow's power
+report (a run of the flow bench on commit 5d48c9e, CLK at 4.00 MHz); its leakage at 70 C and CLK32
+are not counted yet. The ladder string stays at 2 Mohm (a 4 Mohm string cost the loop 11 degrees
+of margin), so the stretch row is missed by 0.13 uA.
+
 ## CLK output
 
 | corner | duty cycle (%) | rise 10-90% (ns) | fall 90-10% (ns) | VDD current with EN low, 27 C (nA) | VDD current with EN low, 70 C, 1.98 V (nA) |
