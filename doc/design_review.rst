@@ -499,7 +499,7 @@ and the divided output, which come later: they are listed as open.
      - medium
      - The datasheet's current table lists every always-on item at tt and at fs_cold, 70 C,
        1.98 V. The window draws 71-81 nA and the reset's fast path about 8 nA. The macro draws
-       3.14 uA at tt, so the stretch row is still missed (open).
+       3.13 uA at tt, so the stretch row is still missed (open).
      - ``supply_current_3ua`` (stretch), ``hold_current``, the datasheet's current table
    * - R66
      - The supply-event work changes the level shifter, which has been drawn since the second
