@@ -38,25 +38,17 @@ def test_code_out_of_range(module, code, tmp_path):
     assert not out.exists()
 
 
-@pytest.mark.parametrize("args,message", [
-    (["--corner", "nokit", "--code", "63", "--events", "ci"], "unknown corner 'nokit'"),
-    (["--corner", "tt", "--code", "63", "--events", "dip:1.9:10"], "a dip goes below VDD"),
-    (["--corner", "tt", "--code", "63", "--events", "dip:-0.1:10"], "lie in 0-1.98 V"),
-    (["--corner", "tt", "--code", "63", "--recover-us", "0"], "recovery time"),
+@pytest.mark.parametrize("module,args,message", [
+    ("startup", ["--corner", "nokit", "--code", "63", "--events", "ci"], "unknown corner 'nokit'"),
+    ("startup", ["--corner", "tt", "--code", "63", "--events", "dip:1.9:10"], "a dip goes below VDD"),
+    ("startup", ["--corner", "tt", "--code", "63", "--events", "dip:-0.1:10"], "lie in 0-1.98 V"),
+    ("startup", ["--corner", "tt", "--code", "63", "--recover-us", "0"], "recovery time"),
+    ("extremes", ["--corner", "nokit", "--temp", "125"], "unknown corner 'nokit'"),
+    ("extremes", ["--corner", "tt", "--temp", "150"], "outside -40 to 125 C"),
 ])
-def test_bad_supply_events(args, message, tmp_path):
-    print("supply events refused:", args)
-    proc, out = bench("startup", args, tmp_path)
-    assert proc.returncode == 2
-    assert message in proc.stderr
-    assert not out.exists()
-
-
-@pytest.mark.parametrize("args,message", [(["--corner", "nokit", "--temp", "125"], "unknown corner 'nokit'"),
-                                          (["--corner", "tt", "--temp", "150"], "outside -40 to 125 C")])
-def test_bad_extremes(args, message, tmp_path):
-    print("extremes refused:", args)
-    proc, out = bench("extremes", args, tmp_path)
+def test_bad_events_and_extremes(module, args, message, tmp_path):
+    print(f"{module} refused:", args)
+    proc, out = bench(module, args, tmp_path)
     assert proc.returncode == 2
     assert message in proc.stderr
     assert not out.exists()
