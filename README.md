@@ -338,7 +338,7 @@ power-on reset, the CLK gate and the leakage repairs.
 | `model/` | the Verilog-A model for OpenVAF |
 | `rtl/`, `tb/` | the trim logic, its d_cosim wrapper, and its testbench and reset test |
 | `flow/` | the OpenROAD flow's configuration, constraints and script for the trim logic |
-| `sylrosc/` | Python: ngspice runner, characterisation and prediction, ladder generator, command benches (trim, hold, startup, char, model, boot, rtl, flow, sheet), the datasheet's plots, the README's tables |
+| `sylrosc/` | Python: ngspice runner, characterisation and prediction, ladder generator, command benches (trim, hold, startup with its supply events, extremes, char, model, boot, rtl, flow, sheet), the current by block, the datasheet's plots, the README's tables |
 | `signoff/` | the configurations `sylrosc.toml` (models), `sylrosc_ring.toml` and `sylrosc_ls.toml` (analog), their locked limits, and `pending` |
 | `crossings/`, `datasheet/` | configurations for `make crossings` and `make datasheet` |
 | `tests/` | pytest; `tests/cases/` the project's own inputs, `tests/faults/` planted faults |
