@@ -1209,7 +1209,11 @@ after it change only documents, tests and that list. What it showed:
   overshoot and the window's width against the loop's settling are the next work on the LDO.
 - ss_cold: the model and boot benches failed, one point of the level shifter's phase sweep at
   rail 0.754 V needing gmin stepping (the redrawn level shifter, with rdyv low in the
-  characterisation deck). Not traced.
+  characterisation deck). Its log (`char_ls_phase0.log` of the model run) shows dynamic gmin
+  stepping started and completed at two points; the characterisation rejects any point that
+  needed stepping (design review R2). Not mended: a hold of the new level shifter's undriven
+  node in the characterisation deck alone, as x2 got its 1 Gohm before, is the first thing to
+  try.
 - ss_cold, mismatch sample 2: headroom 3.03 codes (4 asked; 5.14 before). Not traced.
 - ff_hot, code 0: the window comparator's output ou rose 123.4 mV above VDD at an enable.
 - The power-on bench printed eif, the node under the enable's new L 20 footer, 1.10-1.15 V above
