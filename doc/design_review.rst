@@ -526,3 +526,10 @@ and the divided output, which come later: they are listed as open.
        its start, and fails where READY is not high. The draw of the finding itself was not
        rerun.
      - the trim, hold, model and start-up reference runs (``sylrosc/macro.py``); pytest
+   * - R69
+     - Documents: READY claimed a settled period, the window code steps; start-up and EN-low
+       figures came from older cells.
+     - medium
+     - Narrowed to what the cells do; stale figures withdrawn; sf start-up and tied-high power-on
+       written as failing.
+     - ``signoff/pending``

@@ -40,10 +40,10 @@ and nothing is signed off until a sign-off run ends SIGNOFF PASS.
 | VDD, VSS | supply | 1.62-1.98 V | the only supply |
 | VREF | input | 0.60 V | reference, drives gates only |
 | IBIAS | input | 100 nA | bias current into the macro, counted in the supply current |
-| EN | input | VDD logic | high runs the macro; low turns the LDO off, discharges the rail, clamps the ring and holds CLK low. Until VDD is valid the macro takes EN as low, so EN may be tied high |
+| EN | input | VDD logic | high runs the macro; low turns the LDO off, discharges the rail, clamps the ring and holds CLK low. Until VDD is valid the macro takes EN as low, so EN may be tied high. With EN tied high the start-up runs from the power-on reset's release. At ss_cold, and at ff_hot's best code, CLK is not within 2% 20 us after VDD settles |
 | TRIM5..TRIM0 | input | VDD logic | trim code, 0 the lowest rail (slowest), 63 the highest (fastest) |
 | CLK | output | VDD logic | 4.00 MHz at the trimmed code into 20 fF, low until READY; its gate opens and closes only while CLK is low, for EN, READY and the power-on reset alike, so it may stop low but no phase is cut |
-| READY | output | VDD logic | high once the ring runs on a settled rail; low while EN is low, VDD is below the power-on threshold, or the rail is out of its window. The trim logic takes it low as a void window and repeats the step |
+| READY | output | VDD logic | high once the LDO's loop has closed and its timer has run. The rail can still be settling then (at the ff and sf processes, and at tt and ss_cold at code 0), so CLK's periods can be much longer than settled for several microseconds and READY can fall and rise again. At tt, ss_cold, ff_hot and fs_cold, CLK is within 2% from 20 us after EN; at the sf process it is not. Low while EN is low, VDD is below the power-on threshold, or fb stays out of its window for several microseconds; a code step, even 32 to 63, leaves it high. The trim logic takes it low as a void window and repeats the step |
 
 <!-- RESULTS -->
 ## Results
@@ -188,6 +188,11 @@ Each corner's figures, with the netlist each was simulated on:
 | hold_current | extracted sylrosc_ls and sylrosc_ring, the rest schematic | uA | 3.35 | 3.464 | 3.505 | 3.525 | 4.011 |
 <!-- /RESULTS -->
 
+In the sylrosc table, a row that reads "not measured" failed: its run fails at one corner and
+leaves the tool no figure there (the start-up rows at sf_cold, where CLK stops; the model and boot
+rows at ss_cold, where the characterisation is void). Each of these rows stands in
+`signoff/pending` with the figures of the other corners.
+
 ## Set up and run
 
 You need ngspice (with XSPICE's d_cosim and ivlng), the SKY130 kit under `PDK_ROOT`
@@ -245,7 +250,7 @@ whose compiled model is missing or older than its source, `make rtl` without Ica
 |---|---|---|
 | sylrosc_stage | 6-transistor Schmitt trigger, NMOS-dominated: NMOS stack 0.42/2.2, PMOS stack 0.42/0.46, feedback devices 0.42/3 (um) | extracted ring at tt: 4.00 MHz on 0.908 V, 1.50 uA; drift within 2% at each process's own 4 MHz rail (`signoff sim signoff/sylrosc_ring.toml ring`) |
 | sylrosc_ring | 13 stage instances in one row with a dummy stage at each end, an NMOS clamp on n1 while `run` is low, the loop wire on metal 2; 532 um2 | `signoff/sylrosc_ring.toml` |
-| sylrosc_ldo | NMOS-input OTA with cascoded input pair (pair 12/4, self-cascoded PMOS mirror, tail 0.2 uA from IBIAS), pfet pass device 8/1 with 0.81 pF from its gate to VDD so that it follows VDD's edges, cascode (Ahuja) compensation 2.6 pF, Cout 4 pF (MIM); internal enable (EN and pok) or the CLK gate's state; the rail held at vss after EN until the pass device conducts; loop-closed detector, a timer of about 4.5 us, rail-domain rdy and its VDD-domain copy rdyv; READY = NAND of the settled flag, pok and a rail window (two comparators, about 15 mV on fb against a slow copy of fb taken at each enable); every VDD-domain PMOS at L 1 um or more or stacked; estimated wire loads | `signoff/sylrosc.toml` |
+| sylrosc_ldo | NMOS-input OTA with cascoded input pair (pair 12/4, self-cascoded PMOS mirror, tail 0.2 uA from IBIAS), pfet pass device 8/1 with 0.81 pF from its gate to VDD so that it follows VDD's edges, cascode (Ahuja) compensation 2.6 pF, Cout 4 pF (MIM); internal enable (EN and pok) or the CLK gate's state; the rail held at vss after EN until the pass device conducts; loop-closed detector, a timer of about 4.5 us, rail-domain rdy and its VDD-domain copy rdyv; READY = NAND of the settled flag, pok and a rail window (two comparators, about 14 mV on fb against VREF, READY back about 2.3 us after fb; it answers excursions of several microseconds, not a code step); every VDD-domain PMOS at L 1 um or more or stacked; estimated wire loads | `signoff/sylrosc.toml` |
 | sylrosc_ladder | res_high_po string of 2 Mohm (0.45 uA at tt), 64 taps at equal steps of predicted ln f (rail 0.774-1.069 V), 6-level transmission-gate tree, estimated wire loads; generated by `sylrosc/ladder.py` | largest predicted step 1.92% (`make predict` with the one-mean-Co predictor) |
 | sylrosc_ls | rail-domain inverter (PMOS at L 1 um against leakage), NMOS pair 2/0.35 against cross-coupled pfets under static 0.42/8 headers; the slow node x drives one inverter, and a second one drives the CLK gate's latch, its keeper and the output NOR; the gate takes EN, READY and pok and opens and closes only while the shifted clock is low; x is clamped high only while rdyv is low; the gate's state goes out on `gate` for the LDO; VDD-domain PMOS at L 1-2 um; 369 um2 | `signoff/sylrosc_ls.toml` |
 | sylrosc_por | VDD-valid detector: two long lvt NMOS (L 200 and 120 um as segments of 20) against copies of IBIAS, hysteresis leg, MIM capacitor that holds it low on fast ramps, and a fast path for a falling VDD (a short copy of the stack diode stops conducting, and a latch holds pok low for about 1.5 us); estimated wire loads | rows `por_brownout_0c` and `por_brownout_70c` (pok 0.4-1.8 us after VDD crosses 1.2 V) |
@@ -314,9 +319,10 @@ benches, settled runs stopped from a nearby run's frequency) saved about 17.
 
 The run of ed0034f ended SIGNOFF FAIL for `signoff/sylrosc.toml`, because the rows it failed were
 not yet in `signoff/pending`. Every one of them is listed there now, with its figure and cause;
-the commits after ed0034f change only documents, tests and that list, and did not go through a
-further CI run. Several of those rows were met before this work and regressed with it: the
-start-up rows at sf_cold, the model and boot rows at ss_cold, and the headroom with mismatch.
+the commits after ed0034f change only documents, tests and that list, so the cells and benches
+are those of that run. Several of those rows were met before the supply-event work and regressed
+with it: the start-up rows at sf_cold, the model and boot rows at ss_cold, and the headroom with
+mismatch.
 
 ## Release check
 

@@ -6,8 +6,8 @@ corner (clean-clone CI run of commit ed0034f). A 13-stage Schmitt-trigger ring o
 from its own capless low-dropout regulator (LDO), and a 6-bit code picks the LDO's feedback tap,
 which sets the ring's rail and so its frequency. A level shifter gives CLK at VDD. The trim logic
 finds the code at boot by counting CLK cycles over a window of a 32.768 kHz reference clock. A
-power-on reset lets you tie EN high, and READY tells the logic when CLK runs at its settled
-period.
+power-on reset lets you tie EN high. READY tells the logic that the LDO's loop has closed and its
+timer has run; it does not wait for CLK's settled period (see Start-up).
 
 Every figure below names the run that made it. "extracted" marks a simulation of the drawn ring and
 level shifter as Magic extracts them (capacitance only), with the LDO, the ladder and the
@@ -22,10 +22,10 @@ noise analysis and its devices are silent in a transient.
 | VDD, VSS | supply | 1.62-1.98 V | the only supply |
 | VREF | input | 0.60 V | reference voltage, drives gates only |
 | IBIAS | input | 100 nA | bias current, sunk into the macro and counted in its supply current |
-| EN | input | VDD logic | high runs the macro. Low turns the LDO off, discharges the rail, clamps the ring and holds CLK low once its high phase has ended. Until VDD is valid the macro takes EN as low, so EN may be tied high |
+| EN | input | VDD logic | high runs the macro. Low turns the LDO off, discharges the rail, clamps the ring and holds CLK low once its high phase has ended. Until VDD is valid the macro takes EN as low, so EN may be tied high. With EN tied high the start-up runs from the power-on reset's release. At ss_cold, and at ff_hot's best code, CLK is not within 2% 20 us after VDD settles |
 | TRIM5..TRIM0 | input | VDD logic | trim code, 0 the lowest rail (slowest), 63 the highest (fastest) |
 | CLK | output | VDD logic | the clock, low until READY, specified into 20 fF. It may stop, low, while READY is low, and no phase is cut short by the gate |
-| READY | output | VDD logic | high once the ring runs at its settled period; low while EN is low, VDD is below the power-on threshold, or the rail is out of its window. Connect it to the trim logic's ready |
+| READY | output | VDD logic | high once the LDO's loop has closed and its timer has run. The rail can still be settling then (at the ff and sf processes, and at tt and ss_cold at code 0), so CLK's periods can be much longer than settled for several microseconds and READY can fall and rise again. At tt, ss_cold, ff_hot and fs_cold, CLK is within 2% from 20 us after EN; at the sf process it is not (see What is not met). Low while EN is low, VDD is below the power-on threshold, or fb stays out of its window for several microseconds; a code step leaves it high. Connect it to the trim logic's ready |
 
 ## Operating conditions
 
@@ -50,8 +50,10 @@ Each row of the specification and the project's own rows, with the worst figure 
 its margin to the limit and the netlist it comes from. Unless a row names another run, its figure
 comes from the whole sign-off run of every configuration of commit f729b18 on a clean clone
 (`.ci/run`, finished 2026-12-26 06:39 UTC), which ended SIGNOFF PASS on all three, before the
-supply-event work. The README's results tables give every figure of the clean-clone CI run of
-commit ed0034f, after it, which ended SIGNOFF FAIL with the rows listed under "What is not met". The README gives every corner's figure.
+supply-event work. The README's results tables give every figure, at every corner, of the
+clean-clone CI run of commit ed0034f, after it, which ended SIGNOFF FAIL with the rows listed under
+"What is not met". That run is the last on the present cells: a row that fails in it is written
+here as failing, with its figures.
 
 | row | limit | worst | where | margin | from |
 |---|---|---|---|---|---|
@@ -63,15 +65,15 @@ commit ed0034f, after it, which ended SIGNOFF FAIL with the rows listed under "W
 | largest current over 0-70 C and 1.62-1.98 V at the held code | at most 5 uA | 4.26 uA | fs_cold | 0.74 uA | extracted |
 | current with EN low, 70 C, 1.98 V | at most 100 nA | 95 nA | fs_cold | 5 nA | extracted |
 | LDO phase margin, codes 0 and 63 | at least 45 deg | 63.3 deg | ss_cold, code 0 | 18.3 deg | extracted |
-| start-up, worst of 8 periods after 20 us | at most 2% | 0.080% | sf_cold, code 63 | 1.92% | extracted |
-| shortest CLK period after ready against the settled one | at least 0.95 | 0.997 | ff_hot, code 63 | 0.047 | extracted |
-| highest internal node above VDD at an enable | at most 100 mV | 76 mV | ff_hot, code 63 | 24 mV | extracted |
-| power-on with EN tied high: CLK edges before READY | 0 | 0 | tt, ff_hot, fs_cold | | extracted |
-| power-on: shortest CLK period against the settled one | at least 0.95 | 0.997 | ff_hot | 0.047 | extracted |
-| power-on: worst of 8 periods 20 us after VDD settles | at most 2% | 0.051% | tt | 1.95% | extracted |
-| model against the transistors, code 32 | at most 15% | 2.75% | ss_cold | 12.3% | model and extracted |
-| boot code against the model's best code | at most 1 code | 0 codes | every corner | 1 code | model and RTL (d_cosim), `boot` runs of commit 5d48c9e |
-| boot code against the codes the search can keep | 0 codes | 0 codes | every corner | 0 codes | model and RTL (d_cosim), the same runs |
+| start-up, worst of 8 periods after 20 us | at most 2% | fails at sf_cold: READY falls again (code 0) or never rises (code 63) and CLK stops | sf_cold, codes 0 and 63 | 0.055-0.177% at tt, ss_cold, ff_hot and fs_cold | extracted, CI run of ed0034f |
+| shortest CLK period after ready against the settled one | at least 0.95 | fails at sf_cold, where the start-up fails | sf_cold | 0.993 or more at the other corners | extracted, CI run of ed0034f |
+| highest internal node above VDD at an enable | at most 100 mV | 123 mV (fails), the rail window's comparator output; sf_cold fails as the start-up does | ff_hot, code 0 | -23 mV | extracted, CI run of ed0034f |
+| power-on with EN tied high: CLK edges before READY | 0 | 0 | tt, ff_hot, fs_cold, code 63 only | | extracted, CI run of ed0034f |
+| power-on: shortest CLK period against the settled one | at least 0.95 | 0.9997 | ff_hot; run at tt, ff_hot, fs_cold, code 63 only | 0.050 | extracted, CI run of ed0034f |
+| power-on: worst of 8 periods 20 us after VDD settles | at most 2% | 0.266% | fs_cold; run at tt, ff_hot, fs_cold, code 63 only (at ss_cold, and at ff_hot's best code, CLK is not within 2% then) | 1.73% | extracted, CI run of ed0034f |
+| model against the transistors, code 32 | at most 15% | fails at ss_cold: one point of the level shifter's characterisation needs gmin stepping | ss_cold | 1.17-2.45% at the other corners | model and extracted, CI run of ed0034f |
+| boot code against the model's best code | at most 1 code | fails at ss_cold, as the model row | ss_cold | 0-1 codes at the other corners | model and RTL (d_cosim), CI run of ed0034f |
+| boot code against the codes the search can keep | 0 codes | fails at ss_cold, as the model row | ss_cold | 0 codes at the other corners | model and RTL (d_cosim), the same run |
 | RTL bench failures | 0 | 0 in 2877 checks | | | RTL, `rtl` run of commit 5d48c9e |
 | unknown outputs after reset | 0 | 0 | | | RTL, the same run |
 | setup slack, slow Liberty, 5% derate | at least 0 ns | 120.18 ns | ss_100C_1v60 | 120.18 ns | flow, `flow` run of commit 5d48c9e |
@@ -80,13 +82,13 @@ commit ed0034f, after it, which ended SIGNOFF FAIL with the rows listed under "W
 | trim logic's current after DONE, CLK at 4.00 MHz | at most 0.2 uA | 0.157 uA | tt_025C_1v80 | 0.043 uA | flow, the same run |
 | best code inside the range | at least 4 codes | 6 codes | ss_cold | 2 codes | extracted |
 | trim step at the best code | at most 2.0% | 1.84% | sf_cold | 0.16% | extracted |
-| first CLK period after rdy against the settled one | at least 0.6 | 0.997 | ff_hot, code 63 | 0.40 | extracted |
+| first CLK period after rdy against the settled one | at least 0.6 | fails at sf_cold, where the start-up fails | sf_cold | 1.001-1.016 at the other corners | extracted, CI run of ed0034f |
 | LDO systematic offset at fb | within 2 mV | -1.08 mV | ff_hot, code 63 | 0.92 mV | extracted |
-| lowest rail after EN | at least -30 mV | -4.2 mV | ss_cold, code 63 | 25.8 mV | extracted |
-| CLK edges before rdy | 0 | 0 | every corner | | extracted |
+| lowest rail after EN | at least -30 mV | fails at sf_cold, where the start-up fails | sf_cold | met at the other corners | extracted, CI run of ed0034f |
+| CLK edges before rdy | 0 | fails at sf_cold, where the start-up fails | sf_cold | 0 at the other corners | extracted, CI run of ed0034f |
 | frequency with mismatch, 5 samples | 3.94-4.06 MHz | 3.966 MHz | ss_cold | 0.026 MHz | extracted |
-| best code inside the range with mismatch | at least 4 codes | 5.14 codes | ss_cold | 1.14 codes | extracted |
-| start-up with mismatch, 2 samples | at most 2% | 0.100% | sf_cold, code 63 | 1.90% | extracted |
+| best code inside the range with mismatch | at least 4 codes | 3.03 codes (fails) | ss_cold, sample 2 | -0.97 codes | extracted, CI run of ed0034f |
+| start-up with mismatch, 2 samples | at most 2% | fails at sf_cold: sample 2 gives no CLK edge, sample 1 an error of 7002% | sf_cold, code 63 | | extracted, CI run of ed0034f |
 | prediction against the ring, 0.9 V rail | within 10% | +3.11% | ss_cold | 6.9% | extracted ring |
 | ring's switched capacitance | at most 0.79 pF | 0.505 pF | ff_hot | 0.285 pF | extracted ring alone |
 | level shifter's duty cycle, with 20 mismatch samples | 40-60% | 48.7% | fs_cold | 8.7% | extracted level shifter alone |
@@ -132,30 +134,25 @@ less at the other corners (hold bench of the CI run of commit f729b18).
 
 ![Start-up from EN](plot_startup_en.png)
 
-After EN rises, the LDO's pass gate falls, the rail rises, and the ready detector releases the
-ring once the loop has closed and a timer of about 4.5 us has run. READY follows about 2.7 us
-later, once the ring, released from its parked state, runs at its settled period, and only then
-does the CLK gate open. No short or early edge leaves the macro, and every period after READY is
-at least 0.99 of the settled one (`startup_min_period`). The rail never falls below -5 mV, and no
-internal node rises more than 77 mV above VDD at an enable (`startup_overshoot`).
-
 ![Start-up from a VDD ramp with EN tied high](plot_startup_vdd.png)
 
-While the power-on reset holds the macro off during the ramp, the rail rises to about 0.1 V
-and falls back (tt, 10 us ramp). CLK stays low until READY.
+Both plots come from `make datasheet` on the cells before the present LDO (committed with
+9971dfc, at tt and 27 C). They do not show the present LDO's start-up overshoot, and no
+start-up time of the present cells is tabled here.
 
-| corner | first CLK edge after EN (us) | within 2% after EN (us) | within 2% after the VDD ramp starts (us) |
-|---|---|---|---|
-| tt | 10.27 | 10.27 | 22.10 |
-| ss_cold | 13.59 | 13.59 | 26.59 |
-| ff_hot | 7.70 | 7.70 | 18.72 |
-| sf_cold | 10.67 | 10.67 | 22.15 |
-| fs_cold | 11.56 | 11.56 | 24.04 |
-
-Both start-ups are from `make datasheet` at the best code, 27 C, from a seeded random ring state
-(EN) or from a discharged macro (VDD from 0 to 1.8 V in 10 us with EN tied high). A period counts
-as started when it and every later one lie within 2% of the settled period. The first CLK edge is
-already within 2%.
+After EN rises, the LDO's pass gate falls, the rail rises, and the ready detector releases the
+ring once the loop has closed and a timer of about 4.5 us has run. READY follows about 2.7 us
+later, and only then does the CLK gate open. Neither waits for the rail to settle: the LDO's
+start-up overshoot can still be falling back through its target when the ready chain latches. At
+the ff and sf processes, and at tt and ss_cold at code 0, CLK's periods can then be much longer
+than settled for several microseconds after READY rises, and READY can fall and rise again. At
+tt, ss_cold, ff_hot and fs_cold, codes 0 and 63, CLK is within 2% from 20 us after EN (0.055% to
+0.177%, `startup`); at the sf process it is not (see What is not met). At those four corners no
+CLK edge comes before rdy, no period after READY is shorter than 0.99 of the settled one
+(`startup_min_period`), and the rail stays above -30 mV. At an enable the rail window's
+comparator output rises 123 mV above VDD at ff_hot, code 0, against 100 mV allowed, and the
+highest node at the other corners 58-83 mV (`startup_overshoot`). All from the clean-clone CI run
+of commit ed0034f.
 
 You can tie EN high. A power-on reset (sylrosc_por) holds the macro as EN low holds it until VDD
 has passed its threshold, about 1.3-1.5 V. The DC sweeps of `benches/por.sp` gave 1.34-1.52 V
@@ -167,11 +164,12 @@ path catches a falling VDD: pok falls 0.4-1.8 us after VDD passes 1.2 V on its w
 1.19 V in 1 us, at every corner at 0 and 70 C, and no 100 mV step in 1 us anywhere in 1.62-1.98 V
 trips it. It draws about 40 nA at 1.8 V. Its reference currents are copies of IBIAS, so IBIAS
 must be valid before VDD reaches 1.2 V. On a 1 us ramp with
-EN tied high (the poweron bench at tt, ff_hot and fs_cold, code 63) no CLK edge comes before
-READY, the shortest CLK period is 0.997 of the settled one or longer, and 20 us after VDD settles
-CLK is within 0.05%. The 10 us and 100 us ramps give the same at every corner but ss_cold, where
-READY comes 20.4 us after a 10 us ramp ends (`make poweron-ramps` on the cells before the
-supply-event repairs, design notes; not rerun since).
+EN tied high (the poweron bench at tt, ff_hot and fs_cold, code 63 only, in the clean-clone CI run
+of commit ed0034f) no CLK edge comes before READY, the shortest CLK period is 0.9997 of the
+settled one or longer, and 20 us after VDD settles CLK is within 0.27%. That holds only where it
+was run: at ss_cold, and at ff_hot's best code, CLK is not within 2% 20 us after VDD settles. The
+10 us and 100 us ramps (`make poweron-ramps`) were run only on the cells before the supply-event
+repairs.
 
 ## Temperature beyond the specification
 
@@ -194,8 +192,10 @@ treat the other corners beyond 0-70 C as not characterised.
 
 The LDO's pass gate has 0.81 pF to VDD, so it follows a step of VDD instead of adding it to
 the pass device's gate drive, and the cascode-compensated loop keeps the gate free of the rail.
-A window on fb takes READY low while fb is more than about 14 mV from VREF (about 2.3% of the
-rail), and READY returns about 2.3 us after the rail is back inside it. READY low closes the CLK
+A window on fb, about 14 mV either side of VREF (about 2.3% of the rail), takes READY low, and
+READY returns about 2.3 us after the rail is back inside it. The window answers an excursion of fb
+that lasts several microseconds, such as the LDO's start-up overshoot. A code step, even 32 to 63,
+leaves READY high while the rail moves to its new value. READY low closes the CLK
 gate in CLK's next low phase, so CLK stops low and no phase is cut. When VDD falls below the
 power-on threshold, the reset's fast path takes pok and READY low within 2 us of VDD passing
 1.2 V, the LDO turns off, and the macro starts again from the top once VDD is back.
@@ -212,13 +212,16 @@ The figures come from the start-up bench of the clean-clone CI run of commit ed0
 at code 63 go on from their settled end into the sequence: VDD 100 mV down in 1 us and back (1.8
 to 1.7 V at tt, 1.98 to 1.88 V at fs_cold), a dip to 1.0 V for 10 us and one to 1.3 V for 5 us,
 each with 1 us edges. Both dips take the power-on reset low, so the macro starts again from the
-top, and READY comes back about 16 us after VDD. The shortest phase is the level shifter's own:
-its settled low phase is 0.455 of the period, and a moving VDD shifts its duty. The rest of the
-set (full-range steps, longer dips, ss_cold, code 0) is `make events-all`, which was not run on
-these cells.
+top, and READY comes back about 16 us after VDD, as after EN (see Start-up). The shortest phase
+is the level shifter's own: its settled low phase is 0.455 of the period, and a moving VDD shifts
+its duty. The rest of the set (full-range steps, longer dips, ss_cold, code 0) is
+`make events-all`, which was not run on these cells.
 
 Design your system so that the trim logic and anything timed by CLK look at READY: a window that
-READY interrupted is void, and the trim logic repeats it.
+READY interrupted is void, and the trim logic repeats it. READY high does not mean that CLK is
+within 2% (see Start-up), and a code step leaves it high, so time a measurement of CLK from EN and
+from the last code change as the trim logic does: its first window opens at least 61 us after EN,
+and each step waits one REFCLK period after the code changes.
 
 ## LDO loop
 
@@ -265,21 +268,22 @@ of margin), so the stretch row is missed by 0.13 uA.
 
 ## CLK output
 
-| corner | duty cycle (%) | rise 10-90% (ns) | fall 90-10% (ns) | VDD current with EN low, 27 C (nA) | VDD current with EN low, 70 C, 1.98 V (nA) |
-|---|---|---|---|---|---|
-| tt | 52.9 | 4.01 | 3.37 | 36 | 42 |
-| ss_cold | 54.0 | 5.05 | 4.04 | 30 | 34 |
-| ff_hot | 51.9 | 3.39 | 2.87 | 46 | 65 |
-| sf_cold | 53.2 | 4.96 | 3.70 | 79 | 44 |
-| fs_cold | 52.3 | 3.49 | 3.31 | 40 | 95 |
+| corner | duty cycle (%) | rise 10-90% (ns) | fall 90-10% (ns) | VDD current with EN low, 70 C, 1.98 V (nA) |
+|---|---|---|---|---|
+| tt | 52.9 | 4.01 | 3.37 | 45 |
+| ss_cold | 54.0 | 5.05 | 4.04 | 32 |
+| ff_hot | 51.9 | 3.39 | 2.87 | 71 |
+| sf_cold | 53.2 | 4.96 | 3.70 | 42 |
+| fs_cold | 52.3 | 3.49 | 3.31 | 95 |
 
 CLK into 20 fF at the best code, 27 C and 1.8 V, averaged over the last 10 cycles of the EN run of
-`make datasheet`. The edges are 3-5 ns because the output gate's PMOS are 1 um long against
-leakage. The current with EN low leaves out the 100 nA of IBIAS, which the bias source keeps
-driving. At 27 C it is the mean VDD current over 5 us after 10 us of EN low (`make datasheet`). At
-70 C and 1.98 V it comes from the idle bench of the sign-off run (the clean-clone CI run of commit f729b18, finished 2026-12-26 06:39 UTC): the macro powered up
-from 0 V with EN low and every trim bit set, averaged over its twelfth microsecond. The power-on
-reset and the LDO hold most of it (at fs, 70 C: 36 nA and 45 nA).
+`make datasheet` on the cells of commit 7a31021. The edges are 3-5 ns because the output gate's
+PMOS are 1 um long against leakage. The current with EN low leaves out the 100 nA of IBIAS, which
+the bias source keeps driving. It comes from the idle bench of the clean-clone CI run of commit
+ed0034f, at each process at 70 C and 1.98 V: the macro powered up from 0 V with EN low and every
+trim bit set, averaged over its twelfth microsecond. No run of the present cells gives it at 27 C.
+On the cells before the rail window the power-on reset and the LDO held most of it (fs, 70 C:
+36 nA and 45 nA); the present cells' share by block with EN low was not run.
 
 The CLK gate opens and closes only while the shifted clock is low, as an integrated clock-gating
 cell does, and the LDO stays on until the gate has closed. So EN may fall at any time: CLK
@@ -360,7 +364,8 @@ handshake. The first window opens at least 61 us after EN rises, past the macro'
 
 The boot bench runs the logic through d_cosim against the Verilog-A model, with the model's READY
 on ready (`signoff sim signoff/sylrosc.toml boot --corner C`, one run at each corner on commit
-5d48c9e). READY fell at the largest code steps, and each of those steps was voided and repeated.
+5d48c9e). The model's READY fell at the largest code steps, and each of those steps was voided and
+repeated; the macro's READY stays high through a code step.
 A search that ends on code 0 spends one step more, on code 0 itself.
 
 The count has a resolution of one CLK period in 977 and the window edge adds up to one more, so
@@ -428,8 +433,9 @@ through 1 kohm. EN low takes the rail and the oscillation to zero. READY is high
 and fb (beta times the rail) lies within window_half of its slow copy. The copy rests at VREF
 while EN is low and holds while fb is out of the window, so READY first rises about 2 us after EN,
 once fb is within 12 mV of VREF. A 16-code step (fb about 50 mV off) takes READY low for about
-0.6 us, and a one-code step (about 3 mV) leaves it high. Note that the model's CLK runs while its
-READY is low, where the macro holds CLK low until READY.
+0.6 us, and a one-code step (about 3 mV) leaves it high. The macro's READY, unlike the model's,
+stays high through a code step, even 32 to 63. Note that the model's CLK runs while its READY is
+low, where the macro holds CLK low until READY.
 
 The `model` bench sets every fitted parameter from its own runs at the corner and compares the
 model with the transistors at code 32. The model is 1.3-2.7% fast. Its rail agrees with the
@@ -482,11 +488,15 @@ from a harvester rail of 100 to 200 mV in a 180 nm process, with widths of 0.4-1
 The rows that are not met, and the parts not built yet, stand in `signoff/pending`. The supply-event
 work left the macro worse in places, and you should know these before you use it:
 
-- At sf_cold the start-up from EN fails: the rail window takes READY low about 2 us after it rises
-  at code 0, and at code 63 READY never rises and CLK gives one edge (clean-clone CI run of commit
-  ed0034f). The LDO's new loop overshoots at start-up (to 1.18 V at tt, code 0) and dips back
-  below the target, so the ready chain can latch on an unsettled rail, and the window, about
-  14 mV on fb, then trips on the slow recovery. The start-up is met at the four other corners.
+- At the sf process the start-up from EN fails at every code, supply and temperature run, its
+  best code at 27 C and 1.8 V included: READY rises, falls on the rail window and rises again, and
+  CLK is not within 2% 20 us after EN. At sf_cold the rail window takes READY low about 2 us after
+  it rises at code 0, and at code 63 READY never rises and CLK gives one edge (clean-clone CI run
+  of commit ed0034f). The LDO's new loop overshoots at start-up (to 1.18 V at tt, code 0) and dips
+  back below the target, so the ready chain can latch on an unsettled rail, and the window, about
+  14 mV on fb, then trips on the slow recovery. The start-up row is met at the four other corners.
+- With EN tied high, at ss_cold and at ff_hot's best code, CLK is not within 2% 20 us after VDD
+  settles. The poweron bench runs tt, ff_hot and fs_cold at code 63 only.
 - At ss_cold the model and boot benches give no figure: one point of the level shifter's
   characterisation needs gmin stepping there. At the other corners the model is within 2.5% and
   the boot search ends on the model's best code or one from it.
