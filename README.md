@@ -52,7 +52,7 @@ From the whole sign-off runs of every configuration in `signoff/`, on a clean cl
 
 ### sylrosc_ring
 
-`signoff run signoff/sylrosc_ring.toml` of commit ed0034f, finished 2026-12-26 12:56 UTC: verdict PASS.
+`signoff run signoff/sylrosc_ring.toml` of commit 2797709, finished 2026-12-26 23:39 UTC: verdict PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -68,7 +68,7 @@ Each corner's figures, with the netlist each was simulated on:
 
 ### sylrosc_ls
 
-`signoff run signoff/sylrosc_ls.toml` of commit ed0034f, finished 2026-12-26 12:57 UTC: verdict PASS.
+`signoff run signoff/sylrosc_ls.toml` of commit 2797709, finished 2026-12-26 23:41 UTC: verdict PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -94,7 +94,7 @@ Each corner's figures, with the netlist each was simulated on:
 
 ### sylrosc
 
-`signoff run signoff/sylrosc.toml` of commit ed0034f, finished 2026-12-26 13:38 UTC: verdict FAIL.
+`signoff run signoff/sylrosc.toml` of commit 2797709, finished 2026-12-27 01:15 UTC: verdict OPEN.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -137,7 +137,7 @@ Each corner's figures, with the netlist each was simulated on:
 | supply current of the routed trim logic after DONE, CLK at 4.00 MHz (design review R42) | at most 0.2 | 0.14331 | uA | tt | 0.14331 | 0.14331 | met |
 | trim logic through d_cosim with the model: codes from the final code to those its search can keep (design review R34) | at most 0 |  | codes |  |  |  | not measured |
 | READY falls during the trim logic's search through d_cosim, each a step voided and repeated (design review R62) | at least 1 |  | falls |  |  |  | not measured |
-| predicted ring frequency against the ring's transient, 27 C, 0.9 V rail (design review R18) | at least -10, at most 10 | 3.1106 | % | ss_cold | 1.47 | 3.1106 | met on the schematic |
+| predicted ring frequency against the ring's transient, 27 C, 0.9 V rail (design review R18) | at least -10, at most 10 | 3.1124 | % | ss_cold | 1.4781 | 3.1124 | met on the schematic |
 | VDD current less IBIAS with EN low, discharged start, every trim bit set (design review R27) | at most 100 | 94.896 | nA | fs_cold temp=70 vdd=1.98 | 32.375 | 94.896 | met on the schematic |
 | pok low after VDD falls through 1.2 V on its way to 1.0 V in 1 us, 0 C (design review R50) | at most 2 | 0.88272 | us | ss_cold | 0.49646 | 0.88272 | met on the schematic |
 | pok low after VDD falls through 1.2 V on its way to 1.0 V in 1 us, 70 C (design review R50) | at most 2 | 1.0828 | us | ss_cold | 0.74436 | 1.0828 | met on the schematic |
@@ -179,7 +179,7 @@ Each corner's figures, with the netlist each was simulated on:
 | frequency_mismatch | extracted sylrosc_ls and sylrosc_ring, the rest schematic | MHz | - | 3.973 to 4.025 (5 samples) | 3.979 to 4.012 (5 samples) | - | - |
 | headroom_mismatch | extracted sylrosc_ls and sylrosc_ring, the rest schematic | codes | - | 3.035 to 9.388 (5 samples) | 6.228 to 11.12 (5 samples) | - | - |
 | flow_idle_current | configured | uA | 0.1433 | - | - | - | - |
-| prediction | extracted sylrosc_ls and sylrosc_ring, the rest schematic | % | 2.473 | 3.111 | 1.592 | 2.849 | 1.47 |
+| prediction | extracted sylrosc_ls and sylrosc_ring, the rest schematic | % | 2.469 | 3.112 | 1.585 | 2.842 | 1.478 |
 | idle_current | extracted sylrosc_ls and sylrosc_ring, the rest schematic | nA | 45.22 | 32.37 | 70.78 | 42.46 | 94.9 |
 | por_brownout_0c | extracted sylrosc_ls and sylrosc_ring, the rest schematic | us | 0.6302 | 0.8827 | 0.4965 | 0.5426 | 0.7045 |
 | por_brownout_70c | extracted sylrosc_ls and sylrosc_ring, the rest schematic | us | 0.8625 | 1.083 | 0.7444 | 0.815 | 0.9685 |
@@ -318,11 +318,13 @@ against the run of f729b18). The cuts taken (one characterisation for the model 
 benches, settled runs stopped from a nearby run's frequency) saved about 17.
 
 The run of ed0034f ended SIGNOFF FAIL for `signoff/sylrosc.toml`, because the rows it failed were
-not yet in `signoff/pending`. Every one of them is listed there now, with its figure and cause;
-the commits after ed0034f change only documents, tests and that list, so the cells and benches
-are those of that run. Several of those rows were met before the supply-event work and regressed
-with it: the start-up rows at sf_cold, the model and boot rows at ss_cold, and the headroom with
-mismatch.
+not yet in `signoff/pending`. The commits after ed0034f change only documents, tests and that
+list. The clean-clone CI run of 2797709, whose figures the results tables give, failed the same 14
+rows, every one of them in `signoff/pending`, and ended SIGNOFF OPEN; its `make test` took 97
+minutes on 8 cores and 606.9 core-minutes for the same simulations, 1.5 to 2.5 times ed0034f's
+bench by bench, so the run-time tables above stay those of ed0034f. Several of those rows were met
+before the supply-event work and regressed with it: the start-up rows at sf_cold, the model and
+boot rows at ss_cold, and the headroom with mismatch.
 
 ## Release check
 

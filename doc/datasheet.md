@@ -52,8 +52,8 @@ comes from the whole sign-off run of every configuration of commit f729b18 on a 
 (`.ci/run`, finished 2026-12-26 06:39 UTC), which ended SIGNOFF PASS on all three, before the
 supply-event work. The README's results tables give every figure, at every corner, of the
 clean-clone CI run of commit ed0034f, after it, which ended SIGNOFF FAIL with the rows listed under
-"What is not met". That run is the last on the present cells: a row that fails in it is written
-here as failing, with its figures.
+"What is not met". The clean-clone CI run of commit 2797709 ran the same cells and failed the
+same rows: a row that fails in them is written here as failing, with ed0034f's figures.
 
 | row | limit | worst | where | margin | from |
 |---|---|---|---|---|---|
