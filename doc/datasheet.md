@@ -70,7 +70,7 @@ same rows: a row that fails in them is written here as failing, with ed0034f's f
 | highest internal node above VDD at an enable | at most 100 mV | 123 mV (fails), the rail window's comparator output; sf_cold fails as the start-up does | ff_hot, code 0 | -23 mV | extracted, CI run of ed0034f |
 | power-on with EN tied high: CLK edges before READY | 0 | 0 | tt, ff_hot, fs_cold, code 63 only | | extracted, CI run of ed0034f |
 | power-on: shortest CLK period against the settled one | at least 0.95 | 0.9997 | ff_hot; run at tt, ff_hot, fs_cold, code 63 only | 0.050 | extracted, CI run of ed0034f |
-| power-on: worst of 8 periods 20 us after VDD settles | at most 2% | 0.266% | fs_cold; run at tt, ff_hot, fs_cold, code 63 only (at ss_cold, and at ff_hot's best code, CLK is not within 2% then) | 1.73% | extracted, CI run of ed0034f |
+| power-on: worst of 8 periods 20 us after VDD settles | at most 2% | 0.266% | fs_cold; run at tt, ff_hot, fs_cold, code 63 only | 1.73% | extracted, CI run of ed0034f |
 | model against the transistors, code 32 | at most 15% | fails at ss_cold: one point of the level shifter's characterisation needs gmin stepping | ss_cold | 1.17-2.45% at the other corners | model and extracted, CI run of ed0034f |
 | boot code against the model's best code | at most 1 code | fails at ss_cold, as the model row | ss_cold | 0-1 codes at the other corners | model and RTL (d_cosim), CI run of ed0034f |
 | boot code against the codes the search can keep | 0 codes | fails at ss_cold, as the model row | ss_cold | 0 codes at the other corners | model and RTL (d_cosim), the same run |
@@ -364,8 +364,8 @@ handshake. The first window opens at least 61 us after EN rises, past the macro'
 
 The boot bench runs the logic through d_cosim against the Verilog-A model, with the model's READY
 on ready (`signoff sim signoff/sylrosc.toml boot --corner C`, one run at each corner on commit
-5d48c9e). The model's READY fell at the largest code steps, and each of those steps was voided and
-repeated; the macro's READY stays high through a code step.
+5d48c9e). The model's READY fell at the largest code steps (see Behavioural model), and each of
+those steps was voided and repeated.
 A search that ends on code 0 spends one step more, on code 0 itself.
 
 The count has a resolution of one CLK period in 977 and the window edge adds up to one more, so
